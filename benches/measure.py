@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  figures of the oscillator benches from their waveforms
+# ----------------------------------------------------------------------------
+"""Reads the waveforms that a bench wrote with wrdata and prints its figures
+as 'name = value' lines. A run that never oscillates prints no figure."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no 'time' header")
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    for key in waves:
+        if key.lower() == name.lower():
+            return waves[key]
+    raise MeasureError(f"no column {name} in {sorted(waves)}")
+
+
+# ----------------------------------------------------------------------------
+# Frequency, Fourier and envelope
+# ----------------------------------------------------------------------------
+
+def rising_crossings(t, x, start, stop):
+    """Times at which x - mean(x) rises through zero within [start, stop]."""
+    keep = (t >= start) & (t <= stop)
+    tt, xx = t[keep], x[keep]
+    if len(tt) < 4:
+        return np.array([])
+    xx = xx - np.mean(xx)
+    index = np.nonzero((xx[:-1] < 0) & (xx[1:] >= 0))[0]
+    share = -xx[index] / (xx[index + 1] - xx[index])
+    return tt[index] + share * (tt[index + 1] - tt[index])
+
+
+def frequency(t, x, start, stop, least=8):
+    """Mean frequency over whole periods between rising zero crossings."""
+    edges = rising_crossings(t, x, start, stop)
+    if len(edges) < least:
+        return None
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def fourier(t, x, freq, stop, periods, harmonics=1):
+    """Complex peak amplitudes of harmonics 1..harmonics over exactly
+    `periods` whole periods ending at stop; a cosine of phase p gives
+    amplitude * exp(j p)."""
+    start = stop - periods / freq
+    if start < t[0] or stop > t[-1] + 1e-15:
+        raise MeasureError("Fourier window runs outside the waveform")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    xx = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    span = stop - start
+    found = []
+    for order in range(1, harmonics + 1):
+        turn = np.exp(-2j * math.pi * order * freq * (tt - start))
+        found.append(2.0 / span * np.trapezoid(xx * turn, tt))
+    return np.array(found)
+
+
+def envelope(t, x, freq, start):
+    """Fundamental amplitude over each whole period from start on."""
+    period = 1.0 / freq
+    count = int((t[-1] - start) / period)
+    middles, amplitudes = [], []
+    for index in range(count):
+        stop = start + (index + 1) * period
+        middles.append(stop - period / 2)
+        amplitudes.append(abs(fourier(t, x, freq, stop, 1)[0]))
+    return np.array(middles), np.array(amplitudes)
+
+
+def settle_time(times, values, final, tolerance):
+    """End of the last period whose value lies outside final * (1 +- tolerance);
+    None where the last one does, since the signal never settled."""
+    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return times[0] if len(times) else None
+    if outside[-1] == len(values) - 1:
+        return None
+    step = times[1] - times[0] if len(times) > 1 else 0.0
+    return times[outside[-1]] + step / 2
+
+
+def lag_deg(lead, lag):
+    """How far the second phasor lags the first, in (-180, 180] degrees."""
+    angle = math.degrees(np.angle(lead) - np.angle(lag))
+    return angle - 360.0 * math.ceil((angle - 180.0) / 360.0)
+
+
+def thd_pct(harmonics):
+    return 100.0 * math.sqrt(sum(abs(h) ** 2 for h in harmonics[1:])) / abs(harmonics[0])
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def blackman_harris(count):
+    n = np.arange(count)
+    a = (0.35875, 0.48829, 0.14128, 0.01168)
+    w = 2 * math.pi * n / (count - 1)
+    return a[0] - a[1] * np.cos(w) + a[2] * np.cos(2 * w) - a[3] * np.cos(3 * w)
+
+
+def spectrum(t, x, start, stop, step, pad=16):
+    """Blackman-Harris amplitude spectrum of x over [start, stop]."""
+    grid = np.arange(start, stop, step)
+    samples = np.interp(grid, t, x)
+    samples = samples - np.mean(samples)
+    window = blackman_harris(len(grid))
+    size = 1 << int(math.ceil(math.log2(len(grid) * pad)))
+    values = np.abs(np.fft.rfft(samples * window, size)) * 2 / np.sum(window)
+    return np.fft.rfftfreq(size, step), values
+
+
+def peak_near(freqs, values, centre, half_width):
+    keep = np.abs(freqs - centre) <= half_width
+    if not np.any(keep):
+        raise MeasureError(f"no spectrum line near {centre:g} Hz")
+    return float(np.max(values[keep]))
+
+
+def spur_rejection_db(t, x, tone, start, stop, step):
+    """Carrier over the larger sideband at fo +- tone, in dB."""
+    freqs, values = spectrum(t, x, start, stop, step)
+    bin_width = 1.0 / (stop - start)
+    coarse = freqs[np.argmax(values * (freqs > 2 * tone))]
+    carrier = peak_near(freqs, values, coarse, 2 * bin_width)
+    sideband = max(peak_near(freqs, values, coarse + sign * tone, 1.5 * bin_width) for sign in (-1, 1))
+    return 20 * math.log10(carrier / sideband)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+WINDOW = 4e-6          # steady window at the end of a run
+LEAST_UA = 2.0         # smaller than this is no oscillation
+
+
+def steady(waves, name, window=WINDOW):
+    """fo, and the fundamental and harmonics of a pin over whole periods at the end."""
+    t, x = waves["time"], column(waves, name)
+    stop = t[-1]
+    freq = frequency(t, x, stop - window, stop)
+    if freq is None:
+        return None, None
+    periods = int(window * freq)
+    return freq, fourier(t, x, freq, stop, periods, 10)
+
+
+def oscillation(waves):
+    """Figures of the osc bench, or None where the circuit does not oscillate."""
+    t = waves["time"]
+    freq, i_p = steady(waves, "i_p")
+    if freq is None or abs(i_p[0]) * 1e6 < LEAST_UA:
+        return None
+    stop, periods = t[-1], int(WINDOW * freq)
+    pins = {name: fourier(t, column(waves, name), freq, stop, periods, 1)[0] for name in ("i_n", "q_p", "q_n")}
+    i1, i2 = i_p[0], pins["q_p"]
+
+    # Q must lag I by 90 deg on both pairs
+    departures = [lag_deg(i1, i2) - 90.0, lag_deg(pins["i_n"], pins["q_n"]) - 90.0]
+    worst = max(departures, key=abs)
+    inversion = max(abs(pins["i_n"] + i1) / abs(i1), abs(pins["q_n"] + i2) / abs(i2))
+
+    middles, amplitudes = envelope(t, column(waves, "i_p"), freq, t[0])
+    settled = settle_time(middles, amplitudes, abs(i1), 0.05)
+
+    supply = column(waves, "i_vdd")
+    window = t >= stop - periods / freq
+    power = np.trapezoid(column(waves, "v_vdd")[window] * supply[window], t[window]) / (periods / freq)
+
+    figures = {
+        "fo_mhz": freq / 1e6,
+        "i1_amp_ua": abs(i1) * 1e6,
+        "i2_i1_ratio": abs(i2) / abs(i1),
+        "thd_pct": thd_pct(i_p),
+        "phase_error_deg": abs(worst),
+        "phase_departure_deg": worst,
+        "inversion_error_pct": 100 * inversion,
+        "power_mw": abs(power) * 1e3,
+    }
+    if settled is not None:
+        figures["startup_us"] = settled * 1e6
+    if "v1" in {key.lower() for key in waves}:
+        seed = column(waves, "v1")
+        start = 1.5e-6
+        if start + 1 / freq < t[-1]:
+            figures["seed_mv"] = abs(fourier(t, seed - np.mean(seed[t > start]), freq, start + 1 / freq, 1)[0]) * 1e3
+    return figures
+
+
+def loop_step(waves):
+    """Worst overshoot of the envelope after the target's steps, or None where
+    the envelope does not settle at each new target."""
+    t = waves["time"]
+    target = column(waves, "target")
+    freq = frequency(t, column(waves, "i_p"), t[-1] - WINDOW, t[-1])
+    if freq is None:
+        return None
+    middles, amplitudes = envelope(t, column(waves, "i_p"), freq, t[0])
+    if np.max(amplitudes) * 1e6 < LEAST_UA:
+        return None
+    jumps = np.nonzero(np.abs(np.diff(target)) > 0.02 * np.max(np.abs(target)))[0]
+    edges = []
+    for index in jumps:
+        if not edges or t[index] - edges[-1] > 1e-6:
+            edges.append(t[index])
+    if len(edges) < 2:
+        raise MeasureError("the target does not step twice")
+    bounds = edges + [t[-1]]
+    worst, steps = None, []
+    for number, edge in enumerate(edges):
+        before = (middles > edge - 1e-6) & (middles < edge)
+        after = (middles > edge) & (middles < bounds[number + 1])
+        tail = (middles > bounds[number + 1] - 1e-6) & (middles < bounds[number + 1])
+        if not (np.any(before) and np.any(after) and np.any(tail)):
+            raise MeasureError("too few periods around a step")
+        old, new = np.mean(amplitudes[before]), np.mean(amplitudes[tail])
+        asked = np.interp(edge + 0.5e-6, t, target) / np.interp(edge - 0.5e-6, t, target)
+        got = new / old
+        steps.append((asked, got))
+        if abs(got - asked) > 0.2 * abs(asked - 1):
+            return None
+        if np.ptp(amplitudes[tail]) > 0.2 * abs(new - old):
+            return None
+        excursion = np.max(amplitudes[after]) - new if new > old else new - np.min(amplitudes[after])
+        overshoot = 100 * max(excursion, 0.0) / abs(new - old)
+        worst = overshoot if worst is None else max(worst, overshoot)
+    return {"overshoot_pct": worst, **{f"step{n + 1}_ratio": got for n, (_, got) in enumerate(steps)}}
+
+
+def supply_spur(waves, tone=1e6, span=8e-6):
+    t = waves["time"]
+    freq, i_p = steady(waves, "i_p")
+    if freq is None or abs(i_p[0]) * 1e6 < LEAST_UA:
+        return None
+    stop = t[-1]
+    return {"spur_rejection_db": spur_rejection_db(t, column(waves, "i_p"), tone, stop - span, stop, 0.25e-9),
+            "fo_mhz": freq / 1e6}
+
+
+def tuning(waves_by_code):
+    """fo and I2/I1 at each code; ratio shifts are taken against code 6."""
+    found = {}
+    for code, waves in waves_by_code.items():
+        freq, i_p = steady(waves, "i_p")
+        if freq is None or abs(i_p[0]) * 1e6 < LEAST_UA:
+            continue
+        t = waves["time"]
+        q_p = fourier(t, column(waves, "q_p"), freq, t[-1], int(WINDOW * freq), 1)[0]
+        found[code] = (freq, abs(q_p) / abs(i_p[0]))
+    figures = {}
+    names = {1: "low", 15: "high", 6: "mid"}
+    for code, (freq, ratio) in found.items():
+        figures[f"fo_{names.get(code, code)}_mhz"] = freq / 1e6
+        figures[f"i2_i1_{names.get(code, code)}"] = ratio
+    if 6 in found and 1 in found and 15 in found:
+        figures["i2_i1_shift_pct"] = 100 * max(abs(found[code][1] / found[6][1] - 1) for code in (1, 15))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("osc", "agc", "supply", "tuning"):
+        print("usage: measure.py osc|agc|supply|tuning (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    bench = argv[1]
+    try:
+        if bench == "tuning":
+            figures = tuning({code: read_waves(os.path.join(folder, f"tuning{code}.dat")) for code in (1, 6, 15)})
+        else:
+            waves = read_waves(os.path.join(folder, f"{bench}.dat"))
+            figures = {"osc": oscillation, "agc": loop_step, "supply": supply_spur}[bench](waves)
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    if not figures:
+        print(f"{bench}: no steady oscillation or no settled step, so no figure")
+        return 0
+    show(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* core.sp  MCCFTA with its three grounded capacitors
+* ----------------------------------------------------------------------------
+
+.include copy.sp
+.include follower.sp
+.include gm1.sp
+.include gm2.sp
+
+.subckt shaqo_core vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n
++ idet_i idet_q
+
+* ----------------------------------------------------------------------------
+* Transconductors and follower
+* ----------------------------------------------------------------------------
+
+* x1+ into n2, x1- into n1
+Xgm1 vdd vss n1 vcm n2 n1 i_p i_n idet_i ib2 vbnc vbpc shaqo_gm1
+
+* x2 = -gm2 V3 into n1
+Xgm2 vdd vss vcm n3 n1 ib3 vbnc vbpc shaqo_gm2
+
+* f and zc on n2, z2 into n3, z1 into n1
+Xfol vdd vss n2 n1 n3 n2 q_p q_n idet_q ib1 vcm vbnc vbpc shaqo_follower
+
+* ----------------------------------------------------------------------------
+* C1, C2, C3
+* ----------------------------------------------------------------------------
+
+* Each capacitor is four 22.35 um units (0.753 pF each, 3.01 pF in all), so
+* that C1 and C3 can be drawn common-centroid with C2 in the same array. The
+* top plate is the signal node and the bottom plate sits at vss.
+XC1a n1 vss cap_cmim w=22.35u l=22.35u
+XC1b n1 vss cap_cmim w=22.35u l=22.35u
+XC1c n1 vss cap_cmim w=22.35u l=22.35u
+XC1d n1 vss cap_cmim w=22.35u l=22.35u
+
+XC2a n2 vss cap_cmim w=22.35u l=22.35u
+XC2b n2 vss cap_cmim w=22.35u l=22.35u
+XC2c n2 vss cap_cmim w=22.35u l=22.35u
+XC2d n2 vss cap_cmim w=22.35u l=22.35u
+
+XC3a n3 vss cap_cmim w=22.35u l=22.35u
+XC3b n3 vss cap_cmim w=22.35u l=22.35u
+XC3c n3 vss cap_cmim w=22.35u l=22.35u
+XC3d n3 vss cap_cmim w=22.35u l=22.35u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+* The signal nodes run across the capacitor array to three blocks.
+Xcw_n1  n1  vss cparasitic c=25f
+Xcw_n2  n2  vss cparasitic c=25f
+Xcw_n3  n3  vss cparasitic c=25f
+
+.ends shaqo_core

@@ -1,0 +1,108 @@
+==========================
+Shaqo block interfaces
+==========================
+
+1 Conventions
+=============
+
+Every block is one subcircuit in one file under circuits/, with the port order
+given in section 2. Levels below are at the typical corner (tt, 3.3 V, 27 C)
+and scale code N = 6 unless a row says otherwise.
+
+The signal nodes n1, n2 and n3 sit at vcm and swing about 0.1 V peak. A signal
+voltage is always taken from vcm (V1 = v(n1) - vcm). A signal current is
+positive when it flows out of the pin that carries it.
+
+Every signal current output is a bidirectional class-A copy: a cascoded PMOS
+source and a cascoded NMOS sink that carry the same quiescent current, so the
+pin carries no DC current. Each such output must stay in saturation for pin
+voltages from 1.3 V to 2.0 V.
+
+Bias currents cross between blocks as DC currents. The receiving block holds
+the pin with a diode-connected PMOS whose source is at vdd, and mirrors it. The
+sending block sinks the current with a cascoded NMOS output (gate at vbnc).
+
+2 Ports
+=======
+
+The leaf blocks and the signals they exchange are listed below.
+
++----------------+------------------------------------------------------------------+
+| Subcircuit     | Ports                                                            |
++================+==================================================================+
+| shaqo_follower | vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc              |
++----------------+------------------------------------------------------------------+
+| shaqo_gm1      | vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc               |
++----------------+------------------------------------------------------------------+
+| shaqo_gm2      | vdd vss inp inn xp ib3 vbnc vbpc                                 |
++----------------+------------------------------------------------------------------+
+| shaqo_core     | vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n       |
+|                | idet_i idet_q                                                    |
++----------------+------------------------------------------------------------------+
+| shaqo_bias     | vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget     |
+|                | iota vcm vbnc vbpc                                               |
++----------------+------------------------------------------------------------------+
+| shaqo_agc      | vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc          |
++----------------+------------------------------------------------------------------+
+
+The core joins its blocks as follows.
+
++----------------------+----------------------------------------------------+
+| Connection           | Function                                           |
++======================+====================================================+
+| gm1 inp = n1         | I(xp) = +gm1 V1 into n2, I(xn) = -gm1 V1 into n1   |
+| gm1 inn = vcm        |                                                    |
++----------------------+----------------------------------------------------+
+| gm2 inp = vcm        | I(xp) = -gm2 V3 into n1                            |
+| gm2 inn = n3         |                                                    |
++----------------------+----------------------------------------------------+
+| follower f = n2      | If = V2 / Rf drawn into f                          |
++----------------------+----------------------------------------------------+
+| follower zc = n2     | I(zc) = +If                                        |
++----------------------+----------------------------------------------------+
+| follower z2 = n3     | I(z2) = +If                                        |
++----------------------+----------------------------------------------------+
+| follower z1 = n1     | I(z1) = -If                                        |
++----------------------+----------------------------------------------------+
+
+3 Signals and levels
+====================
+
+The design values of the interface are these.
+
++--------------------+-----------------------------+----------------------------------+
+| Signal             | Value at N = 6              | Note                             |
++====================+=============================+==================================+
+| vcm                | 1.50 V                      | made from the reference current  |
+|                    |                             | in shaqo_bias, gate loads and    |
+|                    |                             | at most 2 uA DC                  |
++--------------------+-----------------------------+----------------------------------+
+| vbnc               | about 1.25 V                | NMOS cascode gates; tracks N     |
++--------------------+-----------------------------+----------------------------------+
+| vbpc               | about vdd - 1.35 V          | PMOS cascode gates; tracks N     |
++--------------------+-----------------------------+----------------------------------+
+| ib1 pin            | 8.5 uA                      | follower mirrors x2 to Ib1       |
++--------------------+-----------------------------+----------------------------------+
+| ib2 pin            | 13 uA                       | gm1 mirrors x4 to a 52 uA tail   |
++--------------------+-----------------------------+----------------------------------+
+| ib3 pin            | 13 uA at the condition      | gm2 mirrors x4; shaqo_bias sinks |
+|                    |                             | a fixed part, shaqo_agc the loop |
+|                    |                             | part through ib3add              |
++--------------------+-----------------------------+----------------------------------+
+| itarget pin        | 10 uA, not scaled           | clamped at low codes             |
++--------------------+-----------------------------+----------------------------------+
+| iota pin           | 10 uA x N / 6               | loop amplifier tail              |
++--------------------+-----------------------------+----------------------------------+
+| gm1, gmf, gm2      | about 0.21 mS               | gm2 at the condition             |
++--------------------+-----------------------------+----------------------------------+
+| I(i_p), I(i_n)     | +2 I1, -2 I1, 40 uA peak    | into 1 kohm and 2 pF to vdd/2    |
++--------------------+-----------------------------+----------------------------------+
+| I(q_p), I(q_n)     | +2 If, -2 If, 40 uA peak    | q_p lags i_p by 90 deg           |
++--------------------+-----------------------------+----------------------------------+
+| I(idet_i), idet_q  | +I1, +If, 20 uA peak        | into shaqo_agc, which holds each |
+|                    |                             | pin in 1.3 V to 2.0 V            |
++--------------------+-----------------------------+----------------------------------+
+
+I1 is the x1+ current of gm1 into n2, and I2 = If. Because n2 integrates I1,
+I2 lags I1 by 90 deg. The I pins and idet_i pass through a replica of the copy
+stage that makes the Q pins and idet_q, so that the two paths lag alike.

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+FO = 10e6
+CASES = os.path.join(HERE, "cases")
+
+
+def uneven_time(stop, step=0.5e-9, seed=7):
+    """Simulator-like time points with uneven steps."""
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(2 * stop / step)))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def oscillator_waves(amp=40e-6, ratio=1.0, lag=90.0, tau=0.6e-6, on=2e-6, stop=12e-6,
+                     q_sign=1.0, n_sign=-1.0, third=0.0):
+    t = uneven_time(stop)
+    grow = np.where(t < on, 0.0, 1.0 - np.exp(-(t - on) / tau))
+    phase = 2 * math.pi * FO * t
+    i_p = amp * grow * (np.cos(phase) + third * np.cos(3 * phase))
+    q_p = q_sign * ratio * amp * grow * np.cos(phase - math.radians(lag))
+    return {"time": t, "i_p": i_p, "i_n": n_sign * i_p, "q_p": q_p, "q_n": -q_p,
+            "i_vdd": np.full_like(t, 0.7e-3), "v_vdd": np.full_like(t, 3.3)}
+
+
+# ----------------------------------------------------------------------------
+# Fourier and phase
+# ----------------------------------------------------------------------------
+
+def test_fourier_amplitude_and_phase_of_a_known_sine():
+    t = uneven_time(2e-6)
+    x = 25e-6 * np.cos(2 * math.pi * FO * t + 0.3)
+    found = measure.fourier(t, x, FO, 2e-6, 15, 3)
+    assert abs(found[0]) == pytest.approx(25e-6, rel=1e-3)
+    # the window starts at 0.5 us, five whole periods in, so the phase is 0.3 rad
+    assert np.angle(found[0]) == pytest.approx(0.3, abs=2e-3)
+    assert abs(found[1]) < 1e-3 * 25e-6
+
+
+def test_frequency_from_crossings():
+    t = uneven_time(3e-6)
+    x = np.sin(2 * math.pi * 9.37e6 * t)
+    assert measure.frequency(t, x, 0.5e-6, 3e-6) == pytest.approx(9.37e6, rel=1e-4)
+
+
+def test_lag_is_signed():
+    lead = np.exp(1j * 0.0)
+    assert measure.lag_deg(lead, np.exp(-1j * math.pi / 2)) == pytest.approx(90.0)
+    assert measure.lag_deg(lead, np.exp(1j * math.pi / 2)) == pytest.approx(-90.0)
+
+
+def test_thd_counts_harmonics_two_to_ten():
+    harmonics = np.array([1.0, 0.01, 0.03] + [0.0] * 6 + [0.02])
+    assert measure.thd_pct(harmonics) == pytest.approx(100 * math.sqrt(0.0001 + 0.0009 + 0.0004))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator figures
+# ----------------------------------------------------------------------------
+
+def test_oscillation_figures_of_a_clean_pair():
+    figures = measure.oscillation(oscillator_waves())
+    assert figures["fo_mhz"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["i1_amp_ua"] == pytest.approx(40.0, rel=2e-3)
+    assert figures["i2_i1_ratio"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["phase_error_deg"] < 0.05
+    assert figures["inversion_error_pct"] < 0.2
+    assert figures["power_mw"] == pytest.approx(2.31, rel=1e-3)
+
+
+def test_ratio_catches_a_factor_of_two():
+    assert measure.oscillation(oscillator_waves(ratio=0.5))["i2_i1_ratio"] == pytest.approx(0.5, rel=3e-3)
+
+
+def test_swapped_quadrature_reads_as_180_deg():
+    figures = measure.oscillation(oscillator_waves(q_sign=-1.0))
+    assert figures["phase_error_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_q_leading_by_88_deg_is_a_negative_departure():
+    figures = measure.oscillation(oscillator_waves(lag=88.0))
+    assert figures["phase_departure_deg"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first,second", [(0.5, -1.5), (-1.5, 0.5)])
+def test_worst_departure_over_both_pairs_in_either_order(first, second):
+    waves = oscillator_waves(lag=90.0 + first)
+    t = waves["time"]
+    phase = 2 * math.pi * FO * t
+    envelope = np.where(t < 2e-6, 0.0, 1.0 - np.exp(-(t - 2e-6) / 0.6e-6)) * 40e-6
+    waves["q_n"] = -envelope * np.cos(phase - math.radians(90.0 + second))
+    figures = measure.oscillation(waves)
+    assert figures["phase_departure_deg"] == pytest.approx(-1.5, abs=0.05)
+
+
+def test_an_n_pin_that_is_not_inverted_is_reported():
+    assert measure.oscillation(oscillator_waves(n_sign=1.0))["inversion_error_pct"] == pytest.approx(200.0, rel=1e-2)
+
+
+def test_startup_time_of_a_known_envelope():
+    # within 5 % of final once exp(-(t - 2 us)/0.6 us) < 0.05, at 3.80 us
+    figures = measure.oscillation(oscillator_waves())
+    assert figures["startup_us"] == pytest.approx(1e6 * (2e-6 + 0.6e-6 * math.log(20)), abs=0.12)
+
+
+def test_third_harmonic_sets_thd():
+    assert measure.oscillation(oscillator_waves(third=0.02))["thd_pct"] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_no_oscillation_gives_no_figure():
+    waves = oscillator_waves(amp=0.0)
+    waves["i_p"] = 1e-9 * np.sin(2 * math.pi * FO * waves["time"])
+    assert measure.oscillation(waves) is None
+
+
+# ----------------------------------------------------------------------------
+# Supply spur
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level_db", [30.0, 46.0])
+def test_spur_rejection_of_known_sidebands(level_db):
+    t = np.arange(0, 20e-6, 0.2e-9)
+    side = 10 ** (-level_db / 20)
+    phase = 2 * math.pi * FO * t
+    x = np.cos(phase) + side * np.cos(phase + 2 * math.pi * 1e6 * t) + 0.5 * side * np.cos(phase - 2 * math.pi * 1e6 * t)
+    assert measure.spur_rejection_db(t, x, 1e6, 12e-6, 20e-6, 0.25e-9) == pytest.approx(level_db, abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Amplitude-loop step
+# ----------------------------------------------------------------------------
+
+def step_waves(first, second, overshoot_up, overshoot_down):
+    t = uneven_time(26e-6)
+    edges = (12e-6, 19e-6)
+    target = np.where(t < edges[0], 1.0, np.where(t < edges[1], first, second))
+    level = np.where(t < edges[0], 1.0, np.where(t < edges[1], first, second))
+    ring = np.zeros_like(t)
+    for edge, size, over in ((edges[0], first - 1.0, overshoot_up), (edges[1], second - first, overshoot_down)):
+        after = t >= edge
+        shape = 1 - np.exp(-(t[after] - edge) / 0.1e-6) + over * np.sin(math.pi * np.clip((t[after] - edge) / 4e-6, 0, 1))
+        ring[after] += size * (shape - 1)
+    envelope = 40e-6 * (level + ring)
+    return {"time": t, "i_p": envelope * np.cos(2 * math.pi * FO * t), "target": 10e-6 * target}
+
+
+@pytest.mark.parametrize("up,down", [(0.05, 0.12), (0.12, 0.05)])
+def test_loop_step_reports_the_worse_overshoot(up, down):
+    figures = measure.loop_step(step_waves(1.1, 0.99, up, down))
+    assert figures["overshoot_pct"] == pytest.approx(100 * max(up, down), abs=1.5)
+
+
+def test_loop_step_that_does_not_follow_the_target_gives_no_figure():
+    waves = step_waves(1.1, 0.99, 0.0, 0.0)
+    waves["i_p"] = 40e-6 * np.cos(2 * math.pi * FO * waves["time"])
+    assert measure.loop_step(waves) is None
+
+
+# ----------------------------------------------------------------------------
+# Tuning
+# ----------------------------------------------------------------------------
+
+def tuning_waves(freq, ratio):
+    t = uneven_time(6e-6)
+    phase = 2 * math.pi * freq * t
+    return {"time": t, "i_p": 40e-6 * np.cos(phase), "q_p": ratio * 40e-6 * np.sin(phase)}
+
+
+@pytest.mark.parametrize("low,high", [(0.9, 1.04), (1.04, 0.9)])
+def test_tuning_ratio_shift_is_the_worse_end(low, high):
+    figures = measure.tuning({1: tuning_waves(4e6, low), 6: tuning_waves(10e6, 1.0), 15: tuning_waves(15e6, high)})
+    assert figures["fo_low_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["fo_high_mhz"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["i2_i1_shift_pct"] == pytest.approx(10.0, rel=1e-2)
+
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["garbled.dat", "headless.dat", "empty.dat", "missing.dat"])
+def test_bad_waveform_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(os.path.join(CASES, name))
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "osc"],
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
