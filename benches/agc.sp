@@ -54,7 +54,8 @@ if tb > ta
   if code > 15
     let code = 15
   end
-  echo "fo6_mhz = $&fo6" 
+  let fo6_mhz = fo6/1e6
+  echo "fo6_mhz = $&fo6_mhz"
 end
 set code = $&code
 let bit3 = floor(code/8)

@@ -106,3 +106,56 @@ The design values of the interface are these.
 I1 is the x1+ current of gm1 into n2, and I2 = If. Because n2 integrates I1,
 I2 lags I1 by 90 deg. The I pins and idet_i pass through a replica of the copy
 stage that makes the Q pins and idet_q, so that the two paths lag alike.
+
+4 Copy stage
+============
+
+The subcircuit shaqo_copy (circuits/copy.sp) turns a signal current S, split
+into two class-AB halves, into three bidirectional class-A outputs. The
+follower feeds it with its two output-device currents (S = If), and gm1 feeds
+a replica of it with its two pair currents (S = I1), so that the Q and I paths
+carry the same lag. Its port order is vdd vss pos_p neg_n out_p out_n det vbnc
+vbpc.
+
+Each input is held by a low-voltage cascoded diode and takes a quiescent
+current of 17 uA plus or minus S/2. The feeding block must supply both halves
+with the same quiescent current, because any difference appears as a DC
+current at every output. The ports are listed below.
+
++-------+-----------+------------------------------------------------------------+
+| Port  | Direction | Function                                                   |
++=======+===========+============================================================+
+| pos_p | input     | Diode-connected PMOS (source at vdd, cascode at vbpc). The |
+|       |           | feeder sinks 17 uA + S/2 out of the pin with a cascoded    |
+|       |           | NMOS. The pin sits near vdd - 0.9 V.                       |
++-------+-----------+------------------------------------------------------------+
+| neg_n | input     | Diode-connected NMOS (source at vss, cascode at vbnc). The |
+|       |           | feeder sources 17 uA - S/2 into the pin with a cascoded    |
+|       |           | PMOS. The pin sits near 0.85 V.                            |
++-------+-----------+------------------------------------------------------------+
+| out_p | output    | I(out_p) = +2 S, 34 uA quiescent in each side              |
++-------+-----------+------------------------------------------------------------+
+| out_n | output    | I(out_n) = -2 S, 34 uA quiescent in each side, through an  |
+|       |           | internal cross stage                                       |
++-------+-----------+------------------------------------------------------------+
+| det   | output    | I(det) = +S, 17 uA quiescent in each side                  |
++-------+-----------+------------------------------------------------------------+
+| vbnc  | bias      | NMOS cascode gates, about 1.25 V                           |
++-------+-----------+------------------------------------------------------------+
+| vbpc  | bias      | PMOS cascode gates, about vdd - 1.35 V                     |
++-------+-----------+------------------------------------------------------------+
+
+Every output follows the rules of section 1 for pin voltages from 1.3 V to
+2.0 V. The stage draws 136 uA from vdd besides the 17 uA that the feeder sinks
+from pos_p. The table below gives its transfer at the typical corner with ideal
+17 uA feeds and every output held at 1.5 V.
+
++--------+-----------+------------------+
+| Output | Gain      | Lag at 10 MHz    |
++========+===========+==================+
+| out_p  | +2.005    | 0.95 deg         |
++--------+-----------+------------------+
+| out_n  | -2.015    | 1.78 deg         |
++--------+-----------+------------------+
+| det    | +1.003    | 0.99 deg         |
++--------+-----------+------------------+

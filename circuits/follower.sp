@@ -1,0 +1,118 @@
+* ----------------------------------------------------------------------------
+* follower.sp  f-terminal follower with z, zc and Q copies
+* ----------------------------------------------------------------------------
+
+.subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* ib1 input and x2 feed to the PMOS level shift
+* Wide and long, so the plain feed keeps its Vdsat near 0.2 V below gate_n.
+Xp_ib_ref    ib1        ib1    vdd        vdd        sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_ib_feed   gate_n     ib1    vdd        vdd        sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+* sink for the NMOS level shift, mirrored from the M2 branch
+Xn_sink_ref  shift_d    shift_d vss       vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_sink      gate_p     shift_d vss       vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* ----------------------------------------------------------------------------
+* Translinear loop M1 to M4
+* ----------------------------------------------------------------------------
+
+* The NMOS devices cannot match one another, because M3 works 0.9 V higher above
+* its bulk than M1. M1 and M2 are sized instead so that Vgs1 equals Vsg4 and
+* Vsg2 equals Vgs3 at 17 uA, which puts f at vcm with 17 uA in M3 and M4.
+Xn_m1        vdd        vcm    gate_p     vss        sg13_hv_nmos w=2.3u l=0.5u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+Xp_m2        shift_d    vcm    gate_n     gate_n     sg13_hv_pmos w=1.27u l=0.5u ng=1 ad=0.4318p as=0.4318p pd=3.22u ps=3.22u
+
+* output pair, equal transconductance parameter, so If stays linear
+Xn_m3        top        gate_n f          vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_m4        bot        gate_p f          f          sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ----------------------------------------------------------------------------
+* First mirror stage (I3 at top, I4 at bot)
+* ----------------------------------------------------------------------------
+
+* top diode, PMOS unit 4u/0.4u with low-voltage cascode
+Xp_top_ref   top_x      top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* bot diode, NMOS unit 2u/0.45u with long cascode
+Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* top copies: cross, z1, copy stage
+Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_top_cp    top_cp_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_top_cp_c  copy_neg   vbpc   top_cp_x   top_cp_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* bot copies: cross, z1, copy stage
+Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_bot_cp    bot_cp_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_bot_cp_c  copy_pos   vbnc   bot_cp_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* ----------------------------------------------------------------------------
+* Cross stage for zc and z2 (I3 at cross_n, I4 at cross_p)
+* ----------------------------------------------------------------------------
+
+* These two nodes carry only their reference, zc and z2, to keep zc fast.
+Xn_crn_ref   crn_x      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_crn_rcas  cross_n    vbnc   crn_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_crp_ref   crp_x      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_crp_rcas  cross_p    vbpc   crp_x      crp_x      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* zc
+Xp_zc        zc_px      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_zc_c      zc         vbpc   zc_px      zc_px      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_zc        zc_nx      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_zc_c      zc         vbnc   zc_nx      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* z2
+Xp_z2        z2_px      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_z2_c      z2         vbpc   z2_px      z2_px      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_z2        z2_nx      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_z2_c      z2         vbnc   z2_nx      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* ----------------------------------------------------------------------------
+* Q and detector outputs
+* ----------------------------------------------------------------------------
+
+Xcopy        vdd vss copy_pos copy_neg q_p q_n idet_q vbnc vbpc shaqo_copy
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Xcw_gate_n   gate_n     vss    cparasitic c=3f
+Xcw_gate_p   gate_p     vss    cparasitic c=3f
+Xcw_shift_d  shift_d    vss    cparasitic c=2f
+Xcw_top      top        vss    cparasitic c=4f
+Xcw_top_x    top_x      vss    cparasitic c=1f
+Xcw_bot      bot        vss    cparasitic c=4f
+Xcw_bot_x    bot_x      vss    cparasitic c=1f
+Xcw_top_cr_x top_cr_x   vss    cparasitic c=1f
+Xcw_top_z1_x top_z1_x   vss    cparasitic c=1f
+Xcw_top_cp_x top_cp_x   vss    cparasitic c=1f
+Xcw_bot_cr_x bot_cr_x   vss    cparasitic c=1f
+Xcw_bot_z1_x bot_z1_x   vss    cparasitic c=1f
+Xcw_bot_cp_x bot_cp_x   vss    cparasitic c=1f
+Xcw_cross_n  cross_n    vss    cparasitic c=3f
+Xcw_crn_x    crn_x      vss    cparasitic c=1f
+Xcw_cross_p  cross_p    vss    cparasitic c=3f
+Xcw_crp_x    crp_x      vss    cparasitic c=1f
+Xcw_zc_px    zc_px      vss    cparasitic c=1f
+Xcw_zc_nx    zc_nx      vss    cparasitic c=1f
+Xcw_z2_px    z2_px      vss    cparasitic c=1f
+Xcw_z2_nx    z2_nx      vss    cparasitic c=1f
+Xcw_copy_pos copy_pos   vss    cparasitic c=5f
+Xcw_copy_neg copy_neg   vss    cparasitic c=5f
+
+.ends shaqo_follower
