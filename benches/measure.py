@@ -173,6 +173,7 @@ def spur_rejection_db(t, x, tone, start, stop, step):
 
 WINDOW = 4e-6          # steady window at the end of a run
 LEAST_UA = 2.0         # smaller than this is no oscillation
+RAMP = 1e-6            # supply ramp of the benches
 
 
 def steady(waves, name, window=WINDOW):
@@ -221,10 +222,8 @@ def oscillation(waves):
     if settled is not None:
         figures["startup_us"] = settled * 1e6
     if "v1" in {key.lower() for key in waves}:
-        seed = column(waves, "v1")
-        start = 1.5e-6
-        if start + 1 / freq < t[-1]:
-            figures["seed_mv"] = abs(fourier(t, seed - np.mean(seed[t > start]), freq, start + 1 / freq, 1)[0]) * 1e3
+        # V1 over the first period after the supply ramp
+        figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, RAMP + 1 / freq, 1)[0]) * 1e3
     return figures
 
 

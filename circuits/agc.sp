@@ -1,0 +1,202 @@
+* ----------------------------------------------------------------------------
+* agc.sp  amplitude detector, integrator and proportional copy
+* ----------------------------------------------------------------------------
+
+.subckt shaqo_agc vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc
+
+* ============================================================================
+* Scaled bias from iota
+* ============================================================================
+
+* receiving diode, 20 fingers of 0.5 uA
+XPi       iota    iota    vdd     vdd     sg13_hv_pmos w=40u l=2u ng=20
++ ad=7.6p as=8.2p pd=47.6u ps=52.2u
+* rectifier replica, OTA tails and converter reference, 2, 2, 2 and 1 fingers
+XPq       rq      iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPot1     so1     iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPot2     so2     iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPvc      vc      iota    vdd     vdd     sg13_hv_pmos w=2u l=2u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* converter tail, 21 fingers, sets the integrator range to 1.05 iota
+XPct      ct      iota    vdd     vdd     sg13_hv_pmos w=42u l=2u ng=21
++ ad=8.28p as=8.28p pd=52.28u ps=52.28u
+
+* ============================================================================
+* Rectifier
+* ============================================================================
+
+* Replica stack. 1 uA through copies of the rectifier devices sets their gate
+* biases, so each rectifier pair idles at 1 uA with its pin near 1.66 V.
+XRn       rq      rq      rqm     vss     sg13_hv_nmos w=20u l=0.5u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XRp       vbp_r   vbp_r   rqm     rqm     sg13_hv_pmos w=40u l=0.5u ng=8
++ ad=7.6p as=9.1p pd=43.04u ps=53.64u
+* long diode holds vbp_r near 1.1 V, the pin rest point less one Vsg
+XRb       vbp_r   vbp_r   vss     vss     sg13_hv_nmos w=0.5u l=6u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCrq      rq      vss     cap_cmim w=13u l=13u
+XCrb      vbp_r   vss     cap_cmim w=13u l=13u
+
+* Class-AB common-gate pairs, PMOS in own wells to match the replica.
+* Current out of a pin comes through the NMOS from dp, current into a pin
+* leaves through the PMOS into dn. Wide devices keep the pin within about
+* 0.15 V of its rest point at 20 uA.
+XKni      dp      rq      idet_i  vss     sg13_hv_nmos w=20u l=0.5u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XKpi      dn      vbp_r   idet_i  idet_i  sg13_hv_pmos w=40u l=0.5u ng=8
++ ad=7.6p as=9.1p pd=43.04u ps=53.64u
+XKnq      dp      rq      idet_q  vss     sg13_hv_nmos w=20u l=0.5u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XKpq      dn      vbp_r   idet_q  idet_q  sg13_hv_pmos w=40u l=0.5u ng=8
++ ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* ============================================================================
+* Full-wave sum
+* ============================================================================
+
+* positive halves, diode of four fingers, one-finger cascoded copy
+XDn       dn      dn      vss     vss     sg13_hv_nmos w=20u l=1u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XDno      dno     dn      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XDnoc     ds      vbnc    dno     vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* negative halves, PMOS diode of four fingers, folded back through d3
+XDp       dp      dp      vdd     vdd     sg13_hv_pmos w=40u l=1u ng=4
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XDpo      dpo     dp      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDpoc     d3      vbpc    dpo     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XD3       d3      d3      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XD3o      d3o     d3      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XD3oc     ds      vbnc    d3o     vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* sum diode carries (|idet_i| + |idet_q|) / 4
+XDs       ds      ds      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* ============================================================================
+* Detector filter
+* ============================================================================
+
+* Two RC sections on the sum diode's gate, poles near 3 MHz. Averaging the
+* gate voltage instead of the current errs by under 0.3 % at this ripple.
+XR1       ds      f1      vss     rppd w=0.5u l=96u
+XC1       vdd     f1      cap_cmim w=26u l=26u
+XR2       f1      f2      vss     rppd w=0.5u l=192u
+XC2       vdd     f2      cap_cmim w=26u l=26u
+
+* ============================================================================
+* Proportional term
+* ============================================================================
+
+* detector / 4 pushed into the ib3 net, 0.49 of Ib3c at the target
+XPp       ib3add  f2      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* ============================================================================
+* Error voltages
+* ============================================================================
+
+* detector / 4 into 40 kohm
+XPd       vdc     f2      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XPdc      vd      vbpc    vdc     vdd     sg13_hv_pmos w=10u l=0.5u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XRd       vd      vss     vss     rppd w=1u l=154u
+* third pole near 8 MHz for the fo residue of unequal half-wave lags
+XCd       vd      vss     cap_cmim w=18u l=18u
+
+* target / 2 into 51 kohm, 4/pi times the detector resistor
+XPt       itarget itarget vdd     vdd     sg13_hv_pmos w=8u l=2u ng=4
++ ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XPto      vtc     itarget vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPtoc     vt      vbpc    vtc     vdd     sg13_hv_pmos w=4u l=0.5u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XRt       vt      vss     vss     rppd w=1u l=196u
+XCt       vt      vss     cap_cmim w=13u l=13u
+
+* ============================================================================
+* Integrator
+* ============================================================================
+
+* PMOS pair at 0.26 V in weak inversion, degenerated by 190 kohm to about
+* 7.4 uS with a linear range near 0.19 V
+XMo1      no1     vd      so1     vdd     sg13_hv_pmos w=40u l=1u ng=4
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMo2      vint    vt      so2     vdd     sg13_hv_pmos w=40u l=1u ng=4
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XRdeg     so1     so2     vss     rppd w=0.5u l=365u
+XMl1      no1     no1     vss     vss     sg13_hv_nmos w=2u l=2u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMl2      vint    no1     vss     vss     sg13_hv_nmos w=2u l=2u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The OTA output swings only from 0 V to the pair's source, near 1.4 V, so
+* the state cannot wind up far beyond either end of the converter range.
+XCint     vint    vss     cap_cmim w=56u l=56u
+
+* ============================================================================
+* Converter and clamp
+* ============================================================================
+
+* PMOS pair steers the converter tail, so the loop current is bounded by
+* 0 and 1.05 iota whatever vint does. Vov near 0.42 V spreads its range over
+* 0.1 V to 1.3 V, about the OTA's own output swing.
+XMc1      cd      vint    ct      vdd     sg13_hv_pmos w=4.6u l=2u ng=1
++ ad=1.564p as=1.564p pd=9.88u ps=9.88u
+XMc2      vss     vc      ct      vdd     sg13_hv_pmos w=4.6u l=2u ng=1
++ ad=1.564p as=1.564p pd=9.88u ps=9.88u
+* reference near 0.7 V, the middle of that swing
+XNvc      vc      vc      vss     vss     sg13_hv_nmos w=0.6u l=1u ng=1
++ ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* wide-swing mirror into ib3add
+XNcc      cd      vbnc    ncd     vss     sg13_hv_nmos w=10u l=1u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XNcd      ncd     cd      vss     vss     sg13_hv_nmos w=10u l=2u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XNo       nco     cd      vss     vss     sg13_hv_nmos w=10u l=2u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XNoc      ib3add  vbnc    nco     vss     sg13_hv_nmos w=10u l=1u ng=2
++ ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* ============================================================================
+* Wire loads
+* ============================================================================
+
+Xcw_rq     rq      vss     cparasitic c=4f
+Xcw_rqm    rqm     vss     cparasitic c=1f
+Xcw_vbp_r  vbp_r   vss     cparasitic c=4f
+Xcw_so1    so1     vss     cparasitic c=1f
+Xcw_so2    so2     vss     cparasitic c=1f
+Xcw_vc     vc      vss     cparasitic c=2f
+Xcw_ct     ct      vss     cparasitic c=2f
+Xcw_dn     dn      vss     cparasitic c=4f
+Xcw_dp     dp      vss     cparasitic c=4f
+Xcw_dno    dno     vss     cparasitic c=1f
+Xcw_dpo    dpo     vss     cparasitic c=1f
+Xcw_d3     d3      vss     cparasitic c=2f
+Xcw_d3o    d3o     vss     cparasitic c=1f
+Xcw_ds     ds      vss     cparasitic c=3f
+Xcw_f1     f1      vss     cparasitic c=2f
+Xcw_f2     f2      vss     cparasitic c=4f
+Xcw_vdc    vdc     vss     cparasitic c=1f
+Xcw_vd     vd      vss     cparasitic c=2f
+Xcw_vtc    vtc     vss     cparasitic c=1f
+Xcw_vt     vt      vss     cparasitic c=2f
+Xcw_no1    no1     vss     cparasitic c=1f
+Xcw_vint   vint    vss     cparasitic c=3f
+Xcw_cd     cd      vss     cparasitic c=2f
+Xcw_ncd    ncd     vss     cparasitic c=1f
+Xcw_nco    nco     vss     cparasitic c=1f
+
+.ends shaqo_agc
