@@ -68,7 +68,7 @@ def rising_crossings(t, x, start, stop):
     return tt[index] + share * (tt[index + 1] - tt[index])
 
 
-def frequency(t, x, start, stop, least=8):
+def frequency(t, x, start, stop, least=4):
     """Mean frequency over whole periods between rising zero crossings."""
     edges = rising_crossings(t, x, start, stop)
     if len(edges) < least:
@@ -221,7 +221,11 @@ def oscillation(waves):
     }
     if settled is not None:
         figures["startup_us"] = settled * 1e6
-    if "v1" in {key.lower() for key in waves}:
+    names = {key.lower() for key in waves}
+    if {"i_loop", "i_prop", "i_ib3"} <= names:
+        mean = lambda name: np.mean(column(waves, name)[window])
+        figures["loop_share_pct"] = 100 * (mean("i_loop") - mean("i_prop")) / mean("i_ib3")
+    if "v1" in names:
         # V1 over the first period after the supply ramp
         figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, RAMP + 1 / freq, 1)[0]) * 1e3
     return figures

@@ -8,6 +8,11 @@ Xdut vdd 0 iref s3 s2 s1 s0 i_p i_n q_p q_n shaqo
 .control
 save i(vmip) i(vmin) i(vmqp) i(vmqn) i(vdd) v(vdd) v(xdut.n1) v(xdut.vcm)
 
+* The loop's output and proportional devices, and gm2's ib3 diode, by their
+* schematic names: the loop's share of Ib3 is printed for the record.
+save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xpp.nsg13_hv_pmos[ids]
+save @n.xdut.xcore.xgm2.xpref.nsg13_hv_pmos[ids]
+
 * ----------------------------------------------------------------------------
 * Code 6, then the code that the square-root law puts nearest 10 MHz
 * ----------------------------------------------------------------------------
@@ -63,9 +68,12 @@ let q_n = i(vmqn)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)
 let v1 = v(xdut.n1) - v(xdut.vcm)
+let i_loop = abs(@n.xdut.xagc.xnoc.nsg13_hv_nmos[ids])
+let i_prop = abs(@n.xdut.xagc.xpp.nsg13_hv_pmos[ids])
+let i_ib3 = abs(@n.xdut.xcore.xgm2.xpref.nsg13_hv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat i_p i_n q_p q_n i_vdd v_vdd v1
+wrdata osc.dat i_p i_n q_p q_n i_vdd v_vdd v1 i_loop i_prop i_ib3
 echo "code = $code"
 .endc
 .end

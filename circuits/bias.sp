@@ -136,9 +136,10 @@ XCcm      vcm     vss     cap_cmim w=37u l=37u
 * Unscaled part of ib3
 * ============================================================================
 
-* Four units, about 6.7 uA, cancel the proportional term of the loop at the
-* target amplitude. The parallel switches turn it off at N = 0.
-XN3u      n3u     vg_f    vss     vss     sg13_hv_nmos w=24u l=3u ng=4
+* Four target units, about 6.7 uA, cancel the proportional term of the loop
+* at the target amplitude. They copy the clamped target, so the cancellation
+* shrinks with it at low codes. The parallel switches turn it off at N = 0.
+XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=24u l=3u ng=4
 + ad=4.56p as=6.36p pd=25.52u ps=38.12u
 XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=24u l=1u ng=4
 + ad=4.56p as=6.36p pd=25.52u ps=38.12u

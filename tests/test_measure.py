@@ -119,6 +119,14 @@ def test_startup_time_of_a_known_envelope():
     assert figures["startup_us"] == pytest.approx(1e6 * (2e-6 + 0.6e-6 * math.log(20)), abs=0.12)
 
 
+@pytest.mark.parametrize("loop,prop,share", [(10e-6, 6e-6, 20.0), (6e-6, 10e-6, -20.0)])
+def test_loop_share_is_net_loop_current_over_ib3(loop, prop, share):
+    waves = oscillator_waves()
+    waves.update(i_loop=np.full_like(waves["time"], loop), i_prop=np.full_like(waves["time"], prop),
+                 i_ib3=np.full_like(waves["time"], 20e-6))
+    assert measure.oscillation(waves)["loop_share_pct"] == pytest.approx(share)
+
+
 def test_third_harmonic_sets_thd():
     assert measure.oscillation(oscillator_waves(third=0.02))["thd_pct"] == pytest.approx(2.0, rel=1e-2)
 
