@@ -6,7 +6,7 @@ CONFIG  := signoff/shaqo.toml
 CORNERS := tt ss_cold ff_hot
 BENCHES := osc tuning supply agc bias
 
-.PHONY: typ corners mc test blocks
+.PHONY: typ corners mc test blocks codes
 
 # Whole oscillator at the typical corner
 typ:
@@ -29,6 +29,10 @@ blocks:
 	@for bench in copies pairs detector; do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# The oscillator forced to codes 5 and 8 at tt
+codes:
+	signoff sim $(CONFIG) codes --corner tt
 
 # Measurement tests, then the whole sign-off
 test:

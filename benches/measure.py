@@ -224,7 +224,8 @@ def oscillation(waves):
     names = {key.lower() for key in waves}
     if {"i_loop", "i_prop", "i_ib3"} <= names:
         mean = lambda name: np.mean(column(waves, name)[window])
-        figures["loop_share_pct"] = 100 * (mean("i_loop") - mean("i_prop")) / mean("i_ib3")
+        figures["loop_share_pct"] = 100 * mean("i_loop") / mean("i_ib3")
+        figures["prop_share_pct"] = 100 * mean("i_prop") / mean("i_ib3")
     if "v1" in names:
         # V1 over the first period after the supply ramp
         figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, RAMP + 1 / freq, 1)[0]) * 1e3
@@ -301,6 +302,15 @@ def tuning(waves_by_code):
     return figures
 
 
+def forced_codes(waves_by_code):
+    """The osc figures at each forced code, named with the code."""
+    figures = {}
+    for code, waves in waves_by_code.items():
+        found = oscillation(waves) or {}
+        figures.update({f"{name}_{code}": value for name, value in found.items()})
+    return figures
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -311,14 +321,16 @@ def show(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("osc", "agc", "supply", "tuning"):
-        print("usage: measure.py osc|agc|supply|tuning (reads $SIGNOFF_DIR)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("osc", "agc", "supply", "tuning", "codes"):
+        print("usage: measure.py osc|agc|supply|tuning|codes (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     bench = argv[1]
     try:
         if bench == "tuning":
             figures = tuning({code: read_waves(os.path.join(folder, f"tuning{code}.dat")) for code in (1, 6, 15)})
+        elif bench == "codes":
+            figures = forced_codes({code: read_waves(os.path.join(folder, f"codes{code}.dat")) for code in (5, 8)})
         else:
             waves = read_waves(os.path.join(folder, f"{bench}.dat"))
             figures = {"osc": oscillation, "agc": loop_step, "supply": supply_spur}[bench](waves)

@@ -118,13 +118,13 @@ XCv       vcas    vss     cap_cmim w=18u l=18u
 * Common-mode level
 * ============================================================================
 
-* 5 uA into 300 kohm gives 1.5 V, and the replica diode on top matches the
+* 5 uA into 267 kohm gives 1.35 V, and the replica diode on top matches the
 * follower
 XPcm      vgate   vgp_r   vdd     vdd     sg13_hv_pmos w=6u l=2u ng=3
 + ad=1.44p as=1.44p pd=9.44u ps=9.44u
 XMrep     vgate   vgate   vr      vss     sg13_hv_nmos w=20u l=1u ng=4
 + ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XRcm      vr      vss     vss     rppd w=0.5u l=577u
+XRcm      vr      vss     vss     rppd w=0.5u l=512u
 * follower at the replica's density, wide for a low output resistance
 XMcf      vdd     vgate   vcm     vss     sg13_hv_nmos w=20u l=1u ng=4
 + ad=3.8p as=5.3p pd=21.52u ps=32.12u
@@ -272,12 +272,13 @@ XO4c      iota    vbnc    o4      vss     sg13_hv_nmos w=40u l=1u ng=20
 * Amplitude target with low-code clamp
 * ============================================================================
 
-* Target = min(Ia, Ib) x 6. Ia is one reference unit and Ib is eight output
-* fingers (4 uA at N = 6), so the clamp is idle from N = 3 up.
+* Target = min(Ia, Ib) x 6. Ia is one reference unit and Ib is five output
+* fingers (2.5 uA at N = 6), so the clamp holds I1 near 0.6 of the gm1 tail
+* at codes 1 to 3 and is idle from code 4 up.
 XPta      ty      vgp_r   vdd     vdd     sg13_hv_pmos w=2u l=2u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNtb      ty      nmt     vss     vss     sg13_hv_nmos w=16u l=2u ng=8
-+ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XNtb      ty      nmt     vss     vss     sg13_hv_nmos w=10u l=2u ng=5
++ ad=2.2p as=2.2p pd=14.2u ps=14.2u
 * excess Ia - Ib, when positive
 XNtx      ty      ty      vss     vss     sg13_hv_nmos w=6u l=3u ng=1
 + ad=2.04p as=2.04p pd=12.68u ps=12.68u

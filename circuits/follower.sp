@@ -8,24 +8,25 @@
 * Bias
 * ----------------------------------------------------------------------------
 
-* ib1 input and x2 feed to the PMOS level shift
+* ib1 input, x2 feeds to the string and to the sink's diode
 * Wide and long, so the plain feed keeps its Vdsat near 0.2 V below gate_n.
 Xp_ib_ref    ib1        ib1    vdd        vdd        sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_ib_feed   gate_n     ib1    vdd        vdd        sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xp_ib_sink   sink_d     ib1    vdd        vdd        sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
-* sink for the NMOS level shift, mirrored from the M2 branch
-Xn_sink_ref  shift_d    shift_d vss       vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_sink      gate_p     shift_d vss       vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* plain sink of the string
+Xn_sink_ref  sink_d     sink_d vss        vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_sink      gate_p     sink_d vss        vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------
 * Translinear loop M1 to M4
 * ----------------------------------------------------------------------------
 
-* The NMOS devices cannot match one another, because M3 works 0.9 V higher above
-* its bulk than M1. M1 and M2 are sized instead so that Vgs1 equals Vsg4 and
-* Vsg2 equals Vgs3 at 17 uA, which puts f at vcm with 17 uA in M3 and M4.
-Xn_m1        vdd        vcm    gate_p     vss        sg13_hv_nmos w=2.3u l=0.5u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
-Xp_m2        shift_d    vcm    gate_n     gate_n     sg13_hv_pmos w=1.27u l=0.5u ng=1 ad=0.4318p as=0.4318p pd=3.22u ps=3.22u
+* M1 and M2 are diodes from vcm, copies of M3 and M4 at the same source and
+* bulk voltages, so the quiescent current of M3 and M4 tracks Ib1 at every
+* corner. vcm takes only the difference of the two feeds.
+Xn_m1        gate_n     gate_n vcm        vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_m2        gate_p     gate_p vcm        vcm        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output pair, equal transconductance parameter, so If stays linear
 Xn_m3        top        gate_n f          vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -93,7 +94,7 @@ Xcopy        vdd vss copy_pos copy_neg q_p q_n idet_q vbnc vbpc shaqo_copy
 
 Xcw_gate_n   gate_n     vss    cparasitic c=3f
 Xcw_gate_p   gate_p     vss    cparasitic c=3f
-Xcw_shift_d  shift_d    vss    cparasitic c=2f
+Xcw_sink_d   sink_d     vss    cparasitic c=2f
 Xcw_top      top        vss    cparasitic c=4f
 Xcw_top_x    top_x      vss    cparasitic c=1f
 Xcw_bot      bot        vss    cparasitic c=4f

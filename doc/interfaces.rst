@@ -16,7 +16,8 @@ positive when it flows out of the pin that carries it.
 Every signal current output is a bidirectional class-A copy: a cascoded PMOS
 source and a cascoded NMOS sink that carry the same quiescent current, so the
 pin carries no DC current. Each such output must stay in saturation for pin
-voltages from 1.3 V to 2.0 V.
+voltages from 1.25 V to 2.0 V, which covers the core nodes (vcm and 0.1 V
+either side) and the output pins.
 
 Bias currents cross between blocks as DC currents. The receiving block holds
 the pin with a diode-connected PMOS whose source is at vdd, and mirrors it. The
@@ -73,13 +74,13 @@ The design values of the interface are these.
 +--------------------+-----------------------------+----------------------------------+
 | Signal             | Value at N = 6              | Note                             |
 +====================+=============================+==================================+
-| vcm                | 1.50 V                      | made from the reference current  |
+| vcm                | 1.35 V                      | made from the reference current  |
 |                    |                             | in shaqo_bias, gate loads and    |
 |                    |                             | at most 2 uA DC                  |
 +--------------------+-----------------------------+----------------------------------+
-| vbnc               | about 1.25 V                | NMOS cascode gates; tracks N     |
+| vbnc               | about 1.29 V                | NMOS cascode gates; tracks N     |
 +--------------------+-----------------------------+----------------------------------+
-| vbpc               | about vdd - 1.35 V          | PMOS cascode gates; tracks N     |
+| vbpc               | about vdd - 1.37 V          | PMOS cascode gates; tracks N     |
 +--------------------+-----------------------------+----------------------------------+
 | ib1 pin            | 8.5 uA                      | follower mirrors x2 to Ib1       |
 +--------------------+-----------------------------+----------------------------------+

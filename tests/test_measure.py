@@ -119,12 +119,14 @@ def test_startup_time_of_a_known_envelope():
     assert figures["startup_us"] == pytest.approx(1e6 * (2e-6 + 0.6e-6 * math.log(20)), abs=0.12)
 
 
-@pytest.mark.parametrize("loop,prop,share", [(10e-6, 6e-6, 20.0), (6e-6, 10e-6, -20.0)])
-def test_loop_share_is_net_loop_current_over_ib3(loop, prop, share):
+@pytest.mark.parametrize("loop,prop", [(10e-6, 6e-6), (6e-6, 10e-6)])
+def test_loop_and_proportional_shares_of_ib3(loop, prop):
     waves = oscillator_waves()
     waves.update(i_loop=np.full_like(waves["time"], loop), i_prop=np.full_like(waves["time"], prop),
                  i_ib3=np.full_like(waves["time"], 20e-6))
-    assert measure.oscillation(waves)["loop_share_pct"] == pytest.approx(share)
+    figures = measure.oscillation(waves)
+    assert figures["loop_share_pct"] == pytest.approx(100 * loop / 20e-6)
+    assert figures["prop_share_pct"] == pytest.approx(100 * prop / 20e-6)
 
 
 def test_third_harmonic_sets_thd():
@@ -213,3 +215,10 @@ def test_command_fails_on_a_missing_file(tmp_path):
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def test_forced_codes_name_figures_by_code_and_skip_a_dead_one():
+    dead = oscillator_waves(amp=0.0)
+    figures = measure.forced_codes({5: oscillator_waves(amp=33e-6), 8: dead})
+    assert figures["i1_amp_ua_5"] == pytest.approx(33.0, rel=2e-3)
+    assert not any(name.endswith("_8") for name in figures)

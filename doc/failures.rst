@@ -1,0 +1,125 @@
+==========================
+Shaqo design failures
+==========================
+
+1 Failures met and mended
+=========================
+
+Each failure below was met in simulation at the typical corner, on the
+schematic, while the blocks were first drawn up. The cause and the fix are
+given for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - follower
+     - The quiescent current was 14.5 uA with a 2.2 uA offset in If. M3 loses
+       current at its 0.9 V drain voltage, and M1 and M3 sit at different
+       source-to-bulk voltages.
+     - M1 and M2 sized so that Vgs1 equals Vsg4 and Vsg2 equals Vgs3 at
+       17 uA. The offset is now 0.13 uA.
+   * - copy stage
+     - The out_n gain was 1.05 % high. With minimum-length NMOS cascodes the
+       mirror drains differed by 15 mV.
+     - NMOS cascodes of 8 um by 0.9 um, which gives 0.76 %.
+   * - bias
+     - Every current stayed at zero at power-up. The cascode bias was made
+       from the filtered copies, which themselves need it.
+     - The reference and cascode biases come from an unfiltered copy of the
+       input gate.
+   * - bias
+     - Settling took 2.1 us to 2.5 us. The start-up timer opened the filter
+       switch at 2.1 us, and its slow edge left 2.7 mV on the filter.
+     - Twice the timer current, a smaller timer capacitor, three inverters
+       and a half-size dummy switch. The bias bench gives 1.66 us.
+   * - bias
+     - A code change moved the biases by 0.5 % for about 1 us, through Cgd of
+       the DAC switches into the filter capacitor.
+     - A current-steering DAC, whose unit drains never move.
+   * - bias
+     - vcm settled slowly, behind a 0.5 pF capacitor on the 300 kohm
+       replica node.
+     - Capacitor removed.
+   * - amplitude loop
+     - The detector pins sat at 2.0 V to 2.23 V, above the 2.0 V that the
+       copy outputs need. PMOS body effect in the rectifier.
+     - Rectifier PMOS and their replica in their own wells. The pins now sit
+       at 1.53 V to 1.84 V.
+   * - amplitude loop
+     - The integrator slewed too slowly. Its OTA pair in strong inversion gave
+       3.4 uS.
+     - A wider pair in weak inversion.
+   * - amplitude loop
+     - The low clamp left 2 uA in the loop output, because the converter range
+       did not match the OTA swing.
+     - Converter Vov of 0.42 V and a 0.7 V reference.
+   * - amplitude loop
+     - The detector rippled 0.5 % at fo. The negative half-wave path has one
+       more mirror than the positive one, so their lags differ.
+     - Second filter pole moved to 1 pF, plus an 8 MHz pole on the detector
+       node.
+   * - bias and loop
+     - At code 1 the oscillator ran at 1.16 MHz with hard limiting. The part
+       of ib3 that cancels the proportional term was a fixed copy of iref,
+       while the proportional term follows the clamped target, so gm2 stayed
+       far above the condition.
+     - The cancelling part is now a copy of the clamped target. Code 1 runs
+       at 2.44 MHz (tuning bench, tt, schematic). Its I2/I1 is still off, see
+       section 2.
+   * - follower
+     - I2/I1 was 0.909 at ss_cold and 1.057 at ff_hot (osc bench, whole
+       sign-off run, schematic). M1 and M2 were source followers from vcm
+       whose Vgs had to match M4 and M3 of the other type, so the quiescent
+       current of M3 and M4 moved apart at the corners (18.6 uA and 10.9 uA
+       at ss_cold, copies bench).
+     - M1 and M2 are now diodes from vcm, copies of M3 and M4 at the same
+       source voltage, fed by Ib1 from above and below. I2/I1 is 0.997 at
+       ss_cold, 1.012 at tt and 1.023 at ff_hot (osc bench, schematic, one
+       attempt).
+   * - bias
+     - The supply spur was 30.1 dB at ss_cold (whole sign-off run), then
+       37.5 dB after the follower change (supply bench). vcm was 1.61 V there,
+       so the follower's plain feed from vdd had 0.13 V across it at 3.0 V
+       and Ib1 followed the supply tone: fo moved 18 kHz peak for 10 mV.
+     - vcm lowered to 1.35 V at tt (1.44 V at ss_cold) by a shorter rppd in
+       its generator. The spur is 42.7 dB at ss_cold, 45.0 dB at tt and
+       45.0 dB at ff_hot (supply bench, schematic, second attempt).
+   * - benches
+     - A parameter named ln shadowed the PSP model's ln() function, and the
+       symbols < and > in a control block were read as redirection.
+     - Parameter renamed; lt and gt in control blocks.
+
+2 Limits not met
+================
+
+The limits below are missed in the runs named. Each stays in
+signoff/pending with its reason until it is met. An attempt is a design change
+aimed at the limit, with the run that judged it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Row
+     - Best figure
+     - Attempts
+   * - phase_error_mismatch
+     - 5.25 deg worst of 20 samples, 5 outside 2 deg (osc bench, tt, 20
+       fixed-seed samples, schematic)
+     - None yet. The copy stages were sized for speed first, and the zc copy
+       lags 1.89 deg at 10 MHz (copies bench, tt).
+   * - tuning_ratio (own row)
+     - I2/I1 moves 47 % at code 1 and 8 % at code 15 against code 6
+       (tuning bench, tt, schematic)
+     - 1: the ib3 cancellation made to follow the clamped target. Code 1 went
+       from 1.16 MHz to 2.44 MHz, but I2/I1 stayed at 2.0 there. 2: the
+       target clamp lowered from about 1.0 to 0.6 of the gm1 tail at codes
+       1 to 3, because at code 1 the target asked for 8.8 uA peak from an
+       8.7 uA tail. I2/I1 at code 1 fell to 1.49 and fo rose to 3.28 MHz.
+       What is left comes from the pairs running in weak inversion at code 1
+       while the follower's output devices do not, so gmf and gm1 stop
+       tracking.
