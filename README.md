@@ -1,0 +1,128 @@
+# Shaqo
+
+Shaqo is a 10 MHz quadrature sine source with current outputs, for on-die
+power-delivery impedance monitoring in a processor. It feeds I and Q
+excitation currents to the chip's scaling injector (i_p, q_p) and inverted
+copies to the lock-in as references (i_n, q_n). It is built on IHP SG13G2 with
+the kit's sg13_hv MOS at 3.3 V (3.0 V to 3.6 V, -40 C to 125 C).
+
+The oscillator is the third-order loop of one MCCFTA with three grounded
+cap_cmim capacitors ("Mixed-Mode Third-Order Quadrature Oscillator Based on
+Single MCCFTA", Sections 2 and 3). The oscillation condition is
+gm2 = gm1 C3/C1 and the frequency is w0 = sqrt(gm1/(C1 C2 Rf)), with Rf the
+follower's input resistance. A 4-bit scale code moves every bias together, so
+fo goes as the square root of the code while the condition and I2/I1 hold. An
+amplitude loop holds I1 at 40 uA peak.
+
+## 1 Block diagram
+
+```
+            iref (10 uA)        scale3..scale0
+                 |                  |
+          +------v------------------v------+
+          | shaqo_bias: low-voltage input, |
+          | filtered reference, DAC x N,   |--- vcm, vbnc, vbpc
+          | fixed-ratio mirrors            |
+          +--+--------+--------+-------+---+
+             |ib1     |ib2     |ib3    |itarget, iota
+   +---------v--------v--------v--+  +-v-------------------+
+   | shaqo_core                   |  | shaqo_agc           |
+   |  follower   gm1      gm2     |<-|  I and Q rectifier  |
+   |  (Rf)       (x1+-)   (x2)    |  |  two-pole filter    |-- ib3 add
+   |  C1 ------- C2 ------ C3     |->|  integrating OTA    |
+   |  shaqo_copy stages           |  |  proportional copy  |
+   +--+------+------+------+------+  +---------------------+
+      |i_p   |i_n   |q_p   |q_n    (each into 1 kohm and 2 pF to vdd/2)
+```
+
+The blocks are hand-written SPICE subcircuits under circuits/, one a file.
+Their ports, signs and levels are given in doc/interfaces.rst.
+
+| File | Subcircuit | Function |
+|---|---|---|
+| circuits/shaqo.sp | shaqo | Top level |
+| circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (3.01 pF each) |
+| circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies |
+| circuits/copy.sp | shaqo_copy | Output copy stage, shared by the I and Q pins so their lags match |
+| circuits/gm1.sp | shaqo_gm1 | PMOS pair with x1+, x1-, the I pins and the detector copy |
+| circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
+| circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
+| circuits/agc.sp | shaqo_agc | Rectifier, filter, integrating OTA and proportional copy |
+
+The top-level pins are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.0 V to 3.6 V |
+| iref | input | 10 uA into the pin, which is held near 0.33 V |
+| scale3..scale0 | input | Scale code N, CMOS at vdd. N = 0 turns the biases off, N = 1 to 15 scale them by N/6 |
+| i_p, i_n | output | +I1 and -I1, 40 uA peak, positive out of the pin |
+| q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
+
+## 2 Results
+
+The table gives each figure of the specification as measured so far. Every
+figure comes from the schematic (transistors with estimated wire loads, no
+layout yet), from a run of the named bench with `signoff sim
+signoff/shaqo.toml BENCH --corner tt` at the typical corner (tt, 3.3 V, 27 C),
+at the code that the bench found nearest 10 MHz.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| oscillation_typ (fo) | 9 to 11 MHz | 10.34 MHz at code 6 | osc |
+| startup | at most 10 us | 7.2 us | osc |
+| i1_amplitude | 32 to 48 uA | 42.4 uA | osc |
+| i2_to_i1 | 0.95 to 1.05 | 1.012 | osc |
+| thd | at most 3 % | 0.77 % | osc |
+| phase_error | at most 2 deg | 0.69 deg | osc |
+| power | at most 5 mW | 3.14 mW | osc |
+| tuning_low, tuning_high | at most 9 MHz, at least 11 MHz | 3.28 MHz, 16.19 MHz | tuning |
+| supply_spur | at least 40 dB | 45.0 dB | supply |
+| amplitude_loop | at most 20 % | 0.29 % | agc |
+| bias_startup | at most 2 us | 1.63 us | bias |
+
+Rows still open, at the other corners and under mismatch, are listed in
+signoff/pending with their reasons, and doc/failures.rst keeps the attempts
+at each missed limit.
+
+## 3 Use
+
+The project needs these tools, which the machine provides: ngspice 45, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off command. signoff runs every bench at each
+corner and under mismatch, holds each figure to its limit and prints a verdict
+as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list.
+
+    make typ       # the whole oscillator at tt: fo, I1 and I2 amplitude, phase error, THD
+    make test      # the measurement tests, then the whole sign-off
+
+`make corners` runs every bench at every corner, `make mc` runs the osc bench
+with 20 fixed-seed mismatch samples, and `make blocks` runs the block benches.
+CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+
+## 4 Benches
+
+Every bench is a plain ngspice deck under benches/. The shared stimulus in
+benches/harness.sp ramps vdd from 0 V in 1 us, drives iref from a 10 uA source
+with 10 Mohm and 1 pF beside it (all three returning to vdd, so a supply tone
+reaches iref as it would on the chip), drives the scale pins through 1 kohm,
+and loads each output with 1 kohm and 2 pF to vdd/2 through a 10 ohm source.
+No bench sets an initial condition, so oscillation starts from the ramp alone.
+The benches that judge rows at the setting nearest 10 MHz run code 6 first,
+predict the nearest code from fo going as the square root of the code, and
+rerun there.
+
+| Bench | Figures |
+|---|---|
+| osc | fo_mhz, startup_us, i1_amp_ua, i2_i1_ratio, thd_pct, phase_error_deg, power_mw, and for the record the code, seed_mv, loop_share_pct, phase_departure_deg and inversion_error_pct |
+| tuning | fo and I2/I1 at codes 1, 6 and 15 |
+| supply | spur_rejection_db with 20 mVpp at 1 MHz on vdd |
+| agc | overshoot_pct, the worse of a +10 % and a -10 % step of the loop's target alone |
+| bias | settle_us and the iref pin voltage |
+| copies, pairs, detector | block figures: Rf, gm1, gm2, each copy's gain and lag at 10 MHz, detector ripple and loop range |
+
+benches/measure.py reads the waveforms that a deck writes and prints the
+oscillator's figures. Amplitude and phase are those of the fundamental over a
+whole number of periods, THD counts harmonics 2 to 10, and the spur comes from
+a Blackman-Harris spectrum over 8 us. Its tests are in tests/.
