@@ -272,13 +272,13 @@ XO4c      iota    vbnc    o4      vss     sg13_hv_nmos w=40u l=1u ng=20
 * Amplitude target with low-code clamp
 * ============================================================================
 
-* Target = min(Ia, Ib) x 6. Ia is one reference unit and Ib is five output
-* fingers (2.5 uA at N = 6), so the clamp holds I1 near 0.6 of the gm1 tail
-* at codes 1 to 3 and is idle from code 4 up.
+* Target = min(Ia, Ib) x 6. Ia is one reference unit and Ib is seven output
+* fingers (3.5 uA at N = 6), so the clamp is idle from code 3 up and holds the
+* internal I1 at 0.8 of the gm1 tail at code 1.
 XPta      ty      vgp_r   vdd     vdd     sg13_hv_pmos w=2u l=2u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNtb      ty      nmt     vss     vss     sg13_hv_nmos w=10u l=2u ng=5
-+ ad=2.2p as=2.2p pd=14.2u ps=14.2u
+XNtb      ty      nmt     vss     vss     sg13_hv_nmos w=14u l=2u ng=7
++ ad=2.96p as=2.96p pd=18.96u ps=18.96u
 * excess Ia - Ib, when positive
 XNtx      ty      ty      vss     vss     sg13_hv_nmos w=6u l=3u ng=1
 + ad=2.04p as=2.04p pd=12.68u ps=12.68u

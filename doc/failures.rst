@@ -108,18 +108,29 @@ aimed at the limit, with the run that judged it.
      - Best figure
      - Attempts
    * - phase_error_mismatch
-     - 5.25 deg worst of 20 samples, 5 outside 2 deg (osc bench, tt, 20
-       fixed-seed samples, schematic)
-     - None yet. The copy stages were sized for speed first, and the zc copy
-       lags 1.89 deg at 10 MHz (copies bench, tt).
+     - 4.78 deg worst of 20 samples, 7 outside 2 deg (osc bench, tt, 20
+       fixed-seed samples, schematic, whole sign-off run)
+     - Analysis: the copies bench under the same 20 samples gives a zc gain
+       sigma of 3.2 %. A zc gain error e leaves a conductance e/Rf on n2 that
+       turns I2 by about 1.1 e rad, so zc alone accounts for about 2 deg
+       sigma. Its mirror devices are 0.9 um2 to 1.6 um2, sized for a pole near
+       600 MHz. 1: every first-stage and cross-stage mirror device of the
+       follower at twice its width and length. The zc gain sigma halved to
+       1.6 %, but zc then lagged 5.5 deg and q_p 4.4 deg against 2.0 deg on
+       the I side, which unbalances the I and Q paths (copies bench, tt,
+       schematic). Scaling only the copies and not their references moved
+       the zc gain to 0.76. Both were undone. The next attempt must scale the
+       I side replica with them, or use degeneration.
    * - tuning_ratio (own row)
-     - I2/I1 moves 47 % at code 1 and 8 % at code 15 against code 6
-       (tuning bench, tt, schematic)
+     - I2/I1 moves 80 % at code 1 and 8 % at code 15 against code 6 as
+       built; the best seen was 47 % at code 1 (tuning bench, tt, schematic)
      - 1: the ib3 cancellation made to follow the clamped target. Code 1 went
        from 1.16 MHz to 2.44 MHz, but I2/I1 stayed at 2.0 there. 2: the
-       target clamp lowered from about 1.0 to 0.6 of the gm1 tail at codes
-       1 to 3, because at code 1 the target asked for 8.8 uA peak from an
-       8.7 uA tail. I2/I1 at code 1 fell to 1.49 and fo rose to 3.28 MHz.
-       What is left comes from the pairs running in weak inversion at code 1
-       while the follower's output devices do not, so gmf and gm1 stop
-       tracking.
+       target clamp lowered to 0.6 of the gm1 tail at codes 1 to 3, because
+       at code 1 the target asked for 8.8 uA peak from an 8.7 uA tail. I2/I1
+       at code 1 fell to 1.49, but the clamp then acted at code 3, where a
+       cold part with small capacitors needs the full 40 uA. 3: the clamp
+       set at 0.8 of the tail at code 1 and idle from code 3 up, which is
+       kept. I2/I1 at code 1 is 1.83. What is left comes from the pairs
+       running in weak inversion at code 1 while the follower's output
+       devices do not, so gmf and gm1 stop tracking.

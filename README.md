@@ -98,7 +98,8 @@ every failing item is on the pending list.
     make test      # the measurement tests, then the whole sign-off
 
 `make corners` runs every bench at every corner, `make mc` runs the osc bench
-with 20 fixed-seed mismatch samples, and `make blocks` runs the block benches.
+with 20 fixed-seed mismatch samples, `make codes` runs the oscillator forced
+to codes 5 and 8, and `make blocks` runs the block benches.
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## 4 Benches
