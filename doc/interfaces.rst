@@ -141,22 +141,22 @@ current at every output. The ports are listed below.
 +-------+-----------+------------------------------------------------------------+
 | det   | output    | I(det) = +S, 17 uA quiescent in each side                  |
 +-------+-----------+------------------------------------------------------------+
-| vbnc  | bias      | NMOS cascode gates, about 1.25 V                           |
+| vbnc  | bias      | NMOS cascode gates, about 1.29 V                           |
 +-------+-----------+------------------------------------------------------------+
-| vbpc  | bias      | PMOS cascode gates, about vdd - 1.35 V                     |
+| vbpc  | bias      | PMOS cascode gates, about vdd - 1.37 V                     |
 +-------+-----------+------------------------------------------------------------+
 
-Every output follows the rules of section 1 for pin voltages from 1.3 V to
-2.0 V. The stage draws 136 uA from vdd besides the 17 uA that the feeder sinks
-from pos_p. The table below gives its transfer at the typical corner with ideal
-17 uA feeds and every output held at 1.5 V.
+Every output follows the rules of section 1. The stage draws 136 uA from vdd
+besides the 17 uA that the feeder sinks from pos_p. The table below gives its
+transfer as the follower feeds it, relative to If, from the copies bench at
+the typical corner (schematic, ideal bias sources).
 
 +--------+-----------+------------------+
 | Output | Gain      | Lag at 10 MHz    |
 +========+===========+==================+
-| out_p  | +2.005    | 0.95 deg         |
+| q_p    | +2.015    | 2.38 deg         |
 +--------+-----------+------------------+
-| out_n  | -2.015    | 1.78 deg         |
+| q_n    | -2.024    | 3.24 deg         |
 +--------+-----------+------------------+
-| det    | +1.003    | 0.99 deg         |
+| idet_q | +1.008    | 2.39 deg         |
 +--------+-----------+------------------+
