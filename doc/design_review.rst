@@ -83,8 +83,9 @@ project that covers each case.
 2 Second review of the plan
 ===========================
 
-A second reading of the plan and the specification gave five more cases. Each
-was checked against the circuit as built, with the shortest run that shows it.
+A second reading of the plan and the specification gave the cases below.
+Each was checked against the circuit as built, with the shortest run that
+shows it.
 
 .. list-table::
    :header-rows: 1

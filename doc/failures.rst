@@ -122,8 +122,10 @@ aimed at the limit, with the run that judged it.
        the zc gain to 0.76. Both were undone. The next attempt must scale the
        I side replica with them, or use degeneration.
    * - tuning_ratio (own row)
-     - I2/I1 moves 80 % at code 1 and 8 % at code 15 against code 6 as
-       built; the best seen was 47 % at code 1 (tuning bench, tt, schematic)
+     - I2/I1 moves 80 % at tt, 100 % at ss_cold and 53 % at ff_hot as
+       built, always at code 1 (tuning bench, whole sign-off run,
+       schematic); the best seen at tt was 47 % at code 1, with the clamp of
+       attempt 2 (tuning bench, tt, schematic)
      - 1: the ib3 cancellation made to follow the clamped target. Code 1 went
        from 1.16 MHz to 2.44 MHz, but I2/I1 stayed at 2.0 there. 2: the
        target clamp lowered to 0.6 of the gm1 tail at codes 1 to 3, because

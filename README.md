@@ -61,25 +61,36 @@ The top-level pins are listed below.
 
 ## 2 Results
 
-The table gives each figure of the specification as measured so far. Every
-figure comes from the schematic (transistors with estimated wire loads, no
-layout yet), from a run of the named bench with `signoff sim
-signoff/shaqo.toml BENCH --corner tt` at the typical corner (tt, 3.3 V, 27 C),
-at the code that the bench found nearest 10 MHz.
+The table gives each row of the specification as measured so far, from the
+whole sign-off run of 24 December 2026 (`make test`, which runs `signoff run
+signoff/shaqo.toml` on a clean clone). Every figure comes from the schematic
+(transistors with estimated wire loads, no layout yet) at the three corners of
+the specification: tt (3.3 V, 27 C), ss_cold and ff_hot. The benches that
+judge rows at the setting nearest 10 MHz found code 6 at each corner.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| oscillation_typ (fo) | 9 to 11 MHz | 10.34 MHz at code 6 | osc |
-| startup | at most 10 us | 7.2 us | osc |
-| i1_amplitude | 32 to 48 uA | 42.4 uA | osc |
-| i2_to_i1 | 0.95 to 1.05 | 1.012 | osc |
-| thd | at most 3 % | 0.77 % | osc |
-| phase_error | at most 2 deg | 0.69 deg | osc |
-| power | at most 5 mW | 3.14 mW | osc |
-| tuning_low, tuning_high | at most 9 MHz, at least 11 MHz | 3.28 MHz, 16.19 MHz | tuning |
-| supply_spur | at least 40 dB | 45.0 dB | supply |
-| amplitude_loop | at most 20 % | 0.29 % | agc |
-| bias_startup | at most 2 us | 1.63 us | bias |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| oscillation_typ, oscillation (fo) | 9 to 11 MHz | 10.34 MHz | 10.09 MHz | 10.05 MHz | osc |
+| startup | at most 10 us | 7.16 us | 7.53 us | 6.77 us | osc |
+| i1_amplitude | 32 to 48 uA | 42.4 uA | 44.0 uA | 40.9 uA | osc |
+| i2_to_i1 | 0.95 to 1.05 | 1.012 | 0.997 | 1.023 | osc |
+| thd | at most 3 % | 0.77 % | 0.72 % | 0.91 % | osc |
+| phase_error | at most 2 deg | 0.69 deg | 0.60 deg | 0.64 deg | osc |
+| phase_error_mismatch | at most 2 deg | 4.78 deg, missed | | | osc, 20 samples |
+| power | at most 5 mW | 3.14 mW | | | osc |
+| tuning_low | at most 9 MHz | 2.91 MHz | 2.63 MHz | 3.09 MHz | tuning |
+| tuning_high | at least 11 MHz | 16.19 MHz | 15.40 MHz | 15.61 MHz | tuning |
+| supply_spur | at least 40 dB | 45.0 dB | 42.7 dB | 45.0 dB | supply |
+| amplitude_loop | at most 20 % | 0.29 % | 0.23 % | 0.50 % | agc |
+| bias_startup | at most 2 us | 1.62 us | 1.89 us | 1.31 us | bias |
+| model_fo | at most 3 % | not built | | | model |
+| reference_inversion (own) | at most 5 % | 1.64 % | 1.47 % | 2.24 % | osc |
+| tuning_ratio (own) | at most 5 % | 80 %, missed | 100 %, missed | 53 %, missed | tuning |
+
+phase_error_mismatch is the worst of 20 fixed-seed mismatch samples at tt; 7
+of them are above 2 deg. tuning_ratio is the larger shift of I2/I1 at codes 1
+and 15 from its value at code 6; I2/I1 at code 1 is 1.83 at tt and 1.99 at
+ss_cold, while codes 6 and 15 stay within 0.90 to 1.02.
 
 Rows still open, at the other corners and under mismatch, are listed in
 signoff/pending with their reasons, and doc/failures.rst keeps the attempts
