@@ -25,8 +25,8 @@ project that covers each case.
      - serious
      - The target is an unscaled copy of iref, clamped at low codes to a
        fraction of the scaled tail current.
-     - Row i1_amplitude. The osc run forced to codes 5 and 8 is not made yet
-       (listed in signoff/pending).
+     - Row i1_amplitude. The codes bench forces codes 5 and 8 (make codes);
+       its run at tt, under runs/, gives I1 of 42.6 uA and 42.0 uA.
    * - R2
      - The Q pins carried a copy lag that the I pins did not, and the
        follower's mirror could not be both fast and matched.
@@ -119,8 +119,11 @@ shows it.
      - The codes nearest 10 MHz reach 3 to 11 at the crossings of the ranges,
        where a clamp set for codes 5 to 8 limits I1.
      - The target clamp is idle from code 3 up.
-     - Osc runs at -40 C with small capacitors and at 125 C with large ones
-       are not made yet. Still open, listed.
+     - Own rows crossing_ff_cold_* and crossing_ss_hot_*: the osc bench at
+       ff_hot run at -40 C and at ss_cold run at 125 C picks codes 4 and 11,
+       with fo 10.79 MHz and 9.87 MHz and I1 42.4 uA and 42.1 uA, so the
+       clamp stays idle. I2/I1 misses there (1.090 and 0.887, schematic,
+       runs/crossings.md). Still open, listed.
    * - S5
      - The lock-in reference pins and the sign of quadrature were never
        checked.

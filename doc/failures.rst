@@ -92,6 +92,16 @@ given for each.
      - A parameter named ln shadowed the PSP model's ln() function, and the
        symbols < and > in a control block were read as redirection.
      - Parameter renamed; lt and gt in control blocks.
+   * - benches
+     - The osc bench ran fast MOS with small capacitors at -40 C at code 3,
+       where code 4 is nearer 10 MHz: 9.03 MHz, I2/I1 1.164, THD 8.90 %
+       (osc bench, ff_hot at -40 C, schematic). It predicted the code from fo
+       going as the square root of the code, which fails at low codes, where
+       fo falls faster.
+     - The bench now runs 7 us at the predicted code and at its neighbour
+       towards 10 MHz, and keeps the code whose fo is nearest 10 MHz before
+       its 20 us run. The same run gives code 4 and 10.79 MHz; tt stays at
+       code 6.
 
 2 Limits not met
 ================
@@ -136,3 +146,23 @@ aimed at the limit, with the run that judged it.
        kept. I2/I1 at code 1 is 1.83. What is left comes from the pairs
        running in weak inversion at code 1 while the follower's output
        devices do not, so gmf and gm1 stop tracking.
+   * - crossing_ff_cold_i2_i1 (own row)
+     - I2/I1 1.090 at code 4, 10.79 MHz (osc bench, ff_hot at -40 C,
+       schematic, 2026-12-25)
+     - No attempt aimed at this row yet. Analysis, not yet checked by a block
+       bench: the pair carries a 20 uA internal peak from a 34 uA tail there
+       and compresses (THD 2.33 %), and its Vov of 0.25 V leaves strong
+       inversion before the follower's 0.33 V, so gm1 falls below gmf. This
+       is the mechanism of tuning_ratio, whose three attempts are above.
+       Larger pair Vov or degeneration, or a larger copy gain so that the
+       internal peak is smaller, are the candidates; each moves the gm1 and
+       gm2 budgets.
+   * - crossing_ss_hot_i2_i1 (own row)
+     - I2/I1 0.887 at code 11, 9.87 MHz (osc bench, ss_cold at 125 C,
+       schematic, 2026-12-25)
+     - No attempt aimed at this row yet. gmf/gm1 is about 0.79 there, the
+       square of I2/I1. Analysis, not yet checked by a block bench: the
+       follower's short devices at the higher Vov lose more gm to mobility
+       loss at the larger currents than the pair does. The same candidates as
+       for crossing_ff_cold_i2_i1 apply, with the follower and the pair at
+       one inversion level.

@@ -92,6 +92,14 @@ of them are above 2 deg. tuning_ratio is the larger shift of I2/I1 at codes 1
 and 15 from its value at code 6; I2/I1 at code 1 is 1.83 at tt and 1.99 at
 ss_cold, while codes 6 and 15 stay within 0.90 to 1.02.
 
+Own rows crossing_ff_cold_* and crossing_ss_hot_* run the osc bench at the
+crossings of the code range: ff_hot's fast MOS and small capacitors at -40 C,
+and ss_cold's slow MOS and large capacitors at 125 C. Their runs of 25
+December 2026 (osc bench, schematic, runs/crossings.md) pick codes 4 and 11,
+with fo 10.79 MHz and 9.87 MHz, I1 42.4 uA and 42.1 uA, THD 2.33 % and
+0.48 %. I2/I1 is 1.090 and 0.887 there, outside 0.95 to 1.05, the same
+drift with code as tuning_ratio's.
+
 Rows still open, at the other corners and under mismatch, are listed in
 signoff/pending with their reasons, and doc/failures.rst keeps the attempts
 at each missed limit.
@@ -122,8 +130,9 @@ reaches iref as it would on the chip), drives the scale pins through 1 kohm,
 and loads each output with 1 kohm and 2 pF to vdd/2 through a 10 ohm source.
 No bench sets an initial condition, so oscillation starts from the ramp alone.
 The benches that judge rows at the setting nearest 10 MHz run code 6 first,
-predict the nearest code from fo going as the square root of the code, and
-rerun there.
+predict the nearest code from fo going as the square root of the code, run
+7 us at that code and at its neighbour towards 10 MHz, keep the code whose fo
+is nearest 10 MHz, and make their 20 us run there.
 
 | Bench | Figures |
 |---|---|
