@@ -101,7 +101,9 @@ given for each.
      - The bench now runs 7 us at the predicted code and at its neighbour
        towards 10 MHz, and keeps the code whose fo is nearest 10 MHz before
        its 20 us run. The same run gives code 4 and 10.79 MHz; tt stays at
-       code 6.
+       code 6. The supply and agc benches carried their own copies of the
+       old search; the three now include one, benches/nearest.sp (supply and
+       agc at tt keep code 6, 45.0 dB and 0.29 %).
 
 2 Limits not met
 ================

@@ -129,10 +129,11 @@ with 10 Mohm and 1 pF beside it (all three returning to vdd, so a supply tone
 reaches iref as it would on the chip), drives the scale pins through 1 kohm,
 and loads each output with 1 kohm and 2 pF to vdd/2 through a 10 ohm source.
 No bench sets an initial condition, so oscillation starts from the ramp alone.
-The benches that judge rows at the setting nearest 10 MHz run code 6 first,
-predict the nearest code from fo going as the square root of the code, run
-7 us at that code and at its neighbour towards 10 MHz, keep the code whose fo
-is nearest 10 MHz, and make their 20 us run there.
+The benches that judge rows at the setting nearest 10 MHz (osc, supply and
+agc) share one search, benches/nearest.sp: it runs code 6 first, predicts the
+nearest code from fo going as the square root of the code, runs 7 us at that
+code and at its neighbour towards 10 MHz, and keeps the code whose fo is
+nearest 10 MHz, where the bench makes its own run.
 
 | Bench | Figures |
 |---|---|
