@@ -21,12 +21,13 @@ project that covers each case.
      - Covered by
    * - R1
      - The amplitude target scaled with the code, so the codes nearest 10 MHz
-       at ss and ff gave I1 of 33 uA and 53 uA.
+       at ss and ff gave I1 of 33 uA and 53 uA (the review's estimate).
      - serious
      - The target is an unscaled copy of iref, clamped at low codes to a
        fraction of the scaled tail current.
      - Row i1_amplitude. The codes bench forces codes 5 and 8 (make codes);
-       its run at tt, under runs/, gives I1 of 42.6 uA and 42.0 uA.
+       its run at tt on the schematic, under runs/, gives I1 of 42.6 uA and
+       42.0 uA.
    * - R2
      - The Q pins carried a copy lag that the I pins did not, and the
        follower's mirror could not be both fast and matched.
@@ -97,11 +98,14 @@ shows it.
      - Covered by, and state
    * - S1
      - The supply tone enters iref through the source's 1 pF and alone gives
-       sidebands near -36 dBc.
+       sidebands near -36 dBc (the review's estimate).
      - The benches return the reference source, its 10 Mohm and its 1 pF to
        vdd. shaqo_bias filters the reference with 200 kohm and 5 pF, shorted
        by a start-up timer until about 1.6 us, so settling stays within 2 us.
-     - Row supply_spur and the ib2 ripple of the bias bench. Fixed.
+     - Row supply_spur and the ib2 ripple of the bias bench. Fixed: 42.7 dB
+       to 45.0 dB and settling of 1.31 us to 1.89 us at the three corners
+       (supply and bias benches, whole sign-off run of 24 December 2026,
+       schematic).
    * - S2
      - The proportional term uses up the Ib3 range, so the loop sits at its
        clamp and a target step moves nothing.

@@ -54,7 +54,7 @@ The top-level pins are listed below.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 3.0 V to 3.6 V |
-| iref | input | 10 uA into the pin, which is held near 0.33 V |
+| iref | input | 10 uA into the pin, which is held near 0.33 V (bias bench, tt, schematic) |
 | scale3..scale0 | input | Scale code N, CMOS at vdd. N = 0 turns the biases off, N = 1 to 15 scale them by N/6 |
 | i_p, i_n | output | +I1 and -I1, 40 uA peak, positive out of the pin |
 | q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
@@ -87,8 +87,8 @@ judge rows at the setting nearest 10 MHz found code 6 at each corner.
 | reference_inversion (own) | at most 5 % | 1.64 % | 1.47 % | 2.24 % | osc |
 | tuning_ratio (own) | at most 5 % | 80 %, missed | 100 %, missed | 53 %, missed | tuning |
 
-phase_error_mismatch is the worst of 20 fixed-seed mismatch samples at tt; 7
-of them are above 2 deg. tuning_ratio is the larger shift of I2/I1 at codes 1
+In the same run, phase_error_mismatch is the worst of 20 fixed-seed mismatch
+samples at tt; 7 of them are above 2 deg. tuning_ratio is the larger shift of I2/I1 at codes 1
 and 15 from its value at code 6; I2/I1 at code 1 is 1.83 at tt and 1.99 at
 ss_cold, while codes 6 and 15 stay within 0.90 to 1.02.
 
