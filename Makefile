@@ -3,26 +3,25 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/shaqo.toml
-CORNERS := tt ss_cold ff_hot
 BENCHES := osc tuning supply agc bias
 
 .PHONY: typ corners mc test blocks codes
 
-# Whole oscillator at the typical corner
+# Whole oscillator at the typical corner, one run: no mismatch samples, and
+# the crossing rows' temperatures replaced by the corner's 27 C
 typ:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27
 
-# Every bench at every corner
+# Every bench at the corners of its rows, the crossing runs included, without
+# mismatch samples
 corners:
-	@for corner in $(CORNERS); do \
-	    for bench in $(BENCHES); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	    done; \
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --samples 0 || exit 1; \
 	done
 
 # Fixed-seed mismatch run of the oscillator at tt
 mc:
-	signoff sim $(CONFIG) osc --corner tt --samples 20
+	signoff sim $(CONFIG) osc --corner tt --samples 20 --at temp=27
 
 # Block benches at the typical corner
 blocks:

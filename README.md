@@ -116,9 +116,10 @@ every failing item is on the pending list.
     make typ       # the whole oscillator at tt: fo, I1 and I2 amplitude, phase error, THD
     make test      # the measurement tests, then the whole sign-off
 
-`make corners` runs every bench at every corner, `make mc` runs the osc bench
-with 20 fixed-seed mismatch samples, `make codes` runs the oscillator forced
-to codes 5 and 8, and `make blocks` runs the block benches.
+`make corners` runs every bench at the corners of its rows, the crossing runs
+included and mismatch left out, `make mc` runs the osc bench at tt with 20
+fixed-seed mismatch samples, `make codes` runs the oscillator forced to codes
+5 and 8, and `make blocks` runs the block benches.
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## 4 Benches
