@@ -27,7 +27,7 @@ Cref   vdd  iref  1p
 * Scale pins
 * ----------------------------------------------------------------------------
 
-* A logic 1 follows the supply; 1 ns edges, 1 kohm drive
+* A logic 1 follows the supply ramp, driven through 1 kohm
 Vs3  s3d  0  PWL(0 0 {trise} {b3*vdd})
 Vs2  s2d  0  PWL(0 0 {trise} {b2*vdd})
 Vs1  s1d  0  PWL(0 0 {trise} {b1*vdd})
