@@ -42,7 +42,10 @@ Rs0       s0     scale0 1k
 * ============================================================================
 
 Xdut      vdd_dut 0 iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget iota
-+ vcm vbnc vbpc shaqo_bias
++ vcm vbnc vbpc hold shaqo_bias
+
+* gates of the three hold switches
+Chold     hold   0      40f
 
 * receiving PMOS diodes
 Vm1       l1     ib1    0

@@ -13,6 +13,8 @@ Vramp     vdd    0      PWL(0 0 1u {vdd})
 Vvcm      vcm    0      1.5
 Vbnc      vbnc   0      1.25
 Vbpc      vbpc   vdd    -1.35
+* integrator hold released
+Vhold     hold   0      0
 
 * ============================================================================
 * Stimulus
@@ -33,7 +35,7 @@ Vm3       ib3add ib3n   0
 XL3       ib3n   ib3n   vdd    vdd  sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Ifix      ib3n   0      PWL(0 0 1u 14.7u)
 
-Xdut      vdd 0 idet_i idet_q itarget iota ib3add vcm vbnc vbpc shaqo_agc
+Xdut      vdd 0 idet_i idet_q itarget iota ib3add vcm vbnc vbpc hold shaqo_agc
 
 .save v(idet_i) v(idet_q) v(xdut.vd) v(xdut.vt) v(xdut.vint) i(Vm3) i(Vramp)
 + @n.xdut.xds.nsg13_hv_pmos[ids] @n.xdut.xpp.nsg13_hv_pmos[ids]

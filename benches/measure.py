@@ -124,6 +124,11 @@ def lag_deg(lead, lag):
     return angle - 360.0 * math.ceil((angle - 180.0) / 360.0)
 
 
+def time_mean(t, x):
+    """Mean over time of a waveform sampled at uneven steps."""
+    return np.trapezoid(x, t) / (t[-1] - t[0])
+
+
 def thd_pct(harmonics):
     return 100.0 * math.sqrt(sum(abs(h) ** 2 for h in harmonics[1:])) / abs(harmonics[0])
 
@@ -174,6 +179,7 @@ def spur_rejection_db(t, x, tone, start, stop, step):
 WINDOW = 4e-6          # steady window at the end of a run
 LEAST_UA = 2.0         # smaller than this is no oscillation
 RAMP = 1e-6            # supply ramp of the benches
+PINS = ("i_p", "i_n", "q_p", "q_n")
 
 
 def steady(waves, name, window=WINDOW):
@@ -196,6 +202,7 @@ def oscillation(waves):
     stop, periods = t[-1], int(WINDOW * freq)
     pins = {name: fourier(t, column(waves, name), freq, stop, periods, 1)[0] for name in ("i_n", "q_p", "q_n")}
     i1, i2 = i_p[0], pins["q_p"]
+    window = t >= stop - periods / freq
 
     # Q must lag I by 90 deg on both pairs
     departures = [lag_deg(i1, i2) - 90.0, lag_deg(pins["i_n"], pins["q_n"]) - 90.0]
@@ -206,8 +213,11 @@ def oscillation(waves):
     settled = settle_time(middles, amplitudes, abs(i1), 0.05)
 
     supply = column(waves, "i_vdd")
-    window = t >= stop - periods / freq
-    power = np.trapezoid(column(waves, "v_vdd")[window] * supply[window], t[window]) / (periods / freq)
+    power = time_mean(t[window], column(waves, "v_vdd")[window] * supply[window])
+
+    # largest excursion of any pin over the whole run against its final amplitude
+    amplitudes = {"i_p": abs(i1), **{name: abs(value) for name, value in pins.items()}}
+    peak_ratio = max(startup_peak(t, column(waves, name), window, amplitudes[name]) for name in PINS)
 
     figures = {
         "fo_mhz": freq / 1e6,
@@ -218,18 +228,35 @@ def oscillation(waves):
         "phase_departure_deg": worst,
         "inversion_error_pct": 100 * inversion,
         "power_mw": abs(power) * 1e3,
+        "startup_peak_ratio": peak_ratio,
     }
     if settled is not None:
         figures["startup_us"] = settled * 1e6
     names = {key.lower() for key in waves}
     if {"i_loop", "i_prop", "i_ib3"} <= names:
-        mean = lambda name: np.mean(column(waves, name)[window])
+        mean = lambda name: time_mean(t[window], column(waves, name)[window])
         figures["loop_share_pct"] = 100 * mean("i_loop") / mean("i_ib3")
         figures["prop_share_pct"] = 100 * mean("i_prop") / mean("i_ib3")
     if "v1" in names:
-        # V1 over the first period after the supply ramp
-        figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, RAMP + 1 / freq, 1)[0]) * 1e3
+        # V1 over the first period after the hold on the signal nodes opens
+        start = release(t, column(waves, "hold")) if "hold" in names else RAMP
+        figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, start + 1 / freq, 1)[0]) * 1e3
     return figures
+
+
+def startup_peak(t, x, window, amplitude):
+    """Largest distance of x from its final mean, over its final amplitude."""
+    mean = time_mean(t[window], x[window])
+    return float(np.max(np.abs(x - mean))) / amplitude
+
+
+def release(t, hold):
+    """First time the hold signal falls below half its highest value."""
+    top = np.argmax(hold)
+    below = np.nonzero(hold[top:] < 0.5 * hold[top])[0]
+    if len(below) == 0:
+        raise MeasureError("the hold on the signal nodes never opens")
+    return t[top + below[0]]
 
 
 def loop_step(waves):

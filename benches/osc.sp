@@ -9,11 +9,14 @@ Xdut vdd 0 iref s3 s2 s1 s0 i_p i_n q_p q_n shaqo
 
 .control
 save i(vmip) i(vmin) i(vmqp) i(vmqn) i(vdd) v(vdd) v(xdut.n1) v(xdut.vcm)
+save v(xdut.hold)
 
-* The loop's output and proportional devices, and gm2's ib3 diode, by their
-* schematic names: the loop's share of Ib3 is printed for the record.
+* Ib3 is read from the devices of the bias and the loop that sink and source
+* the ib3 net, because the core is drawn and its devices are renumbered. The
+* fixed part, the target cancellation and the loop output sink, and the
+* proportional term sources.
+save @n.xdut.xbias.xo3c.nsg13_hv_nmos[ids] @n.xdut.xbias.xn3uc.nsg13_hv_nmos[ids]
 save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xpp.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xgm2.xpref.nsg13_hv_pmos[ids]
 
 * ----------------------------------------------------------------------------
 * Final run
@@ -27,12 +30,14 @@ let q_n = i(vmqn)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)
 let v1 = v(xdut.n1) - v(xdut.vcm)
+let hold = v(xdut.hold)
 let i_loop = abs(@n.xdut.xagc.xnoc.nsg13_hv_nmos[ids])
 let i_prop = abs(@n.xdut.xagc.xpp.nsg13_hv_pmos[ids])
-let i_ib3 = abs(@n.xdut.xcore.xgm2.xpref.nsg13_hv_pmos[ids])
+let i_fixed = abs(@n.xdut.xbias.xo3c.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xn3uc.nsg13_hv_nmos[ids])
+let i_ib3 = i_fixed + i_loop - i_prop
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat i_p i_n q_p q_n i_vdd v_vdd v1 i_loop i_prop i_ib3
+wrdata osc.dat i_p i_n q_p q_n i_vdd v_vdd v1 hold i_loop i_prop i_ib3
 echo "code = $code"
 .endc
 .end

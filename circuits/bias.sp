@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_bias vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3
-+ itarget iota vcm vbnc vbpc
++ itarget iota vcm vbnc vbpc hold
 
 * ============================================================================
 * Reference input
@@ -63,9 +63,11 @@ XRf       vg_a    vg_f    vss     rppd w=0.5u l=385u
 XCf       vg_f    vss     cap_cmim w=58u l=58u
 * Start-up bypass. The switch shorts the filter resistor until the timer node
 * crosses the first inverter's threshold, about 1.6 us after the ramp starts.
+* The same phase leaves the block as hold, which keeps the oscillator's
+* signal nodes at vcm until the biases have settled.
 * Three inverters give a sharp edge, and a half-size dummy on the inverted
 * phase cancels most of the charge the switch leaves on the filter.
-XMsw      vg_a    sw      vg_f    vss     sg13_hv_nmos w=0.6u l=0.5u ng=1
+XMsw      vg_a    hold    vg_f    vss     sg13_hv_nmos w=0.6u l=0.5u ng=1
 + ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMswd     vg_f    sw_n    vg_f    vss     sg13_hv_nmos w=0.3u l=0.5u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -82,9 +84,9 @@ XPi2      sw_n    tm_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNi2      sw_n    tm_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPi3      sw      sw_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
+XPi3      hold    sw_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNi3      sw      sw_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
+XNi3      hold    sw_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ============================================================================
@@ -139,10 +141,10 @@ XCcm      vcm     vss     cap_cmim w=37u l=37u
 * Four target units, about 6.7 uA, cancel the proportional term of the loop
 * at the target amplitude. They copy the clamped target, so the cancellation
 * shrinks with it at low codes. The parallel switches turn it off at N = 0.
-XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=24u l=3u ng=4
-+ ad=4.56p as=6.36p pd=25.52u ps=38.12u
-XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=24u l=1u ng=4
-+ ad=4.56p as=6.36p pd=25.52u ps=38.12u
+XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=18u l=3u ng=3
++ ad=4.32p as=4.32p pd=25.44u ps=25.44u
+XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=18u l=1u ng=3
++ ad=4.32p as=4.32p pd=25.44u ps=25.44u
 XS3u3     ib3     scale3  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XS3u2     ib3     scale2  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
@@ -309,7 +311,7 @@ Xcw_pb     pb      vss     cparasitic c=2f
 Xcw_vg_a   vg_a    vss     cparasitic c=3f
 Xcw_nf     nf      vss     cparasitic c=1f
 Xcw_vg_f   vg_f    vss     cparasitic c=10f
-Xcw_sw     sw      vss     cparasitic c=2f
+Xcw_hold   hold    vss     cparasitic c=4f
 Xcw_tm     tm      vss     cparasitic c=2f
 Xcw_tm_n   tm_n    vss     cparasitic c=1f
 Xcw_sw_n   sw_n    vss     cparasitic c=1f

@@ -5,17 +5,20 @@
 .include core.sp
 .include bias.sp
 .include agc.sp
+.include hold.sp
 
 .subckt shaqo vdd vss iref scale3 scale2 scale1 scale0 i_p i_n q_p q_n
 
 Xbias vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget iota vcm
-+ vbnc vbpc shaqo_bias
++ vbnc vbpc hold shaqo_bias
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
 + idet_q shaqo_core
 
+Xhold vss n1 n2 n3 vcm hold shaqo_hold
+
 * The loop's share of Ib3 is sunk from the same net as the fixed part.
-Xagc vdd vss idet_i idet_q itarget iota ib3 vcm vbnc vbpc shaqo_agc
+Xagc vdd vss idet_i idet_q itarget iota ib3 vcm vbnc vbpc hold shaqo_agc
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -29,6 +32,7 @@ Xcw_iota    iota    vss cparasitic c=10f
 Xcw_vcm     vcm     vss cparasitic c=20f
 Xcw_vbnc    vbnc    vss cparasitic c=20f
 Xcw_vbpc    vbpc    vss cparasitic c=20f
+Xcw_hold    hold    vss cparasitic c=15f
 Xcw_idet_i  idet_i  vss cparasitic c=10f
 Xcw_idet_q  idet_q  vss cparasitic c=10f
 

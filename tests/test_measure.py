@@ -129,6 +129,59 @@ def test_loop_and_proportional_shares_of_ib3(loop, prop):
     assert figures["prop_share_pct"] == pytest.approx(100 * prop / 20e-6)
 
 
+def test_shares_are_time_means_on_uneven_steps():
+    # dense steps in the first half of each period, where i_prop is high, so a
+    # plain mean of the samples would read about 37 %
+    edges = np.arange(0, 12e-6, 1 / FO)
+    t = np.unique(np.concatenate([np.concatenate((np.linspace(e, e + 0.5 / FO, 40, endpoint=False),
+                                                  np.linspace(e + 0.5 / FO, e + 1 / FO, 5, endpoint=False)))
+                                  for e in edges] + [[12e-6]]))
+    waves = oscillator_waves()
+    waves = {name: np.interp(t, waves["time"], value) for name, value in waves.items()}
+    i_prop = 6e-6 + 3e-6 * np.sin(2 * math.pi * FO * t)
+    waves.update(i_loop=np.full_like(t, 5e-6), i_prop=i_prop, i_ib3=np.full_like(t, 20e-6))
+    figures = measure.oscillation(waves)
+    assert figures["prop_share_pct"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_startup_peak_ratio_of_a_known_burst():
+    waves = oscillator_waves()
+    t = waves["time"]
+    burst = (t > 6.0e-6) & (t < 6.1e-6)
+    waves["q_p"] = waves["q_p"] + np.where(burst, 50e-6, 0.0)
+    # q_p reaches at most 40 uA of its own plus the 50 uA step
+    assert measure.oscillation(waves)["startup_peak_ratio"] == pytest.approx(2.25, abs=0.05)
+
+
+@pytest.mark.parametrize("on_i,on_q", [(1.6, 2.4), (2.4, 1.6)])
+def test_startup_peak_ratio_takes_the_worse_pin(on_i, on_q):
+    waves = oscillator_waves()
+    t = waves["time"]
+    # at 6 us i_p is at its crest and q_n crosses zero
+    spike = np.exp(-(((t - 6e-6) / 5e-9) ** 2))
+    waves["i_p"] = waves["i_p"] + (on_i - 1.0) * 40e-6 * spike
+    waves["q_n"] = waves["q_n"] + on_q * 40e-6 * spike
+    assert measure.oscillation(waves)["startup_peak_ratio"] == pytest.approx(max(on_i, on_q), abs=0.1)
+
+
+def test_startup_peak_ratio_needs_every_pin():
+    waves = oscillator_waves()
+    del waves["q_n"]
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(waves)
+
+
+def test_seed_is_read_after_the_hold_opens():
+    waves = oscillator_waves(on=0.0, tau=1e-9)
+    t = waves["time"]
+    waves["hold"] = np.where(t < 1.6e-6, 3.3, 0.0)
+    waves["v1"] = np.where(t < 1.6e-6, 0.0, 0.004) * np.cos(2 * math.pi * FO * t)
+    assert measure.oscillation(waves)["seed_mv"] == pytest.approx(4.0, rel=2e-2)
+    waves["hold"] = np.full_like(t, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(waves)
+
+
 def test_third_harmonic_sets_thd():
     assert measure.oscillation(oscillator_waves(third=0.02))["thd_pct"] == pytest.approx(2.0, rel=1e-2)
 
