@@ -58,29 +58,29 @@ XKpq      dn      vbp_r   idet_q  idet_q  sg13_hv_pmos w=40u l=0.5u ng=8
 * ============================================================================
 
 * positive halves, diode of four fingers, one-finger cascoded copy
-XDn       dn      dn      vss     vss     sg13_hv_nmos w=20u l=1u ng=4
+XDn       dn      dn      vss     vss     sg13_hv_nmos w=20u l=2u ng=4
 + ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XDno      dno     dn      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
+XDno      dno     dn      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XDnoc     ds      vbnc    dno     vss     sg13_hv_nmos w=5u l=0.5u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * negative halves, PMOS diode of four fingers, folded back through d3
-XDp       dp      dp      vdd     vdd     sg13_hv_pmos w=40u l=1u ng=4
+XDp       dp      dp      vdd     vdd     sg13_hv_pmos w=40u l=2u ng=4
 + ad=7.6p as=10.6p pd=41.52u ps=62.12u
-XDpo      dpo     dp      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=1
+XDpo      dpo     dp      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
 + ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XDpoc     d3      vbpc    dpo     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
 + ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XD3       d3      d3      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
+XD3       d3      d3      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XD3o      d3o     d3      vss     vss     sg13_hv_nmos w=5u l=1u ng=1
+XD3o      d3o     d3      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XD3oc     ds      vbnc    d3o     vss     sg13_hv_nmos w=5u l=0.5u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * sum diode carries (|idet_i| + |idet_q|) / 4
-XDs       ds      ds      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
+XDs       ds      ds      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=2
 + ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * ============================================================================
@@ -99,7 +99,7 @@ XC2       vdd     f2      cap_cmim w=26u l=26u
 * ============================================================================
 
 * detector / 4 pushed into the ib3 net, 0.49 of Ib3c at the target
-XPp       ib3add  f2      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
+XPp       ib3add  f2      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=2
 + ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * ============================================================================
@@ -107,7 +107,7 @@ XPp       ib3add  f2      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
 * ============================================================================
 
 * detector / 4 into 40 kohm
-XPd       vdc     f2      vdd     vdd     sg13_hv_pmos w=10u l=1u ng=2
+XPd       vdc     f2      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=2
 + ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XPdc      vd      vbpc    vdc     vdd     sg13_hv_pmos w=10u l=0.5u ng=2
 + ad=1.9p as=3.4p pd=10.76u ps=21.36u
