@@ -67,10 +67,10 @@ XCf       vg_f    vss     cap_cmim w=58u l=58u
 * signal nodes at vcm until the biases have settled.
 * Three inverters give a sharp edge, and a half-size dummy on the inverted
 * phase cancels most of the charge the switch leaves on the filter.
-XMsw      vg_a    hold    vg_f    vss     sg13_hv_nmos w=0.6u l=0.5u ng=1
-+ ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMswd     vg_f    sw_n    vg_f    vss     sg13_hv_nmos w=0.3u l=0.5u ng=1
-+ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMsw      vg_a    hold    vg_f    vss     sg13_hv_nmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMswd     vg_f    sw_n    vg_f    vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * timer current about 0.8 uA, half a PMOS unit
 XPtm      tm      vgp_r   vdd     vdd     sg13_hv_pmos w=2u l=4u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
