@@ -105,6 +105,44 @@ given for each.
        old search; the three now include one, benches/nearest.sp (supply and
        agc at tt keep code 6, 45.0 dB and 0.29 %).
 
+   * - bias and loop
+     - At power-up the pins burst to 5.7 times their final amplitude near
+       4 MHz for about 0.6 us (q_p 240 uA, osc bench, tt, schematic). The
+       signal nodes sat at 0 V while vcm rose only after the supply, so the
+       loop woke with about 1 V on each capacitor. The discharged integrator
+       also asked for its full loop current, so Ib3 started at 2.1 times the
+       condition.
+     - Three NMOS switches (shaqo_hold) hold n1, n2 and n3 at vcm, and a
+       fourth holds the integrator at 0 V, until the bias timer ends. The
+       integrator's sense is reversed, so at 0 V it asks for no loop current,
+       and the target cancellation of Ib3 is three target units instead of
+       four, so Ib3 starts at about 1.12 times the condition. Four runs of the
+       start-up at tt and ff_hot (oscdbg deck, schematic) led there: the
+       reversed integrator alone still gave q_p 215 uA (5.0 times), with the
+       node hold 81 uA (1.87 times), with three cancellation units 48 uA at
+       tt and 1.56 times at ff_hot, and with the integrator held 1.38 times at
+       ff_hot. The startup_peak_ratio row holds it at 1.5.
+   * - bias
+     - Settling took 2.07 us with ff MOS, bcs passives, 3.0 V and 125 C
+       (bias bench, crossings configuration, schematic). The 0.6 um bypass
+       switch left the filter capacitor 3.7 mV behind the reference when the
+       timer opened, and the 1 us filter pole took the rest.
+     - A 2 um bypass switch with a 1 um dummy. Settling is 1.56 us at tt,
+       1.82 us at ss_cold, 1.25 us at ff_hot and at most 1.65 us at the three
+       crossings (bias bench, schematic). The case stays a row of the
+       crossings configuration.
+   * - amplitude loop
+     - The detector's gain spread 3.05 % (sigma of the OTA input for fixed
+       I and Q currents, detector bench, 20 samples at tt, schematic). The
+       half-wave mirrors and the sum copies ran near weak inversion in 5 um
+       by 1 um fingers.
+     - Fingers of those nine devices lengthened to 2 um, which gives 1.6 %.
+       The ripple at the OTA input rose from 0.13 % to 0.24 %, and the step
+       overshoot is 0.19 % to 0.38 % at the three corners (agc bench).
+       Lengthening the target chain's devices (XPta2, XNtd, XNto, XN3u) gave
+       2.25 % instead of 2.9 % on itarget but slowed bias settling to 1.85 us
+       at tt, so it was undone.
+
 2 Limits not met
 ================
 
