@@ -76,6 +76,52 @@ else
   echo operating point out of range
 end
 
+* copy gains from two operating points 10 mV either side of vcm, and the
+* fixed sources against the tail, each normalized to 1
+let ratio_srcp = @n.xgm1.xpsrcp.nsg13_hv_pmos[ids]/@n.xgm1.xptail.nsg13_hv_pmos[ids]
+let ratio_srcn = @n.xgm1.xpsrcn.nsg13_hv_pmos[ids]/@n.xgm1.xptail.nsg13_hv_pmos[ids]
+let ratio_spos = @n.xgm1.xpspos.nsg13_hv_pmos[ids]/@n.xgm1.xptail.nsg13_hv_pmos[ids]*16/3
+let ratio_sneg = @n.xgm1.xpsneg.nsg13_hv_pmos[ids]/@n.xgm1.xptail.nsg13_hv_pmos[ids]*16/13
+set ratio_srcp = "$&ratio_srcp"
+set ratio_srcn = "$&ratio_srcn"
+set ratio_spos = "$&ratio_spos"
+set ratio_sneg = "$&ratio_sneg"
+foreach side 1 2
+  if $side eq 1
+    alter vsig1 dc = 10m
+  else
+    alter vsig1 dc = -10m
+  end
+  op
+  let m1 = @n.xgm1.xm1.nsg13_hv_pmos[ids]
+  let m2 = @n.xgm1.xm2.nsg13_hv_pmos[ids]
+  let xp = i(vxp1)
+  let xn = i(vxn1)
+  let fpos = @n.xgm1.xnfpos.nsg13_hv_nmos[ids]
+  let fneg = @n.xgm1.xnfneg.nsg13_hv_nmos[ids]
+  set m1_$side = "$&m1"
+  set m2_$side = "$&m2"
+  set xp_$side = "$&xp"
+  set xn_$side = "$&xn"
+  set fpos_$side = "$&fpos"
+  set fneg_$side = "$&fneg"
+end
+alter vsig1 dc = 0
+let dm1 = $m1_1 - $m1_2
+let dm2 = $m2_1 - $m2_2
+let gm1_xp_copy_gain   = abs(($xp_1 - $xp_2)/(2*dm1))
+let gm1_xn_copy_gain   = abs(($xn_1 - $xn_2)/(2*dm2))
+let gm1_fpos_copy_gain = abs(($fpos_1 - $fpos_2)/dm2)
+let gm1_fneg_copy_gain = abs(($fneg_1 - $fneg_2)/dm2)
+let gm1_srcp_ratio = $ratio_srcp
+let gm1_srcn_ratio = $ratio_srcn
+let gm1_spos_ratio = $ratio_spos
+let gm1_sneg_ratio = $ratio_sneg
+if abs(dm1) gt 1e-7 and abs(dm2) gt 1e-7
+  print gm1_xp_copy_gain gm1_xn_copy_gain gm1_fpos_copy_gain gm1_fneg_copy_gain
+  print gm1_srcp_ratio gm1_srcn_ratio gm1_spos_ratio gm1_sneg_ratio
+end
+
 * small-signal gm at low frequency
 ac lin 1 1k 1k
 let gm1_ms = real(i(vxp1))*1e3

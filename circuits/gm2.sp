@@ -29,8 +29,8 @@ XM2 drn2 inn tail tail sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76
 
 XNcas1 drn1  vbnc casd1 vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XNcas2 drn2  vbnc casd2 vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XNdio1 casd1 drn1 vss   vss sg13_hv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XNdio2 casd2 drn2 vss   vss sg13_hv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XNdio1 casd1 drn1 vss   vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XNdio2 casd2 drn2 vss   vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------
 * x2 output
@@ -39,7 +39,11 @@ XNdio2 casd2 drn2 vss   vss sg13_hv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4
 * twice the M1 current against a fixed four-unit source
 XPcasp xp   vbpc srcp srcp sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 XNcasp xp   vbnc snkp vss  sg13_hv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-XNoutp snkp drn1 vss vss   sg13_hv_nmos w=8u  l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u  ps=14.12u
+XNoutp snkp drn1 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+* Gate load on drn1 in place of the two I-side feeds on drn2, so that the
+* x1+ lag keeps its old 0.6 deg distance from the I pins.
+XNdum vss  drn1 vss vss    sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * ----------------------------------------------------------------------------
 * Wire loads
