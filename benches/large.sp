@@ -68,10 +68,11 @@ Cqn     load_qn vload   2p
 set fund = 10e6
 save i(vxp) i(vxn) i(vip) i(vf) i(vzc) i(vdd)
 
-* Each code is driven at the loop's own internal amplitude: I1 = If = 10 uA
-* peak, or 0.4 of the gm1 tail where the target clamp acts. The drive is set
-* from the small-signal gm and then corrected once from the measured
-* fundamental. Values cross plots as variables.
+* Each code is driven at the loop's own internal amplitude and near its own
+* frequency: I1 = If = 10 uA peak, or 0.4 of the gm1 tail where the target
+* clamp acts, at 10 MHz scaled by gm1 against code 6. The drive is set from
+* the small-signal gm and then corrected once from the measured fundamental.
+* Values cross plots as variables.
 set ratio6 = 0
 set pmos_list = ( xgm1.xptail xgm1.xpsrcp xgm1.xpsrcn xgm1.xm1 xgm1.xm2 xgm1.xpcasp xgm1.xpcasn xgm1.xpspos xgm1.xpsneg xgm1.xpcneg xfol.xp_ib_feed xfol.xp_ib_sink xfol.xp_ib_sink_c xfol.xp_m2 xfol.xp_m4 )
 set nmos_list = ( xgm1.xncas1 xgm1.xncas2 xgm1.xndio1 xgm1.xndio2 xgm1.xncasp xgm1.xnoutp xgm1.xncasn xgm1.xnoutn xgm1.xnfpos xgm1.xncpos xgm1.xnfneg xgm1.xncneg xfol.xn_sink_ref xfol.xn_sink xfol.xn_m1 xfol.xn_m3 )
@@ -100,7 +101,6 @@ foreach code 6 1 3 15
   let iq_ua = abs(@n.xfol.xn_m3.nsg13_hv_nmos[ids])*1e6
   echo gm3_gm4_c$code = $&gm34
   echo iq_ua_c$code = $&iq_ua
-  print @n.xfol.xn_m1.nsg13_hv_nmos[ids] @n.xfol.xp_m2.nsg13_hv_pmos[ids] @n.xfol.xp_ib_sink.nsg13_hv_pmos[ids] @n.xfol.xp_ib_feed.nsg13_hv_pmos[vds] @n.xfol.xp_ib_sink.nsg13_hv_pmos[vds] @n.xfol.xp_ib_sink.nsg13_hv_pmos[vdss] @n.xfol.xn_sink_ref.nsg13_hv_nmos[vds] @n.xfol.xn_sink.nsg13_hv_nmos[vds]
   let worst = 10
   set worst_dev = none
   foreach dev $pmos_list
@@ -131,22 +131,35 @@ foreach code 6 1 3 15
   set gfs = "$&gfs"
   set a1 = "$&a1"
   set a2 = "$&a2"
+  if $code eq 6
+    set g1s6 = "$&g1s"
+  end
+  let fc = $fund*g1s/$g1s6
+  let tstop = 4/fc
+  let tstart = 2/fc
+  let tstep = 1/(200*fc)
+  set fc = "$&fc"
+  set tstop = "$&tstop"
+  set tstart = "$&tstart"
+  set tstep = "$&tstep"
 
   * fundamental in phase with the drive, over two periods after two
   foreach pass 1 2
-    alter @vsig1[sin] = [ 0 $a1 $fund ]
-    alter @vf[sin] = [ 1.5 $a2 $fund ]
-    tran 0.1n 0.4u 0.2u 0.1n
+    alter @vsig1[sin] = [ 0 $a1 $fc ]
+    alter @vf[sin] = [ 1.5 $a2 $fc ]
+    tran $tstep $tstop $tstart $tstep
     linearize i(vxp) i(vip) i(vf)
     let npts = length(time) - 1
     let t   = time[0,npts-1]
-    let w   = 2*pi*$fund*t
+    let w   = 2*pi*$fc*t
     let ix  = i(vxp)[0,npts-1]
     let ip  = i(vip)[0,npts-1]
     let iff = -i(vf)[0,npts-1]
     let x1 = 2*mean(ix*sin(w))
     let p1 = 2*mean(ip*sin(w))
     let f1 = 2*mean(iff*sin(w))
+    let x1q = 2*mean(ix*cos(w))
+    let f1q = 2*mean(iff*cos(w))
     let x3 = sqrt((2*mean(ix*sin(3*w)))^2 + (2*mean(ix*cos(3*w)))^2)
     let f3 = sqrt((2*mean(iff*sin(3*w)))^2 + (2*mean(iff*cos(3*w)))^2)
     if $pass eq 1
@@ -174,11 +187,15 @@ foreach code 6 1 3 15
   let ip_gain = p1/x1
   let gm1_hd3_pct = 100*x3/abs(x1)
   let gmf_hd3_pct = 100*f3/abs(f1)
+  let gm1_lag_deg = -180/pi*atan(x1q/x1)
+  let gmf_lag_deg = -180/pi*atan(f1q/f1)
   if gm1_ms gt 0.01 and gmf_ms gt 0.01
     echo i1_ua_c$code = $&i1_ua
     echo if_ua_c$code = $&if_ua
     echo v1_mv_c$code = $&v1_mv
     echo v2_mv_c$code = $&v2_mv
+    let f_mhz = $fc*1e-6
+    echo f_mhz_c$code = $&f_mhz
     echo gm1_ss_ms_c$code = $&gm1_ss_ms
     echo gmf_ss_ms_c$code = $&gmf_ss_ms
     echo gm1_ms_c$code = $&gm1_ms
@@ -189,6 +206,8 @@ foreach code 6 1 3 15
     echo ip_gain_c$code = $&ip_gain
     echo gm1_hd3_pct_c$code = $&gm1_hd3_pct
     echo gmf_hd3_pct_c$code = $&gmf_hd3_pct
+    echo gm1_lag_deg_c$code = $&gm1_lag_deg
+    echo gmf_lag_deg_c$code = $&gmf_lag_deg
   else
     echo "error: no fundamental at code $code"
   end

@@ -8,14 +8,16 @@
 * Bias
 * ----------------------------------------------------------------------------
 
-* ib1 input, x2 feeds to the string and to the sink's diode
-* Wide and long, so the plain feed keeps its Vdsat near 0.2 V below gate_n.
+* ib1 input, 4:3 feeds to the string and to the sink's diode (11.3 uA at
+* code 6). The fingers are 2 um long, so that the feeds hold their ratio to
+* Ib1 within 1 % over the codes although their drains sit up to 0.6 V apart.
 Xp_ib_ref    ib1        ib1    vdd        vdd        sg13_hv_pmos w=48u l=2u ng=3 ad=11.52p as=11.52p pd=65.44u ps=65.44u
 Xp_ib_feed   gate_n     ib1    vdd        vdd        sg13_hv_pmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
 Xp_ib_sink   sink_s     ib1    vdd        vdd        sg13_hv_pmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
+* cascode from vcm holds the sink feed's drain near gate_n
 Xp_ib_sink_c sink_d     vcm    sink_s     sink_s     sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
-* plain sink of the string
+* plain sink of the string, 4 um long for the same reason
 Xn_sink_ref  sink_d     sink_d vss        vss        sg13_hv_nmos w=32u l=4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 Xn_sink      gate_p     sink_d vss        vss        sg13_hv_nmos w=32u l=4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 
@@ -26,11 +28,14 @@ Xn_sink      gate_p     sink_d vss        vss        sg13_hv_nmos w=32u l=4u ng=
 * M1 and M2 are diodes from vcm, copies of M3 and M4 at the same source and
 * bulk voltages, so the quiescent current of M3 and M4 tracks Ib1 at every
 * corner. vcm takes only the difference of the two feeds.
-Xn_m1        gate_n     gate_n vcm        vss        sg13_hv_nmos w=13.2u l=3u ng=2 ad=2.508p as=4.488p pd=13.96u ps=27.76u
+Xn_m1        gate_n     gate_n vcm        vss        sg13_hv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_m2        gate_p     gate_p vcm        vcm        sg13_hv_pmos w=7u l=0.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
-* output pair, equal transconductance parameter, so If stays linear
-Xn_m3        top        gate_n f          vss        sg13_hv_nmos w=13.2u l=3u ng=2 ad=2.508p as=4.488p pd=13.96u ps=27.76u
+* Output pair. M4 is one 7u/0.5u finger at the current density of the gm1
+* pair, and M3 is sized for the same gm/Id, so gmf follows gm1 over codes and
+* temperature. M3 is 1 um long to copy M1 within 2 % although its drain sits
+* up to 0.5 V from M1's; a longer M3 lags zc by several degrees at 10 MHz.
+Xn_m3        top        gate_n f          vss        sg13_hv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_m4        bot        gate_p f          f          sg13_hv_pmos w=7u l=0.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * ----------------------------------------------------------------------------
@@ -95,8 +100,8 @@ Xcopy        vdd vss copy_pos copy_neg q_p q_n idet_q vbnc vbpc shaqo_copy
 
 Xcw_gate_n   gate_n     vss    cparasitic c=3f
 Xcw_gate_p   gate_p     vss    cparasitic c=3f
-Xcw_sink_d   sink_d     vss    cparasitic c=2f
 Xcw_sink_s   sink_s     vss    cparasitic c=2f
+Xcw_sink_d   sink_d     vss    cparasitic c=2f
 Xcw_top      top        vss    cparasitic c=4f
 Xcw_top_x    top_x      vss    cparasitic c=1f
 Xcw_bot      bot        vss    cparasitic c=4f

@@ -32,7 +32,9 @@ XM2 drn2 inn tail tail sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76
 * ----------------------------------------------------------------------------
 
 * Each load is a diode under its own cascode, so that the diode and its
-* mirrors work at the same drain voltage. NMOS unit 2u/0.5u at 13 uA.
+* mirrors work at the same drain voltage. NMOS unit 4u/1u at 13 uA, four
+* times the area of a 2u/0.5u unit for a copy gain sigma near 1.3 %. The
+* extra gate load puts the drn1 pole near 300 MHz.
 XNcas1 drn1  vbnc casd1 vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XNcas2 drn2  vbnc casd2 vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XNdio1 casd1 drn1 vss   vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -49,10 +51,6 @@ XPcasp xp   vbpc srcp srcp sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=3
 XNcasp xp   vbnc snkp vss  sg13_hv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 XNoutp snkp drn1 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
-* Gate load on drn1 in place of the two I-side feeds on drn2, so that the
-* x1+ lag keeps its old 0.6 deg distance from the I pins.
-XNdum vss  drn1 vss vss    sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-
 XPcasn xn   vbpc srcn srcn sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 XNcasn xn   vbnc snkn vss  sg13_hv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 XNoutn snkn drn2 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
@@ -65,7 +63,9 @@ XNoutn snkn drn2 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.
 * 26 uA +/- I1/2. Both halves therefore take the M2 current 1:1 and shift it
 * by fixed currents of 3 and 13 fingers (9.75 uA and 42.25 uA), which leaves
 * 16.25 uA in each half. The two shifts come from the same fingers as the
-* tail, so the halves stay equal and the outputs carry no DC.
+* tail, so the halves stay equal and the outputs carry no DC. The feeds load
+* drn2 with four units more than drn1, and the extra lag of about 1.5 deg on
+* the I pins matches the lag of the follower's Q copies.
 XNfpos fpos_s drn2 vss  vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XNcpos pos_p  vbnc fpos_s vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XPspos pos_p  ib2  vdd  vdd sg13_hv_pmos w=12u l=1.5u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u

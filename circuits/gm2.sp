@@ -41,10 +41,6 @@ XPcasp xp   vbpc srcp srcp sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=3
 XNcasp xp   vbnc snkp vss  sg13_hv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 XNoutp snkp drn1 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
-* Gate load on drn1 in place of the two I-side feeds on drn2, so that the
-* x1+ lag keeps its old 0.6 deg distance from the I pins.
-XNdum vss  drn1 vss vss    sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
