@@ -74,8 +74,10 @@ save i(vxp) i(vxn) i(vip) i(vf) i(vzc) i(vdd)
 * the small-signal gm and then corrected once from the measured fundamental.
 * Values cross plots as variables.
 set ratio6 = 0
-set pmos_list = ( xgm1.xptail xgm1.xpsrcp xgm1.xpsrcn xgm1.xm1 xgm1.xm2 xgm1.xpcasp xgm1.xpcasn xgm1.xpspos xgm1.xpsneg xgm1.xpcneg xfol.xp_ib_feed xfol.xp_ib_sink xfol.xp_ib_sink_c xfol.xp_m2 xfol.xp_m4 )
-set nmos_list = ( xgm1.xncas1 xgm1.xncas2 xgm1.xndio1 xgm1.xndio2 xgm1.xncasp xgm1.xnoutp xgm1.xncasn xgm1.xnoutn xgm1.xnfpos xgm1.xncpos xgm1.xnfneg xgm1.xncneg xfol.xn_sink_ref xfol.xn_sink xfol.xn_m1 xfol.xn_m3 )
+set pmos_gm1 = ( xgm1.xptail xgm1.xpsrcp xgm1.xpsrcn xgm1.xm1 xgm1.xm2 xgm1.xpcasp xgm1.xpcasn xgm1.xpspos xgm1.xpsneg xgm1.xpcneg )
+set nmos_gm1 = ( xgm1.xncas1 xgm1.xncas2 xgm1.xndio1 xgm1.xndio2 xgm1.xncasp xgm1.xnoutp xgm1.xncasn xgm1.xnoutn xgm1.xnfpos xgm1.xncpos xgm1.xnfneg xgm1.xncneg )
+set pmos_fol = ( xfol.xp_ib_feed xfol.xp_ib_sink xfol.xp_ib_sink_c xfol.xp_m2 xfol.xp_m4 )
+set nmos_fol = ( xfol.xn_sink_ref xfol.xn_sink xfol.xn_m1 xfol.xn_m3 )
 foreach code 6 1 3 15
   let nc = $code
   let ib1v = 8.5e-6*nc/6
@@ -103,14 +105,14 @@ foreach code 6 1 3 15
   echo iq_ua_c$code = $&iq_ua
   let worst = 10
   set worst_dev = none
-  foreach dev $pmos_list
+  foreach dev $pmos_gm1
     let m = abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])
     if m lt worst
       let worst = m
       set worst_dev = $dev
     end
   end
-  foreach dev $nmos_list
+  foreach dev $nmos_gm1
     let m = abs(@n.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.{$dev}.nsg13_hv_nmos[vdss])
     if m lt worst
       let worst = m
@@ -118,7 +120,27 @@ foreach code 6 1 3 15
     end
   end
   let headroom_mv = worst*1e3
-  echo headroom_mv_c$code = $&headroom_mv
+  echo headroom_gm1_mv_c$code = $&headroom_mv
+  echo worst device at code $code: $worst_dev
+
+  let worst = 10
+  set worst_dev = none
+  foreach dev $pmos_fol
+    let m = abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])
+    if m lt worst
+      let worst = m
+      set worst_dev = $dev
+    end
+  end
+  foreach dev $nmos_fol
+    let m = abs(@n.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.{$dev}.nsg13_hv_nmos[vdss])
+    if m lt worst
+      let worst = m
+      set worst_dev = $dev
+    end
+  end
+  let headroom_mv = worst*1e3
+  echo headroom_fol_mv_c$code = $&headroom_mv
   echo worst device at code $code: $worst_dev
 
   * small signal
