@@ -33,8 +33,9 @@ Xp_m2        gate_p     gate_p vcm        vcm        sg13_hv_pmos w=7u l=0.5u ng
 
 * Output pair. M4 is one 7u/0.5u finger at the current density of the gm1
 * pair, and M3 is sized for the same gm/Id, so gmf follows gm1 over codes and
-* temperature. M3 is 1 um long to copy M1 within 2 % although its drain sits
-* up to 0.5 V from M1's; a longer M3 lags zc by several degrees at 10 MHz.
+* temperature. M3 is only 1 um long, because a 3 um M3 lags zc by 5.5 deg at
+* 10 MHz. Its drain then sits up to 0.5 V from M1's and costs up to 5 % of
+* quiescent current at the ends of the code range.
 Xn_m3        top        gate_n f          vss        sg13_hv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_m4        bot        gate_p f          f          sg13_hv_pmos w=7u l=0.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
