@@ -1,80 +1,134 @@
 * ----------------------------------------------------------------------------
 * copy.sp  class-A output copies of a split signal current
 * ----------------------------------------------------------------------------
+* shaqo_copy_q turns a signal S, split into a pos half (Iq + S/2, drawn from
+* pos_p) and a neg half (Iq - S/2, pushed into neg_n), into out_p = +4 S,
+* out_n = -4 S and det = +2 S. The follower drives it for the Q pins.
+* shaqo_copy is the same stage with a capacitor on each input, for gm1 and
+* the I pins: it makes up for the Q path's slower first mirror stage, so that
+* the I and Q pins lag alike.
+*
+* Every mirror is built of units at Iq (about 16 uA): PMOS 4u/0.4u and NMOS
+* 2u/0.45u, each over a 7 kohm rppd to its rail (0.11 V at code 6). The
+* degeneration cuts the gain error of a mirror from a unit's Vt mismatch to
+* about a third. Each unit has a cascode, PMOS 8u/0.4u and NMOS 4u/0.45u.
+* vbnc and vbpc leave the mirrors only about 0.15 V once the resistors drop
+* their share, so the cascodes take their gates from two local stacks, nb and
+* pb, that drop the same 7 kohm times Iq as the units and track it over codes
+* and corners. nb is fed by quarter copies of the pos half and of the neg
+* half, whose sum is 2 Iq at any signal, and pb likewise.
 
-.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+.subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 
-* pos_p input diode, low-voltage cascode
-* Unit PMOS 4u/0.4u runs at 17 uA with Vov about 0.3 V, so five unit gates keep
-* the pole near 500 MHz. The cascode is twice as wide to leave the mirror 0.5 V.
-Xp_pos_ref   pos_px     pos_p  vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_pos_rcas  pos_p      vbpc   pos_px     pos_px     sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* pos_p diode, PMOS unit under a low-voltage cascode
+XRp_pos      vdd        pos_ps     vss        rppd w=2u l=54.2u
+Xp_pos       pos_px     pos_p      pos_ps     vdd        sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_pos_c     pos_p      pb         pos_px     pos_px     sg13_hv_pmos w=8u l=0.4u ng=2
 
-* neg_n input diode, low-voltage cascode
-* Unit NMOS 2u/0.45u at 17 uA. The NMOS cascodes are long because their drains
-* sit 0.7 V apart between input and output, which at minimum length shifts the
-* mirror drains enough to add 0.5 % of gain.
-Xn_neg_ref   neg_nx     neg_n  vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_neg_rcas  neg_n      vbnc   neg_nx     vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* neg_n diode, NMOS unit under a low-voltage cascode
+XRn_neg      neg_ns     vss        vss        rppd w=2u l=54.2u
+Xn_neg       neg_nx     neg_n      neg_ns     vss        sg13_hv_nmos w=2u l=0.45u ng=1
+Xn_neg_c     neg_n      nb         neg_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Direct outputs
 * ----------------------------------------------------------------------------
 
-* out_p, two units each side
-Xp_outp      outp_px    pos_p  vdd        vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_outp_cas  out_p      vbpc   outp_px    outp_px    sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xn_outp      outp_nx    neg_n  vss        vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-Xn_outp_cas  out_p      vbnc   outp_nx    vss        sg13_hv_nmos w=16u l=0.9u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* out_p, four units each side
+XRp_outp     vdd        outp_ps    vss        rppd w=2u l=54.2u m=4
+Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4
+Xp_outp_c    out_p      pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8
+XRn_outp     outp_ns    vss        vss        rppd w=2u l=54.2u m=4
+Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4
+Xn_outp_c    out_p      nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4
 
-* det, one unit each side
-Xp_det       det_px     pos_p  vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_det_cas   det        vbpc   det_px     det_px     sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_det       det_nx     neg_n  vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_det_cas   det        vbnc   det_nx     vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* det, two units each side
+XRp_det      vdd        det_ps     vss        rppd w=2u l=54.2u m=2
+Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4
+XRn_det      det_ns     vss        vss        rppd w=2u l=54.2u m=2
+Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2
+Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2
 
 * ----------------------------------------------------------------------------
 * Cross stage for out_n
 * ----------------------------------------------------------------------------
 
-* pos half to an NMOS diode, neg half to a PMOS diode
-Xp_cross     cross_px   pos_p  vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_cross_cas pos_n      vbpc   cross_px   cross_px   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_cross     cross_nx   neg_n  vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_cross_cas neg_p      vbnc   cross_nx   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* pos half to an NMOS diode, neg half to a PMOS diode. Two units each, so the
+* diodes are twice as fast as one unit under four and out_n lags out_p by
+* about 1.3 deg rather than 2 deg.
+XRp_crs      vdd        crs_ps     vss        rppd w=2u l=54.2u m=2
+Xp_crs       crs_px     pos_p      crs_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_crs_c     pos_n      pb         crs_px     crs_px     sg13_hv_pmos w=16u l=0.4u ng=4
+XRn_crs      crs_ns     vss        vss        rppd w=2u l=54.2u m=2
+Xn_crs       crs_nx     neg_n      crs_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2
+Xn_crs_c     neg_p      nb         crs_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2
 
-Xn_pos_ref   pos_nx     pos_n  vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_pos_rcas  pos_n      vbnc   pos_nx     vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_neg_ref   neg_px     neg_p  vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_neg_rcas  neg_p      vbpc   neg_px     neg_px     sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XRn_posn     posn_ns    vss        vss        rppd w=2u l=54.2u m=2
+Xn_posn      posn_nx    pos_n      posn_ns    vss        sg13_hv_nmos w=4u l=0.45u ng=2
+Xn_posn_c    pos_n      nb         posn_nx    vss        sg13_hv_nmos w=8u l=0.45u ng=2
+XRp_negp     vdd        negp_ps    vss        rppd w=2u l=54.2u m=2
+Xp_negp      negp_px    neg_p      negp_ps    vdd        sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_negp_c    neg_p      pb         negp_px    negp_px    sg13_hv_pmos w=16u l=0.4u ng=4
 
-* out_n, two units each side
-Xp_outn      outn_px    neg_p  vdd        vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_outn_cas  out_n      vbpc   outn_px    outn_px    sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xn_outn      outn_nx    pos_n  vss        vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-Xn_outn_cas  out_n      vbnc   outn_nx    vss        sg13_hv_nmos w=16u l=0.9u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* out_n, four units each side from the two-unit diodes
+XRp_outn     vdd        outn_ps    vss        rppd w=2u l=54.2u m=4
+Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4
+Xp_outn_c    out_n      pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8
+XRn_outn     outn_ns    vss        vss        rppd w=2u l=54.2u m=4
+Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4
+Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4
+
+* ----------------------------------------------------------------------------
+* Cascode biases
+* ----------------------------------------------------------------------------
+
+* nb: quarter PMOS copies of the pos half and the neg half, Iq/2 in all, into
+* a long NMOS diode over 14 kohm, which drops Iq times 7 kohm like a unit.
+* The diode sits about 0.3 V above a unit cascode's Vgs, so the mirrors keep
+* that much Vds above their resistors.
+XRp_bn1      vdd        bn1_ps     vss        rppd w=1u l=108.4u
+Xp_bn1       nb         pos_p      bn1_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1
+XRp_bn2      vdd        bn2_ps     vss        rppd w=1u l=108.4u
+Xp_bn2       nb         neg_p      bn2_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1
+Xn_nb        nb         nb         nb_s       vss        sg13_hv_nmos w=0.5u l=1.5u ng=1
+XRn_nb       nb_s       vss        vss        rppd w=1u l=54.2u
+
+* pb: quarter NMOS copies of the neg half and the pos half into a long PMOS
+* diode under 14 kohm
+XRn_bp1      bp1_ns     vss        vss        rppd w=1u l=108.4u
+Xn_bp1       pb         neg_n      bp1_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1
+XRn_bp2      bp2_ns     vss        vss        rppd w=1u l=108.4u
+Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1
+XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-Xcw_pos_px   pos_px     vss    cparasitic c=2f
-Xcw_neg_nx   neg_nx     vss    cparasitic c=2f
-Xcw_outp_px  outp_px    vss    cparasitic c=2f
-Xcw_outp_nx  outp_nx    vss    cparasitic c=2f
-Xcw_det_px   det_px     vss    cparasitic c=2f
-Xcw_det_nx   det_nx     vss    cparasitic c=2f
-Xcw_cross_px cross_px   vss    cparasitic c=2f
-Xcw_cross_nx cross_nx   vss    cparasitic c=2f
-Xcw_pos_n    pos_n      vss    cparasitic c=4f
-Xcw_pos_nx   pos_nx     vss    cparasitic c=2f
-Xcw_neg_p    neg_p      vss    cparasitic c=4f
-Xcw_neg_px   neg_px     vss    cparasitic c=2f
-Xcw_outn_px  outn_px    vss    cparasitic c=2f
-Xcw_outn_nx  outn_nx    vss    cparasitic c=2f
+Xcw_pos_p    pos_p      vss        cparasitic c=4f
+Xcw_neg_n    neg_n      vss        cparasitic c=4f
+Xcw_pos_n    pos_n      vss        cparasitic c=4f
+Xcw_neg_p    neg_p      vss        cparasitic c=4f
+Xcw_nb       nb         vss        cparasitic c=3f
+Xcw_pb       pb         vss        cparasitic c=3f
 
+.ends shaqo_copy_q
+
+* ----------------------------------------------------------------------------
+* I-side copy stage, for gm1
+* ----------------------------------------------------------------------------
+
+* The same stage with a trim capacitor on each input diode, which adds the
+* lag that the follower's first stage gives the Q path over gm1's pair loads
+* (copies bench against pairs bench at 10 MHz).
+.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy_q
+XCt_pos      pos_p      vss        cap_cmim w=3.9u l=3.9u
+XCt_neg      neg_n      vss        cap_cmim w=3.9u l=3.9u
 .ends shaqo_copy

@@ -27,23 +27,27 @@ Xfol vdd vss n2 n1 n3 n2 q_p q_n idet_q ib1 vcm vbnc vbpc shaqo_follower
 * C1, C2, C3
 * ----------------------------------------------------------------------------
 
-* Each capacitor is four 22.35 um units (0.753 pF each, 3.01 pF in all), so
-* that C1 and C3 can be drawn common-centroid with C2 in the same array. The
-* top plate is the signal node and the bottom plate sits at vss.
+* Twelve 22.35 um units (0.753 pF each) of one common-centroid array: C1 and
+* C3 two units each (1.51 pF), C2 eight (6.02 pF). C1 C2 is that of three
+* equal 3.01 pF capacitors, so fo holds, and C2 = 4 C1 halves the phase error
+* that a zc gain error e leaves: e gmf / (w C2) = e sqrt(gmf C1 / (gm1 C2)).
+* n2 integrates I1 into I2 = I1 / 2, so the follower's Q copies carry about
+* twice the gain of gm1's I copies (1.9 times: follower.sp says why). The top
+* plate is the signal node and the bottom plate sits at vss.
 XC1a n1 vss cap_cmim w=22.35u l=22.35u
 XC1b n1 vss cap_cmim w=22.35u l=22.35u
-XC1c n1 vss cap_cmim w=22.35u l=22.35u
-XC1d n1 vss cap_cmim w=22.35u l=22.35u
 
 XC2a n2 vss cap_cmim w=22.35u l=22.35u
 XC2b n2 vss cap_cmim w=22.35u l=22.35u
 XC2c n2 vss cap_cmim w=22.35u l=22.35u
 XC2d n2 vss cap_cmim w=22.35u l=22.35u
+XC2e n2 vss cap_cmim w=22.35u l=22.35u
+XC2f n2 vss cap_cmim w=22.35u l=22.35u
+XC2g n2 vss cap_cmim w=22.35u l=22.35u
+XC2h n2 vss cap_cmim w=22.35u l=22.35u
 
 XC3a n3 vss cap_cmim w=22.35u l=22.35u
 XC3b n3 vss cap_cmim w=22.35u l=22.35u
-XC3c n3 vss cap_cmim w=22.35u l=22.35u
-XC3d n3 vss cap_cmim w=22.35u l=22.35u
 
 * ----------------------------------------------------------------------------
 * Wire loads

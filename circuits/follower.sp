@@ -36,57 +36,88 @@ Xp_m4        bot        gate_p f          f          sg13_hv_pmos w=4u l=0.4u ng
 * First mirror stage (I3 at top, I4 at bot)
 * ----------------------------------------------------------------------------
 
-* top diode, PMOS unit 4u/0.4u with low-voltage cascode
-Xp_top_ref   top_x      top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* top diode, PMOS unit 5u/0.5u with low-voltage cascode
+Xp_top_ref   top_x      top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
+Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng=2
 
-* bot diode, NMOS unit 2u/0.45u with long cascode
-Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* bot diode, NMOS unit 5u/0.75u with long cascode. Its W/L keeps the Vgs of
+* the unit before, so M4 keeps its Vds at code 15, ss, -40 C.
+Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
+Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2
 
-* top copies: cross, z1, copy stage
-Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_cp    top_cp_x   top    vdd        vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_top_cp_c  copy_neg   vbpc   top_cp_x   top_cp_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* top copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
+Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
+Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
+Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.2u l=0.5u ng=3
+Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.2u l=0.5u ng=1
+Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1
 
-* bot copies: cross, z1, copy stage
-Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_cp    bot_cp_x   bot    vss        vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_bot_cp_c  copy_pos   vbnc   bot_cp_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* bot copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
+Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
+Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2
+Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
+Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.2u l=0.75u ng=3
+Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.2u l=0.75u ng=1
+Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1
 
 * ----------------------------------------------------------------------------
 * Cross stage for zc and z2 (I3 at cross_n, I4 at cross_p)
 * ----------------------------------------------------------------------------
 
 * These two nodes carry only their reference, zc and z2, to keep zc fast.
-Xn_crn_ref   crn_x      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_crn_rcas  cross_n    vbnc   crn_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_crp_ref   crp_x      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_crp_rcas  cross_p    vbpc   crp_x      crp_x      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* Units NMOS 2u/0.45u and PMOS 4u/0.4u, each over 8 kohm of rppd (0.13 V at
+* code 6), which cuts the stage's error to about a third. The cascodes take
+* nbc and pbc, which sit that drop further from the rails than vbnc and vbpc.
+XRn_crn      crn_ns     vss    vss        rppd w=2u l=62u
+Xn_crn       crn_nx     cross_n crn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
+Xn_crn_c     cross_n    nbc    crn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+XRp_crp      vdd        crp_ps vss        rppd w=2u l=62u
+Xp_crp       crp_px     cross_p crp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_crp_c     cross_p    pbc    crp_px     crp_px     sg13_hv_pmos w=4u l=0.4u ng=1
 
 * zc
-Xp_zc        zc_px      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_zc_c      zc         vbpc   zc_px      zc_px      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_zc        zc_nx      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_zc_c      zc         vbnc   zc_nx      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XRp_zcp      vdd        zcp_ps vss        rppd w=2u l=62u
+Xp_zcp       zcp_px     cross_p zcp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_zcp_c     zc         pbc    zcp_px     zcp_px     sg13_hv_pmos w=4u l=0.4u ng=1
+XRn_zcn      zcn_ns     vss    vss        rppd w=2u l=62u
+Xn_zcn       zcn_nx     cross_n zcn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
+Xn_zcn_c     zc         nbc    zcn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
 
 * z2
-Xp_z2        z2_px      cross_p vdd       vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_z2_c      z2         vbpc   z2_px      z2_px      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_z2        z2_nx      cross_n vss       vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xn_z2_c      z2         vbnc   z2_nx      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XRp_z2p      vdd        z2p_ps vss        rppd w=2u l=62u
+Xp_z2p       z2p_px     cross_p z2p_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_z2p_c     z2         pbc    z2p_px     z2p_px     sg13_hv_pmos w=4u l=0.4u ng=1
+XRn_z2n      z2n_ns     vss    vss        rppd w=2u l=62u
+Xn_z2n       z2n_nx     cross_n z2n_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
+Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+
+* Cascode biases of the cross stage. A finger of the ib1 diode gives Ib1/2,
+* about Iq/3.8, into a long NMOS diode over 3.76 x 8 kohm, which drops what a
+* unit's resistor drops. A copy of that diode sinks the same current from a
+* long PMOS diode under 30 kohm for pbc.
+Xp_cb_feed   nbc        ib1    vdd        vdd        sg13_hv_pmos w=4u l=1u ng=1
+Xn_nbc       nbc        nbc    nbc_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1
+XRn_nbc      nbc_s      vss    vss        rppd w=1u l=116u
+Xn_cb_sink   pbc        nbc    cbs_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1
+XRn_cbs      cbs_s      vss    vss        rppd w=1u l=116u
+Xp_pbc       pbc        pbc    pbc_s      vdd        sg13_hv_pmos w=1u l=1.6u ng=1
+XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
 
 * ----------------------------------------------------------------------------
 * Q and detector outputs
 * ----------------------------------------------------------------------------
 
-Xcopy        vdd vss copy_pos copy_neg q_p q_n idet_q vbnc vbpc shaqo_copy
+* qpos carries 1.44 I4 - 0.44 I3 out of the stage's PMOS diode and qneg
+* 1.44 I3 - 0.44 I4 into its NMOS diode: Iq each, and 1.89 If between them,
+* so the Q pins carry 7.55 If. Twice If would give I2/I1 of 1.07 at tt (osc
+* bench): n1 holds about 0.2 pF of pair gates and drains more than n2, which
+* weighs against the small C1 (I2/I1 goes as the root of C1/C2 with them).
+Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc shaqo_copy_q
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -101,19 +132,23 @@ Xcw_bot      bot        vss    cparasitic c=4f
 Xcw_bot_x    bot_x      vss    cparasitic c=1f
 Xcw_top_cr_x top_cr_x   vss    cparasitic c=1f
 Xcw_top_z1_x top_z1_x   vss    cparasitic c=1f
-Xcw_top_cp_x top_cp_x   vss    cparasitic c=1f
+Xcw_top_qa_x top_qa_x   vss    cparasitic c=1f
+Xcw_top_qb_x top_qb_x   vss    cparasitic c=1f
 Xcw_bot_cr_x bot_cr_x   vss    cparasitic c=1f
 Xcw_bot_z1_x bot_z1_x   vss    cparasitic c=1f
-Xcw_bot_cp_x bot_cp_x   vss    cparasitic c=1f
+Xcw_bot_qa_x bot_qa_x   vss    cparasitic c=1f
+Xcw_bot_qb_x bot_qb_x   vss    cparasitic c=1f
 Xcw_cross_n  cross_n    vss    cparasitic c=3f
-Xcw_crn_x    crn_x      vss    cparasitic c=1f
+Xcw_crn_nx   crn_nx     vss    cparasitic c=1f
 Xcw_cross_p  cross_p    vss    cparasitic c=3f
-Xcw_crp_x    crp_x      vss    cparasitic c=1f
-Xcw_zc_px    zc_px      vss    cparasitic c=1f
-Xcw_zc_nx    zc_nx      vss    cparasitic c=1f
-Xcw_z2_px    z2_px      vss    cparasitic c=1f
-Xcw_z2_nx    z2_nx      vss    cparasitic c=1f
-Xcw_copy_pos copy_pos   vss    cparasitic c=5f
-Xcw_copy_neg copy_neg   vss    cparasitic c=5f
+Xcw_crp_px   crp_px     vss    cparasitic c=1f
+Xcw_zcp_px   zcp_px     vss    cparasitic c=1f
+Xcw_zcn_nx   zcn_nx     vss    cparasitic c=1f
+Xcw_z2p_px   z2p_px     vss    cparasitic c=1f
+Xcw_z2n_nx   z2n_nx     vss    cparasitic c=1f
+Xcw_nbc      nbc        vss    cparasitic c=3f
+Xcw_pbc      pbc        vss    cparasitic c=3f
+Xcw_qpos     qpos       vss    cparasitic c=5f
+Xcw_qneg     qneg       vss    cparasitic c=5f
 
 .ends shaqo_follower
