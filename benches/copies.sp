@@ -114,8 +114,15 @@ let cs_out_n_offset_ua = i(vcon) * 1e6
 let cs_det_offset_ua = i(vcdet) * 1e6
 let cs_pos_v = v(cpos)
 let cs_neg_v = v(cneg)
+* Vds over Vdsat of M3, M4 and the first stage's diodes, whose nodes top and
+* bot have no room to spare (vcm here is 1.5 V; bias bench: 1.46 V at ss_cold)
+let m3_room_v = abs(@n.xdut.xn_m3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xn_m3.nsg13_hv_nmos[vdss])
+let m4_room_v = abs(@n.xdut.xp_m4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp_m4.nsg13_hv_pmos[vdss])
+let top_ref_room_v = abs(@n.xdut.xp_top_ref.nsg13_hv_pmos[vds]) - abs(@n.xdut.xp_top_ref.nsg13_hv_pmos[vdss])
+let bot_ref_room_v = abs(@n.xdut.xn_bot_ref.nsg13_hv_nmos[vds]) - abs(@n.xdut.xn_bot_ref.nsg13_hv_nmos[vdss])
 if iq_m3_ua > 1 & iq_m4_ua > 1
   print iq_m3_ua iq_m4_ua iq_qpos_ua iq_qneg_ua idd_ua cs_idd_ua
+  print m3_room_v m4_room_v top_ref_room_v bot_ref_room_v
   print if_offset_ua zc_offset_ua z1_offset_ua z2_offset_ua
   print q_p_offset_ua q_n_offset_ua idet_q_offset_ua
   print cs_out_p_offset_ua cs_out_n_offset_ua cs_det_offset_ua cs_pos_v cs_neg_v
