@@ -63,11 +63,9 @@ XRf       vg_a    vg_f    vss     rppd w=0.5u l=385u
 XCf       vg_f    vss     cap_cmim w=58u l=58u
 * Start-up bypass. The switch shorts the filter resistor until the timer node
 * crosses the first inverter's threshold, about 1.6 us after the ramp starts.
-* The same phase leaves the block as hold, which keeps the oscillator's
-* signal nodes at vcm until the biases have settled.
 * Three inverters give a sharp edge, and a half-size dummy on the inverted
 * phase cancels most of the charge the switch leaves on the filter.
-XMsw      vg_a    hold    vg_f    vss     sg13_hv_nmos w=2u l=0.5u ng=1
+XMsw      vg_a    sw      vg_f    vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMswd     vg_f    sw_n    vg_f    vss     sg13_hv_nmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -84,9 +82,26 @@ XPi2      sw_n    tm_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNi2      sw_n    tm_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPi3      hold    sw_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
+XPi3      sw      sw_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNi3      hold    sw_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
+XNi3      sw      sw_n    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Hold of the oscillator's signal nodes and of the loop's integrator. A
+* second inverter on the timer node, with its threshold near 1.5 V, ends the
+* hold about 0.4 us after the bypass, once vcm no longer moves: the nodes
+* are released from vcm, and any step of vcm at that moment seeds the loop.
+XPh1      tm_h    tm      vdd     vdd     sg13_hv_pmos w=2u l=1u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNh1      tm_h    tm      vss     vss     sg13_hv_nmos w=1u l=1u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPh2      hold_n  tm_h    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNh2      hold_n  tm_h    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPh3      hold    hold_n  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNh3      hold    hold_n  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ============================================================================
@@ -138,7 +153,7 @@ XCcm      vcm     vss     cap_cmim w=37u l=37u
 * Unscaled part of ib3
 * ============================================================================
 
-* Four target units, about 6.7 uA, cancel the proportional term of the loop
+* Three target units, about 5 uA, cancel most of the proportional term
 * at the target amplitude. They copy the clamped target, so the cancellation
 * shrinks with it at low codes. The parallel switches turn it off at N = 0.
 XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=18u l=3u ng=3
@@ -259,11 +274,12 @@ XO2       o2      nmt     vss     vss     sg13_hv_nmos w=52u l=2u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
 XO2c      ib2     vbnc    o2      vss     sg13_hv_nmos w=52u l=1u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
-* scaled part of ib3, 15 fingers for 0.6 of the condition current
-XO3       o3      nmt     vss     vss     sg13_hv_nmos w=30u l=2u ng=15
-+ ad=6p as=6p pd=38u ps=38u
-XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=30u l=1u ng=15
-+ ad=6p as=6p pd=38u ps=38u
+* scaled part of ib3, 9 fingers, so that with the target cancellation Ib3
+* starts near 1.05 times the condition current
+XO3       o3      nmt     vss     vss     sg13_hv_nmos w=18u l=2u ng=9
++ ad=3.75p as=3.75p pd=23.75u ps=23.75u
+XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=18u l=1u ng=9
++ ad=3.75p as=3.75p pd=23.75u ps=23.75u
 * iota, 20 fingers
 XO4       o4      nmt     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
@@ -275,8 +291,9 @@ XO4c      iota    vbnc    o4      vss     sg13_hv_nmos w=40u l=1u ng=20
 * ============================================================================
 
 * Target = min(Ia, Ib) x 6. Ia is one reference unit and Ib is seven output
-* fingers (3.5 uA at N = 6), so the clamp is idle from code 3 up and holds the
-* internal I1 at 0.8 of the gm1 tail at code 1.
+* fingers (3.5 uA at N = 6), so the clamp is idle from code 3 up and, with
+* pin copies of four units, holds the internal I1 at 0.4 of the gm1 tail at
+* code 1.
 XPta      ty      vgp_r   vdd     vdd     sg13_hv_pmos w=2u l=2u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNtb      ty      nmt     vss     vss     sg13_hv_nmos w=14u l=2u ng=7
@@ -311,7 +328,10 @@ Xcw_pb     pb      vss     cparasitic c=2f
 Xcw_vg_a   vg_a    vss     cparasitic c=3f
 Xcw_nf     nf      vss     cparasitic c=1f
 Xcw_vg_f   vg_f    vss     cparasitic c=10f
-Xcw_hold   hold    vss     cparasitic c=4f
+Xcw_sw     sw      vss     cparasitic c=2f
+Xcw_tm_h   tm_h    vss     cparasitic c=1f
+Xcw_hold_n hold_n  vss     cparasitic c=1f
+Xcw_hold   hold    vss     cparasitic c=2f
 Xcw_tm     tm      vss     cparasitic c=2f
 Xcw_tm_n   tm_n    vss     cparasitic c=1f
 Xcw_sw_n   sw_n    vss     cparasitic c=1f

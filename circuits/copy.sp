@@ -26,13 +26,13 @@
 
 * pos_p diode, PMOS unit under a low-voltage cascode
 XRp_pos      vdd        pos_ps     vss        rppd w=2u l=54.2u
-Xp_pos       pos_px     pos_p      pos_ps     vdd        sg13_hv_pmos w=4u l=0.4u ng=1
-Xp_pos_c     pos_p      pb         pos_px     pos_px     sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_pos       pos_px     pos_p      pos_ps     vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pos_c     pos_p      pb         pos_px     pos_px     sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * neg_n diode, NMOS unit under a low-voltage cascode
 XRn_neg      neg_ns     vss        vss        rppd w=2u l=54.2u
-Xn_neg       neg_nx     neg_n      neg_ns     vss        sg13_hv_nmos w=2u l=0.45u ng=1
-Xn_neg_c     neg_n      nb         neg_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+Xn_neg       neg_nx     neg_n      neg_ns     vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_neg_c     neg_n      nb         neg_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Direct outputs
@@ -40,19 +40,19 @@ Xn_neg_c     neg_n      nb         neg_nx     vss        sg13_hv_nmos w=4u l=0.4
 
 * out_p, four units each side
 XRp_outp     vdd        outp_ps    vss        rppd w=2u l=54.2u m=4
-Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4
-Xp_outp_c    out_p      pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8
+Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xp_outp_c    out_p      pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outp     outp_ns    vss        vss        rppd w=2u l=54.2u m=4
-Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4
-Xn_outp_c    out_p      nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4
+Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xn_outp_c    out_p      nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * det, two units each side
 XRp_det      vdd        det_ps     vss        rppd w=2u l=54.2u m=2
-Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2
-Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4
+Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XRn_det      det_ns     vss        vss        rppd w=2u l=54.2u m=2
-Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2
-Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2
+Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------
 * Cross stage for out_n
@@ -62,26 +62,26 @@ Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.4
 * diodes are twice as fast as one unit under four and out_n lags out_p by
 * about 1.3 deg rather than 2 deg.
 XRp_crs      vdd        crs_ps     vss        rppd w=2u l=54.2u m=2
-Xp_crs       crs_px     pos_p      crs_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2
-Xp_crs_c     pos_n      pb         crs_px     crs_px     sg13_hv_pmos w=16u l=0.4u ng=4
+Xp_crs       crs_px     pos_p      crs_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_crs_c     pos_n      pb         crs_px     crs_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XRn_crs      crs_ns     vss        vss        rppd w=2u l=54.2u m=2
-Xn_crs       crs_nx     neg_n      crs_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2
-Xn_crs_c     neg_p      nb         crs_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2
+Xn_crs       crs_nx     neg_n      crs_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xn_crs_c     neg_p      nb         crs_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 XRn_posn     posn_ns    vss        vss        rppd w=2u l=54.2u m=2
-Xn_posn      posn_nx    pos_n      posn_ns    vss        sg13_hv_nmos w=4u l=0.45u ng=2
-Xn_posn_c    pos_n      nb         posn_nx    vss        sg13_hv_nmos w=8u l=0.45u ng=2
+Xn_posn      posn_nx    pos_n      posn_ns    vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xn_posn_c    pos_n      nb         posn_nx    vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XRp_negp     vdd        negp_ps    vss        rppd w=2u l=54.2u m=2
-Xp_negp      negp_px    neg_p      negp_ps    vdd        sg13_hv_pmos w=8u l=0.4u ng=2
-Xp_negp_c    neg_p      pb         negp_px    negp_px    sg13_hv_pmos w=16u l=0.4u ng=4
+Xp_negp      negp_px    neg_p      negp_ps    vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_negp_c    neg_p      pb         negp_px    negp_px    sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * out_n, four units each side from the two-unit diodes
 XRp_outn     vdd        outn_ps    vss        rppd w=2u l=54.2u m=4
-Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4
-Xp_outn_c    out_n      pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8
+Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xp_outn_c    out_n      pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outn     outn_ns    vss        vss        rppd w=2u l=54.2u m=4
-Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4
-Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4
+Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * ----------------------------------------------------------------------------
 * Cascode biases
@@ -92,19 +92,19 @@ Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.
 * The diode sits about 0.3 V above a unit cascode's Vgs, so the mirrors keep
 * that much Vds above their resistors.
 XRp_bn1      vdd        bn1_ps     vss        rppd w=1u l=108.4u
-Xp_bn1       nb         pos_p      bn1_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1
+Xp_bn1       nb         pos_p      bn1_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRp_bn2      vdd        bn2_ps     vss        rppd w=1u l=108.4u
-Xp_bn2       nb         neg_p      bn2_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1
-Xn_nb        nb         nb         nb_s       vss        sg13_hv_nmos w=0.5u l=1.5u ng=1
+Xp_bn2       nb         neg_p      bn2_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xn_nb        nb         nb         nb_s       vss        sg13_hv_nmos w=0.5u l=1.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_nb       nb_s       vss        vss        rppd w=1u l=54.2u
 
 * pb: quarter NMOS copies of the neg half and the pos half into a long PMOS
 * diode under 14 kohm
 XRn_bp1      bp1_ns     vss        vss        rppd w=1u l=108.4u
-Xn_bp1       pb         neg_n      bp1_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xn_bp1       pb         neg_n      bp1_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_bp2      bp2_ns     vss        vss        rppd w=1u l=108.4u
-Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1
+Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 
 * ----------------------------------------------------------------------------
@@ -129,6 +129,6 @@ Xcw_pb       pb         vss        cparasitic c=3f
 * (copies bench against pairs bench at 10 MHz).
 .subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
 Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy_q
-XCt_pos      pos_p      vss        cap_cmim w=3.9u l=3.9u
-XCt_neg      neg_n      vss        cap_cmim w=3.9u l=3.9u
+XCt_pos      pos_p      vss        cap_cmim w=4.35u l=4.35u
+XCt_neg      neg_n      vss        cap_cmim w=4.35u l=4.35u
 .ends shaqo_copy

@@ -52,33 +52,33 @@ Xp_m4        bot        gate_p f          f          sg13_hv_pmos w=7u l=0.5u ng
 * ----------------------------------------------------------------------------
 
 * top diode, PMOS unit 5u/0.5u with low-voltage cascode
-Xp_top_ref   top_x      top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
-Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng=2
+Xp_top_ref   top_x      top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * bot diode, NMOS unit 5u/0.75u with long cascode. Its W/L keeps the Vgs of
 * the unit before, so M4 keeps its Vds at code 15, ss, -40 C.
-Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
-Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2
+Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * top copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
-Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
-Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2
-Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2
-Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2
-Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.2u l=0.5u ng=3
-Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3
-Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.2u l=0.5u ng=1
-Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1
+Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.2u l=0.5u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
+Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.2u l=0.5u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * bot copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
-Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
-Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2
-Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2
-Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2
-Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.2u l=0.75u ng=3
-Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3
-Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.2u l=0.75u ng=1
-Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1
+Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.2u l=0.75u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
+Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.2u l=0.75u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * ----------------------------------------------------------------------------
 * Cross stage for zc and z2 (I3 at cross_n, I4 at cross_p)
@@ -89,38 +89,38 @@ Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u 
 * code 6), which cuts the stage's error to about a third. The cascodes take
 * nbc and pbc, which sit that drop further from the rails than vbnc and vbpc.
 XRn_crn      crn_ns     vss    vss        rppd w=2u l=62u
-Xn_crn       crn_nx     cross_n crn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
-Xn_crn_c     cross_n    nbc    crn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+Xn_crn       crn_nx     cross_n crn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_crn_c     cross_n    nbc    crn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRp_crp      vdd        crp_ps vss        rppd w=2u l=62u
-Xp_crp       crp_px     cross_p crp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
-Xp_crp_c     cross_p    pbc    crp_px     crp_px     sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_crp       crp_px     cross_p crp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_crp_c     cross_p    pbc    crp_px     crp_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * zc
 XRp_zcp      vdd        zcp_ps vss        rppd w=2u l=62u
-Xp_zcp       zcp_px     cross_p zcp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
-Xp_zcp_c     zc         pbc    zcp_px     zcp_px     sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_zcp       zcp_px     cross_p zcp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_zcp_c     zc         pbc    zcp_px     zcp_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRn_zcn      zcn_ns     vss    vss        rppd w=2u l=62u
-Xn_zcn       zcn_nx     cross_n zcn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
-Xn_zcn_c     zc         nbc    zcn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+Xn_zcn       zcn_nx     cross_n zcn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_zcn_c     zc         nbc    zcn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * z2
 XRp_z2p      vdd        z2p_ps vss        rppd w=2u l=62u
-Xp_z2p       z2p_px     cross_p z2p_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1
-Xp_z2p_c     z2         pbc    z2p_px     z2p_px     sg13_hv_pmos w=4u l=0.4u ng=1
+Xp_z2p       z2p_px     cross_p z2p_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_z2p_c     z2         pbc    z2p_px     z2p_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRn_z2n      z2n_ns     vss    vss        rppd w=2u l=62u
-Xn_z2n       z2n_nx     cross_n z2n_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1
-Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1
+Xn_z2n       z2n_nx     cross_n z2n_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Cascode biases of the cross stage. A finger of the ib1 diode gives Ib1/2,
 * about Iq/3.8, into a long NMOS diode over 3.76 x 8 kohm, which drops what a
 * unit's resistor drops. A copy of that diode sinks the same current from a
 * long PMOS diode under 30 kohm for pbc.
-Xp_cb_feed   nbc        ib1    vdd        vdd        sg13_hv_pmos w=4u l=1u ng=1
-Xn_nbc       nbc        nbc    nbc_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1
+Xp_cb_feed   nbc        ib1    vdd        vdd        sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+Xn_nbc       nbc        nbc    nbc_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_nbc      nbc_s      vss    vss        rppd w=1u l=116u
-Xn_cb_sink   pbc        nbc    cbs_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1
+Xn_cb_sink   pbc        nbc    cbs_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_cbs      cbs_s      vss    vss        rppd w=1u l=116u
-Xp_pbc       pbc        pbc    pbc_s      vdd        sg13_hv_pmos w=1u l=1.6u ng=1
+Xp_pbc       pbc        pbc    pbc_s      vdd        sg13_hv_pmos w=1u l=1.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
 
 * ----------------------------------------------------------------------------
