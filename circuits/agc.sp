@@ -115,15 +115,15 @@ XRd       vd      vss     vss     rppd w=1u l=154u
 * third pole near 8 MHz for the fo residue of unequal half-wave lags
 XCd       vd      vss     cap_cmim w=18u l=18u
 
-* target / 2 into 47 kohm, which centres I1 on 40 uA with the pin copies of
-* four units
+* target / 2 into 51 kohm, which centres I1 on 40 uA under mismatch with the
+* pin copies of four units
 XPt       itarget itarget vdd     vdd     sg13_hv_pmos w=8u l=2u ng=4
 + ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XPto      vtc     itarget vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
 + ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XPtoc     vt      vbpc    vtc     vdd     sg13_hv_pmos w=4u l=0.5u ng=2
 + ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XRt       vt      vss     vss     rppd w=1u l=180u
+XRt       vt      vss     vss     rppd w=1u l=196u
 XCt       vt      vss     cap_cmim w=13u l=13u
 
 * ============================================================================

@@ -6,8 +6,8 @@
 * its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, 1.6 and 4.2
 * times the area of the units before at about the same Vgs. zc and z2 take a
 * cross stage after it, degenerated with 8 kohm per unit. The Q copy stage
-* takes 1.44 I4 - 0.44 I3 and 1.44 I3 - 0.44 I4, so that its inputs sit at
-* Iq and carry 1.89 If between them, and its pins 7.55 If, as the C2 = 4 C1
+* takes 1.41 I4 - 0.41 I3 and 1.41 I3 - 0.41 I4, so that its inputs sit at
+* Iq and carry 1.82 If between them, and its pins 7.3 If, as the C2 = 4 C1
 * core needs (I2 = I1 / 2 inside, each pin 40 uA peak).
 
 .subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
@@ -60,24 +60,24 @@ Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng
 Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* top copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
+* top copies: cross, z1, and 1.41 and 0.41 units for the Q copy stage
 Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.2u l=0.5u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.05u l=0.5u ng=3 ad=1.692p as=1.692p pd=10.84u ps=10.84u
 Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.2u l=0.5u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.05u l=0.5u ng=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u
 Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
-* bot copies: cross, z1, and 1.44 and 0.44 units for the Q copy stage
+* bot copies: cross, z1, and 1.41 and 0.41 units for the Q copy stage
 Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.2u l=0.75u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.05u l=0.75u ng=3 ad=1.692p as=1.692p pd=10.84u ps=10.84u
 Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.2u l=0.75u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.05u l=0.75u ng=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u
 Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * ----------------------------------------------------------------------------
@@ -127,10 +127,11 @@ XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
 * Q and detector outputs
 * ----------------------------------------------------------------------------
 
-* qpos carries 1.44 I4 - 0.44 I3 out of the stage's PMOS diode and qneg
-* 1.44 I3 - 0.44 I4 into its NMOS diode: Iq each, and 1.89 If between them,
-* so the Q pins carry 7.55 If. Twice If would give I2/I1 of 1.07 at tt (osc
-* bench): n1 holds about 0.2 pF of pair gates and drains more than n2, which
+* qpos carries 1.41 I4 - 0.41 I3 out of the stage's PMOS diode and qneg
+* 1.41 I3 - 0.41 I4 into its NMOS diode: Iq each, and 1.82 If between them,
+* so the Q pins carry 7.3 If. 1.89 If gave I2/I1 of 1.03 over the corners and
+* 1.031 on average under mismatch (osc bench): n1 holds about 0.2 pF of pair
+* gates and drains more than n2, which
 * weighs against the small C1 (I2/I1 goes as the root of C1/C2 with them).
 Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc shaqo_copy_q
 

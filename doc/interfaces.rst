@@ -33,6 +33,10 @@ The leaf blocks and the signals they exchange are listed below.
 +================+==================================================================+
 | shaqo_follower | vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc              |
 +----------------+------------------------------------------------------------------+
+| shaqo_copy_q   | vdd vss pos_p neg_n out_p out_n det vbnc vbpc                    |
++----------------+------------------------------------------------------------------+
+| shaqo_copy     | vdd vss pos_p neg_n out_p out_n det vbnc vbpc                    |
++----------------+------------------------------------------------------------------+
 | shaqo_gm1      | vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc               |
 +----------------+------------------------------------------------------------------+
 | shaqo_gm2      | vdd vss inp inn xp ib3 vbnc vbpc                                 |
@@ -41,9 +45,11 @@ The leaf blocks and the signals they exchange are listed below.
 |                | idet_i idet_q                                                    |
 +----------------+------------------------------------------------------------------+
 | shaqo_bias     | vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget     |
-|                | iota vcm vbnc vbpc                                               |
+|                | iota vcm vbnc vbpc hold                                          |
 +----------------+------------------------------------------------------------------+
-| shaqo_agc      | vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc          |
+| shaqo_agc      | vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc hold     |
++----------------+------------------------------------------------------------------+
+| shaqo_hold     | vss n1 n2 n3 vcm hold                                            |
 +----------------+------------------------------------------------------------------+
 
 The core joins its blocks as follows.
@@ -65,6 +71,14 @@ The core joins its blocks as follows.
 +----------------------+----------------------------------------------------+
 | follower z1 = n1     | I(z1) = -If                                        |
 +----------------------+----------------------------------------------------+
+| hold n1, n2, n3      | each node shorted to vcm while hold is high        |
++----------------------+----------------------------------------------------+
+
+The hold output of shaqo_bias is high from the supply ramp until a second
+stage of the bias timer fires, about 0.4 us after the filter bypass opens
+(near 2 us at tt). While it is high, shaqo_hold keeps the signal nodes at vcm
+and shaqo_agc keeps its integrator at 0 V, the state that asks for no loop
+current.
 
 3 Signals and levels
 ====================
@@ -82,7 +96,7 @@ The design values of the interface are these.
 +--------------------+-----------------------------+----------------------------------+
 | vbpc               | about vdd - 1.37 V          | PMOS cascode gates; tracks N     |
 +--------------------+-----------------------------+----------------------------------+
-| ib1 pin            | 8.5 uA                      | follower mirrors x2 to Ib1       |
+| ib1 pin            | 8.9 uA                      | follower feeds 4:3, Iq 11.3 uA   |
 +--------------------+-----------------------------+----------------------------------+
 | ib2 pin            | 13 uA                       | gm1 mirrors x4 to a 52 uA tail   |
 +--------------------+-----------------------------+----------------------------------+
@@ -94,69 +108,62 @@ The design values of the interface are these.
 +--------------------+-----------------------------+----------------------------------+
 | iota pin           | 10 uA x N / 6               | loop amplifier tail              |
 +--------------------+-----------------------------+----------------------------------+
-| gm1, gmf, gm2      | about 0.21 mS               | gm2 at the condition             |
+| gm1, gmf, gm2      | about 0.21, 0.20, 0.21 mS   | gm2 at the condition             |
 +--------------------+-----------------------------+----------------------------------+
-| I(i_p), I(i_n)     | +2 I1, -2 I1, 40 uA peak    | into 1 kohm and 2 pF to vdd/2    |
+| C1, C2, C3         | 1.51, 6.02, 1.51 pF         | 2, 8 and 2 units of one array    |
 +--------------------+-----------------------------+----------------------------------+
-| I(q_p), I(q_n)     | +2 If, -2 If, 40 uA peak    | q_p lags i_p by 90 deg           |
+| I(i_p), I(i_n)     | +4 I1, -4 I1, 40 uA peak    | into 1 kohm and 2 pF to vdd/2    |
 +--------------------+-----------------------------+----------------------------------+
-| I(idet_i), idet_q  | +I1, +If, 20 uA peak        | into shaqo_agc, which holds each |
+| I(q_p), I(q_n)     | +7.3 If, -7.3 If, 40 uA     | q_p lags i_p by 90 deg           |
+|                    | peak                        |                                  |
++--------------------+-----------------------------+----------------------------------+
+| I(idet_i), idet_q  | +2 I1, +3.65 If, 20 uA peak | into shaqo_agc, which holds each |
 |                    |                             | pin in 1.3 V to 2.0 V            |
 +--------------------+-----------------------------+----------------------------------+
 
 I1 is the x1+ current of gm1 into n2, and I2 = If. Because n2 integrates I1,
-I2 lags I1 by 90 deg. The I pins and idet_i pass through a replica of the copy
-stage that makes the Q pins and idet_q, so that the two paths lag alike.
+I2 lags I1 by 90 deg, and with C2 = 4 C1 the internal I2 is half of I1 (10 uA
+and 5.3 uA peak). The Q copies therefore carry about twice the gain of the I
+copies. The I pins and idet_i pass through shaqo_copy, the Q stage with a
+trim capacitor on each input, so that the two paths lag alike.
 
 4 Copy stage
 ============
 
-The subcircuit shaqo_copy (circuits/copy.sp) turns a signal current S, split
-into two class-AB halves, into three bidirectional class-A outputs. The
-follower feeds it with its two output-device currents (S = If), and gm1 feeds
-a replica of it with its two pair currents (S = I1), so that the Q and I paths
-carry the same lag. Its port order is vdd vss pos_p neg_n out_p out_n det vbnc
-vbpc.
+The subcircuits shaqo_copy_q and shaqo_copy (circuits/copy.sp) turn a signal
+current S, split into two class-AB halves, into three bidirectional class-A
+outputs: out_p = +4 S, out_n = -4 S and det = +2 S (shaqo_copy is
+shaqo_copy_q with a trim capacitor on each input). The follower feeds
+shaqo_copy_q with 1.41 I4 - 0.41 I3 and 1.41 I3 - 0.41 I4, so S = 1.82 If.
+gm1 feeds shaqo_copy with its two pair currents, shifted to the same
+quiescent current, so S = I1. Every mirror unit sits over a 7 kohm rppd, and
+the cascodes take their gates from two local stacks that drop the same.
 
 Each input is held by a low-voltage cascoded diode and takes a quiescent
-current of 17 uA plus or minus S/2. The feeding block must supply both halves
-with the same quiescent current, because any difference appears as a DC
-current at every output. The ports are listed below.
+current of about 11 uA (Q side) or 16 uA (I side) plus or minus S/2. The
+feeding block must supply both halves with the same quiescent current,
+because any difference appears as a DC current at every output. The ports are
+listed below.
 
 +-------+-----------+------------------------------------------------------------+
 | Port  | Direction | Function                                                   |
 +=======+===========+============================================================+
-| pos_p | input     | Diode-connected PMOS (source at vdd, cascode at vbpc). The |
-|       |           | feeder sinks 17 uA + S/2 out of the pin with a cascoded    |
-|       |           | NMOS. The pin sits near vdd - 0.9 V.                       |
+| pos_p | input     | Diode-connected PMOS (source at vdd over its resistor).    |
+|       |           | The feeder sinks Iq + S/2 out of the pin.                  |
 +-------+-----------+------------------------------------------------------------+
-| neg_n | input     | Diode-connected NMOS (source at vss, cascode at vbnc). The |
-|       |           | feeder sources 17 uA - S/2 into the pin with a cascoded    |
-|       |           | PMOS. The pin sits near 0.85 V.                            |
+| neg_n | input     | Diode-connected NMOS (source at vss over its resistor).    |
+|       |           | The feeder sources Iq - S/2 into the pin.                  |
 +-------+-----------+------------------------------------------------------------+
-| out_p | output    | I(out_p) = +2 S, 34 uA quiescent in each side              |
+| out_p | output    | I(out_p) = +4 S                                            |
 +-------+-----------+------------------------------------------------------------+
-| out_n | output    | I(out_n) = -2 S, 34 uA quiescent in each side, through an  |
-|       |           | internal cross stage                                       |
+| out_n | output    | I(out_n) = -4 S, through an internal cross stage           |
 +-------+-----------+------------------------------------------------------------+
-| det   | output    | I(det) = +S, 17 uA quiescent in each side                  |
+| det   | output    | I(det) = +2 S                                              |
 +-------+-----------+------------------------------------------------------------+
-| vbnc  | bias      | NMOS cascode gates, about 1.29 V                           |
+| vbnc  | bias      | kept in the port list and not used inside, because the     |
+|       |           | stage makes its own cascode gates (nb and pb)              |
 +-------+-----------+------------------------------------------------------------+
-| vbpc  | bias      | PMOS cascode gates, about vdd - 1.37 V                     |
+| vbpc  | bias      | as vbnc                                                    |
 +-------+-----------+------------------------------------------------------------+
 
-Every output follows the rules of section 1. The stage draws 136 uA from vdd
-besides the 17 uA that the feeder sinks from pos_p. The table below gives its
-transfer as the follower feeds it, relative to If, from the copies bench at
-the typical corner (schematic, ideal bias sources).
-
-+--------+-----------+------------------+
-| Output | Gain      | Lag at 10 MHz    |
-+========+===========+==================+
-| q_p    | +2.015    | 2.38 deg         |
-+--------+-----------+------------------+
-| q_n    | -2.024    | 3.24 deg         |
-+--------+-----------+------------------+
-| idet_q | +1.008    | 2.39 deg         |
-+--------+-----------+------------------+
+Every output follows the rules of section 1.
