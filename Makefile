@@ -5,7 +5,7 @@
 CONFIG  := signoff/shaqo.toml
 BENCHES := osc tuning supply agc bias
 
-.PHONY: typ corners mc test blocks codes
+.PHONY: typ corners mc test blocks codes crossings
 
 # Whole oscillator at the typical corner, one run: no mismatch samples, and
 # the crossing rows' temperatures replaced by the corner's 27 C
@@ -25,7 +25,7 @@ mc:
 
 # Block benches at the typical corner
 blocks:
-	@for bench in copies pairs detector; do \
+	@for bench in copies pairs large detector; do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -33,9 +33,15 @@ blocks:
 codes:
 	signoff sim $(CONFIG) codes --corner tt
 
-# Measurement tests, then the whole sign-off
+# Block benches and the oscillator at the crossings of the ranges, recorded
+# in runs/crossings.md
+crossings:
+	python3 scripts/record_crossings.py 8
+
+# Measurement tests, then the whole sign-off of every configuration
 test:
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,24 +1,15 @@
 * ----------------------------------------------------------------------------
 * copy.sp  class-A output copies of a split signal current
 * ----------------------------------------------------------------------------
-* shaqo_copy_q turns a signal S, split into a pos half (Iq + S/2, drawn from
-* pos_p) and a neg half (Iq - S/2, pushed into neg_n), into out_p = +4 S,
-* out_n = -4 S and det = +2 S. The follower drives it for the Q pins.
-* shaqo_copy is the same stage with a capacitor on each input, for gm1 and
-* the I pins: it makes up for the Q path's slower first mirror stage, so that
-* the I and Q pins lag alike.
-*
-* Every mirror is built of units at Iq (about 16 uA): PMOS 4u/0.4u and NMOS
-* 2u/0.45u, each over a 7 kohm rppd to its rail (0.11 V at code 6). The
-* degeneration cuts the gain error of a mirror from a unit's Vt mismatch to
-* about a third. Each unit has a cascode, PMOS 8u/0.4u and NMOS 4u/0.45u.
-* vbnc and vbpc leave the mirrors only about 0.15 V once the resistors drop
-* their share, so the cascodes take their gates from two local stacks, nb and
-* pb, that drop the same 7 kohm times Iq as the units and track it over codes
-* and corners. nb is fed by quarter copies of the pos half and of the neg
-* half, whose sum is 2 Iq at any signal, and pb likewise.
 
 .subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+
+* out_p = +4 S, out_n = -4 S and det = +2 S for a signal S split into pos_p
+* (Iq + S/2 drawn out) and neg_n (Iq - S/2 pushed in). Every mirror unit sits
+* over 7 kohm of rppd, which cuts its gain error from Vt mismatch to about a
+* third. That leaves vbnc and vbpc too little room, so the cascodes take
+* their gates from two local stacks, nb and pb, that drop the same and are
+* fed by quarter copies of both halves, whose sum does not move with S.
 
 * ----------------------------------------------------------------------------
 * Inputs

@@ -1,16 +1,17 @@
 * ----------------------------------------------------------------------------
 * follower.sp  f-terminal follower with z, zc and Q copies
 * ----------------------------------------------------------------------------
+
+.subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
+
 * I3 (M3) and I4 (M4) are copied by a first mirror stage at top and bot. Those
 * nodes are the drains of M3 and M4 and leave no room for degeneration, so
-* its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, 1.6 and 4.2
-* times the area of the units before at about the same Vgs. zc and z2 take a
+* its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, at the Vgs
+* that still leaves M3 and M4 their headroom at ss_cold. zc and z2 take a
 * cross stage after it, degenerated with 8 kohm per unit. The Q copy stage
 * takes 1.41 I4 - 0.41 I3 and 1.41 I3 - 0.41 I4, so that its inputs sit at
 * Iq and carry 1.82 If between them, and its pins 7.3 If, as the C2 = 4 C1
 * core needs (I2 = I1 / 2 inside, each pin 40 uA peak).
-
-.subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -135,3 +135,118 @@ shows it.
        osc bench takes the worst departure over i_p/q_p and i_n/q_n, so a
        swapped sign reads 180 deg, and checks each _n pin against its _p pin.
      - Rows phase_error and own row reference_inversion. Fixed.
+
+3 Review of the first landing
+=============================
+
+A third reading took the circuit as it first landed, with its osc waveforms,
+and worked the cases below through it. The first five (D1 to D5) are faults
+of the circuit, the last five (V1 to V5) faults of the plan for the drawn
+core and the model. Each row names the run that covers it. The figures are
+from the whole sign-off run of 25 December 2026 (signoff run
+signoff/shaqo.toml on commit 8641fe7, schematic) unless the row names
+another bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - D1
+     - A zc gain spread of 3.2 % turned I2 by up to 4.78 deg over 20 samples.
+     - serious
+     - C2 = 4 C1, a larger first mirror stage, rppd degeneration in the cross
+       stage and the copy stages, pin copies of four units, and an I-side
+       trim that keeps the I and Q lags equal.
+     - Row phase_error_mismatch: worst of 20 samples 1.49 deg. The copies
+       bench prints each stage's gain (zc 1.34 % sigma on its own run).
+       Fixed.
+   * - D1b
+     - I2/I1 spread 0.899 to 1.099 and I1 34.5 uA to 46.3 uA over the same
+       samples.
+     - serious
+     - The copy stages of D1, gm1's loads and copies at four times the area,
+       the detector's half-wave mirrors at twice the length, the Q taps and
+       the target resistor centred.
+     - Rows i1_amplitude_mismatch (34.7 uA to 44.7 uA, met) and
+       i2_to_i1_mismatch (0.954 to 1.061, 3 of 20 outside, still open and
+       listed). The detector bench prints the detector's spread (1.6 %).
+   * - D2
+     - I2/I1 moved with code and temperature: 1.090 at code 4 cold, 0.887
+       at code 11 hot, 1.83 at code 1.
+     - serious
+     - Pin copies of four units halve the internal swing, M4 sits at the
+       pair's current density and M3 at its gm/Id, and the follower's feeds
+       track Ib1 within 1 %.
+     - The large bench prints sqrt(gmf/gm1) at codes 1, 3, 6 and 15 and
+       three temperatures. Rows tuning_ratio (at most 3.19 %, met),
+       crossing_ss_hot_i2_i1 (0.961, met) and crossing_ff_cold_i2_i1 (1.052,
+       still open and listed).
+   * - D3
+     - The pins burst to 5.7 times their final amplitude for about 0.6 us at
+       power-up.
+     - moderate
+     - shaqo_hold keeps n1, n2 and n3 at vcm and the integrator at no loop
+       current until a second timer stage fires, once vcm has settled. Ib3
+       then starts near the condition.
+     - Own row startup_peak_ratio, still open and listed: 2.40 to 4.70, now
+       from spikes of 10 ns to 30 ns while the biases switch on. Row startup:
+       5.65 us to 6.62 us.
+   * - D4
+     - The crossings ff at 125 C and 3.0 V and the passives against the MOS
+       were never run.
+     - moderate
+     - Block benches and the oscillator run there by make crossings. Bias
+       settling reached 2.07 us fast and hot at 3.0 V and was mended with a
+       wider filter bypass switch.
+     - runs/crossings.md, written by scripts/record_crossings.py. Row
+       crossing_bias_startup of signoff/crossings.toml. Fixed.
+   * - D5
+     - Four pending rows were no unmet figures. prop_share_pct moved between
+       two runs of one point. A harness comment was untrue.
+     - minor
+     - The four rows are gone from signoff/pending. The loop's shares are
+       time means, since the simulator's steps are uneven. The comment is
+       mended.
+     - A test in tests/test_measure.py with uneven steps, where a plain
+       sample mean reads 37 % against a time mean of 30 %. The two earlier
+       runs were not repeated. Fixed.
+   * - V1
+     - The osc bench read Ib3 inside gm2, which the extracted core renumbers.
+     - serious
+     - Ib3 is read from the devices of the bias and the loop on the ib3 net.
+     - One run at ff_hot gave 11.642 uA against 11.648 uA from the gm2 probe
+       (oscdbg deck). The run with the layout key is still to come with the
+       drawn core.
+   * - V2
+     - A model fitted to bare block benches misses the extraction, and a
+       fault that moves both sides of model_fo passes.
+     - serious
+     - Fit from an AC bench on the extracted core, and an own row on the
+       model's I2/I1.
+     - Not built yet (model, listed).
+   * - V3
+     - A fault's copy keeps the old layout, and faults aimed at the osc bench
+       cost minutes.
+     - serious
+     - build = "make layout", and the zc fault aimed at the core's AC row.
+     - Not built yet (fault_zc_copy, fault_c3_unit, listed).
+   * - V4
+     - Extraction, faults, the model and crossings would bring CI to 37 to
+       51 minutes.
+     - moderate
+     - Repairs land before the layout, crossings live in their own
+       configuration with one row.
+     - The whole sign-off of signoff/shaqo.toml took 18.2 minutes on 8
+       cores. Still to be checked with the drawn core.
+   * - V5
+     - values.csv calls a figure schematic whenever its bench reaches an
+       undrawn block.
+     - minor
+     - Sources are named from the configuration.
+     - Every figure so far is from the schematic, which the README says.
+       Still to be applied once the core is drawn.

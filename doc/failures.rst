@@ -204,7 +204,8 @@ given for each.
 2 Limits not met
 ================
 
-The limits below are missed in the runs named. Each stays in
+The limits below are missed in the whole sign-off run of 25 December 2026
+(signoff run signoff/shaqo.toml, schematic, commit 8641fe7). Each stays in
 signoff/pending with its reason until it is met. An attempt is a design change
 aimed at the limit, with the run that judged it.
 
@@ -215,52 +216,45 @@ aimed at the limit, with the run that judged it.
    * - Row
      - Best figure
      - Attempts
-   * - phase_error_mismatch
-     - 4.78 deg worst of 20 samples, 7 outside 2 deg (osc bench, tt, 20
-       fixed-seed samples, schematic, whole sign-off run)
-     - Analysis: the copies bench under the same 20 samples gives a zc gain
-       sigma of 3.2 %. A zc gain error e leaves a conductance e/Rf on n2 that
-       turns I2 by about 1.1 e rad, so zc alone accounts for about 2 deg
-       sigma. Its mirror devices are 0.9 um2 to 1.6 um2, sized for a pole near
-       600 MHz. 1: every first-stage and cross-stage mirror device of the
-       follower at twice its width and length. The zc gain sigma halved to
-       1.6 %, but zc then lagged 5.5 deg and q_p 4.4 deg against 2.0 deg on
-       the I side, which unbalances the I and Q paths (copies bench, tt,
-       schematic). Scaling only the copies and not their references moved
-       the zc gain to 0.76. Both were undone. The next attempt must scale the
-       I side replica with them, or use degeneration.
-   * - tuning_ratio (own row)
-     - I2/I1 moves 80 % at tt, 100 % at ss_cold and 53 % at ff_hot as
-       built, always at code 1 (tuning bench, whole sign-off run,
-       schematic); the best seen at tt was 47 % at code 1, with the clamp of
-       attempt 2 (tuning bench, tt, schematic)
-     - 1: the ib3 cancellation made to follow the clamped target. Code 1 went
-       from 1.16 MHz to 2.44 MHz, but I2/I1 stayed at 2.0 there. 2: the
-       target clamp lowered to 0.6 of the gm1 tail at codes 1 to 3, because
-       at code 1 the target asked for 8.8 uA peak from an 8.7 uA tail. I2/I1
-       at code 1 fell to 1.49, but the clamp then acted at code 3, where a
-       cold part with small capacitors needs the full 40 uA. 3: the clamp
-       set at 0.8 of the tail at code 1 and idle from code 3 up, which is
-       kept. I2/I1 at code 1 is 1.83. What is left comes from the pairs
-       running in weak inversion at code 1 while the follower's output
-       devices do not, so gmf and gm1 stop tracking.
+   * - i2_to_i1_mismatch
+     - 0.954 to 1.061 over 20 fixed-seed samples at tt, 3 above 1.05, sigma
+       3.1 %, mean 1.004 (osc bench)
+     - Before this work the same samples gave 0.899 to 1.099, sigma 5.1 %.
+       1: degenerated copy stages and a larger first mirror stage in the
+       follower (copies bench: I-side copy stage 0.55 % to 0.75 %, Q copies
+       1.4 % to 1.6 %); on the old gm1 the samples gave 0.952 to 1.105. 2:
+       gm1's NMOS loads and copies at four times the area (pairs bench: I-pin
+       gain sigma 4.6 % to 2.6 %). 3: the Q copy taps of 1.41 and 0.41 units
+       instead of 1.44 and 0.44, which moved the mean from 1.031 to 1.004 and
+       the count outside from 6 to 3 (osc bench, whole sign-off runs before
+       and after). What is left is mostly gm1's I path (the pair's drn2 diode
+       and the feeds XNfpos and XNfneg, about 1.6 % each) and the Q copies.
+       Halving it needs about four times their area again, which moves their
+       poles below the lag budget.
+   * - startup_peak_ratio (own row)
+     - 2.40 at ff_hot, 3.85 at ss_cold and 4.70 at tt (osc bench)
+     - The five attempts of section 1 (bias and loop, and the merge) removed
+       the oscillation burst: on the merged core, the pins stay below their
+       final amplitude once the hold opens at tt, ss_cold and ff_hot
+       (oscdbg deck, before the last two trims). The peaks left are spikes
+       of 10 ns to 30 ns while the biases switch on and the nodes are still
+       held. The follower's NMOS half turns on about 36 ns before its PMOS
+       half, whose feed passes through one more mirror with 4 um fingers, and
+       gm1's feeds do the same about 20 ns later, so the copies of four and
+       7.3 units carry the imbalance to the pins (glitch deck, tt). A 200
+       kohm filter on the bias output gates halved the spikes but slowed bias
+       settling to 2.48 us at ss_cold. A sink mirror of 2 um fingers turned the
+       PMOS half on 23 ns earlier and cut the Q spike from 144 uA to 120 uA,
+       which is not enough, so both were undone.
    * - crossing_ff_cold_i2_i1 (own row)
-     - I2/I1 1.090 at code 4, 10.79 MHz (osc bench, ff_hot at -40 C,
-       schematic, 2026-12-25)
-     - No attempt aimed at this row yet. Analysis, not yet checked by a block
-       bench: the pair carries a 20 uA internal peak from a 34 uA tail there
-       and compresses (THD 2.33 %), and its Vov of 0.25 V leaves strong
-       inversion before the follower's 0.33 V, so gm1 falls below gmf. This
-       is the mechanism of tuning_ratio, whose three attempts are above.
-       Larger pair Vov or degeneration, or a larger copy gain so that the
-       internal peak is smaller, are the candidates; each moves the gm1 and
-       gm2 budgets.
-   * - crossing_ss_hot_i2_i1 (own row)
-     - I2/I1 0.887 at code 11, 9.87 MHz (osc bench, ss_cold at 125 C,
-       schematic, 2026-12-25)
-     - No attempt aimed at this row yet. gmf/gm1 is about 0.79 there, the
-       square of I2/I1. Analysis, not yet checked by a block bench: the
-       follower's short devices at the higher Vov lose more gm to mobility
-       loss at the larger currents than the pair does. The same candidates as
-       for crossing_ff_cold_i2_i1 apply, with the follower and the pair at
-       one inversion level.
+     - 1.052 at ff_hot run at -40 C, 9.63 MHz (osc bench)
+     - From 1.090 before this work. The attempts are those of the gm1 and
+       follower entry of section 1 (M4 at the pair's density, M3 at its
+       gm/Id, accurate feeds, pins at four units) and the Q tap trim above.
+       The large-signal bench still gives sqrt(gmf/gm1) 3 % to 7 % above its
+       code-6 value at codes 1 to 3 with ff MOS, because M3's source sits
+       1.5 V above the substrate and its drain up to 0.5 V from M1's.
+
+Rows met in the same run that stood here before: phase_error_mismatch (worst
+of 20 samples 1.49 deg, from 4.78 deg), tuning_ratio (at most 3.19 %, from
+80 % to 100 %) and crossing_ss_hot_i2_i1 (0.961, from 0.887).

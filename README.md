@@ -10,9 +10,13 @@ The oscillator is the third-order loop of one MCCFTA with three grounded
 cap_cmim capacitors ("Mixed-Mode Third-Order Quadrature Oscillator Based on
 Single MCCFTA", Sections 2 and 3). The oscillation condition is
 gm2 = gm1 C3/C1 and the frequency is w0 = sqrt(gm1/(C1 C2 Rf)), with Rf the
-follower's input resistance. A 4-bit scale code moves every bias together, so
-fo goes as the square root of the code while the condition and I2/I1 hold. An
-amplitude loop holds I1 at 40 uA peak.
+follower's input resistance. C2 is four times C1 and C3, which halves the
+phase error that a zc gain error leaves, so the internal I2 is half of I1 and
+the Q copies carry twice the gain of the I copies. A 4-bit scale code moves
+every bias together, so fo goes as the square root of the code while the
+condition and I2/I1 hold. An amplitude loop holds I1 at 40 uA peak. Until the
+biases have settled, the signal nodes are held at vcm and the loop's
+integrator at its least loop current, so the oscillator starts from rest.
 
 ## 1 Block diagram
 
@@ -22,17 +26,19 @@ amplitude loop holds I1 at 40 uA peak.
           +------v------------------v------+
           | shaqo_bias: low-voltage input, |
           | filtered reference, DAC x N,   |--- vcm, vbnc, vbpc
-          | fixed-ratio mirrors            |
+          | fixed-ratio mirrors, timer     |--- hold
           +--+--------+--------+-------+---+
              |ib1     |ib2     |ib3    |itarget, iota
    +---------v--------v--------v--+  +-v-------------------+
-   | shaqo_core                   |  | shaqo_agc           |
+   | shaqo_core (to be drawn)     |  | shaqo_agc           |
    |  follower   gm1      gm2     |<-|  I and Q rectifier  |
    |  (Rf)       (x1+-)   (x2)    |  |  two-pole filter    |-- ib3 add
    |  C1 ------- C2 ------ C3     |->|  integrating OTA    |
-   |  shaqo_copy stages           |  |  proportional copy  |
-   +--+------+------+------+------+  +---------------------+
+   |  1.5 pF     6 pF     1.5 pF  |  |  proportional copy  |
+   |  shaqo_copy, shaqo_copy_q    |  +---------------------+
+   +--+------+------+------+------+
       |i_p   |i_n   |q_p   |q_n    (each into 1 kohm and 2 pF to vdd/2)
+      n1, n2, n3 held at vcm by shaqo_hold until hold falls
 ```
 
 The blocks are hand-written SPICE subcircuits under circuits/, one a file.
@@ -41,13 +47,14 @@ Their ports, signs and levels are given in doc/interfaces.rst.
 | File | Subcircuit | Function |
 |---|---|---|
 | circuits/shaqo.sp | shaqo | Top level |
-| circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (3.01 pF each) |
+| circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (1.51, 6.02 and 1.51 pF) |
 | circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies |
-| circuits/copy.sp | shaqo_copy | Output copy stage, shared by the I and Q pins so their lags match |
+| circuits/copy.sp | shaqo_copy_q, shaqo_copy | Output copy stage of the Q pins, and the same stage with trim capacitors for the I pins, so their lags match |
 | circuits/gm1.sp | shaqo_gm1 | PMOS pair with x1+, x1-, the I pins and the detector copy |
 | circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
 | circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
 | circuits/agc.sp | shaqo_agc | Rectifier, filter, integrating OTA and proportional copy |
+| circuits/hold.sp | shaqo_hold | Start-up switches that hold n1, n2 and n3 at vcm |
 
 The top-level pins are listed below.
 
@@ -59,50 +66,59 @@ The top-level pins are listed below.
 | i_p, i_n | output | +I1 and -I1, 40 uA peak, positive out of the pin |
 | q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
 
+The core (shaqo_core) is the block that will be drawn and extracted. It is
+simulated from its schematic so far, with estimated wire loads.
+
 ## 2 Results
 
 The table gives each row of the specification as measured so far, from the
-whole sign-off run of 24 December 2026 (`make test`, which runs `signoff run
-signoff/shaqo.toml` on a clean clone). Every figure comes from the schematic
-(transistors with estimated wire loads, no layout yet) at the three corners of
+whole sign-off run of 25 December 2026 (`signoff run signoff/shaqo.toml` on
+commit 8641fe7). Every figure comes from the schematic (transistors with
+estimated wire loads, no layout yet): the core is not drawn, so the rows
+marked extracted are still judged on its schematic. The corners are those of
 the specification: tt (3.3 V, 27 C), ss_cold and ff_hot. The benches that
 judge rows at the setting nearest 10 MHz found code 6 at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| oscillation_typ, oscillation (fo) | 9 to 11 MHz | 10.34 MHz | 10.09 MHz | 10.05 MHz | osc |
-| startup | at most 10 us | 7.16 us | 7.53 us | 6.77 us | osc |
-| i1_amplitude | 32 to 48 uA | 42.4 uA | 44.0 uA | 40.9 uA | osc |
-| i2_to_i1 | 0.95 to 1.05 | 1.012 | 0.997 | 1.023 | osc |
-| thd | at most 3 % | 0.77 % | 0.72 % | 0.91 % | osc |
-| phase_error | at most 2 deg | 0.69 deg | 0.60 deg | 0.64 deg | osc |
-| phase_error_mismatch | at most 2 deg | 4.78 deg, missed | | | osc, 20 samples |
-| power | at most 5 mW | 3.14 mW | | | osc |
-| tuning_low | at most 9 MHz | 2.91 MHz | 2.63 MHz | 3.09 MHz | tuning |
-| tuning_high | at least 11 MHz | 16.19 MHz | 15.40 MHz | 15.61 MHz | tuning |
-| supply_spur | at least 40 dB | 45.0 dB | 42.7 dB | 45.0 dB | supply |
-| amplitude_loop | at most 20 % | 0.29 % | 0.23 % | 0.50 % | agc |
-| bias_startup | at most 2 us | 1.62 us | 1.89 us | 1.31 us | bias |
+| oscillation_typ, oscillation (fo) | 9 to 11 MHz | 10.38 MHz | 10.27 MHz | 9.92 MHz | osc |
+| startup | at most 10 us | 6.07 us | 6.62 us | 5.65 us | osc |
+| i1_amplitude | 32 to 48 uA | 41.4 uA | 42.0 uA | 40.7 uA | osc |
+| i2_to_i1 | 0.95 to 1.05 | 1.005 | 1.005 | 1.007 | osc |
+| thd | at most 3 % | 0.72 % | 0.70 % | 0.79 % | osc |
+| phase_error | at most 2 deg | 0.14 deg | 0.40 deg | 0.91 deg | osc |
+| phase_error_mismatch | at most 2 deg | 1.49 deg | | | osc, 20 samples |
+| i1_amplitude_mismatch | 32 to 48 uA | 34.7 to 44.7 uA | | | osc, 20 samples |
+| i2_to_i1_mismatch | 0.95 to 1.05 | 0.954 to 1.061, missed | | | osc, 20 samples |
+| power | at most 5 mW | 4.05 mW | | | osc |
+| tuning_low | at most 9 MHz | 3.22 MHz | 3.23 MHz | 3.01 MHz | tuning |
+| tuning_high | at least 11 MHz | 15.62 MHz | 15.38 MHz | 14.70 MHz | tuning |
+| supply_spur | at least 40 dB | 46.3 dB | 44.7 dB | 46.4 dB | supply |
+| amplitude_loop | at most 20 % | 0.13 % | 0.11 % | 0.21 % | agc |
+| bias_startup | at most 2 us | 1.56 us | 1.82 us | 1.24 us | bias |
+| thd_stretch | at most 1.5 % | 0.72 % | | | osc |
+| phase_error_stretch | at most 1 deg | 0.14 deg | | | osc |
 | model_fo | at most 3 % | not built | | | model |
-| reference_inversion (own) | at most 5 % | 1.64 % | 1.47 % | 2.24 % | osc |
-| tuning_ratio (own) | at most 5 % | 80 %, missed | 100 %, missed | 53 %, missed | tuning |
+| reference_inversion (own) | at most 5 % | 2.30 % | 2.26 % | 2.63 % | osc |
+| startup_peak_ratio (own) | at most 1.5 | 4.70, missed | 3.85, missed | 2.40, missed | osc |
+| tuning_ratio (own) | at most 5 % | 1.90 % | 1.26 % | 3.19 % | tuning |
 
-In the same run, phase_error_mismatch is the worst of 20 fixed-seed mismatch
-samples at tt; 7 of them are above 2 deg. tuning_ratio is the larger shift of I2/I1 at codes 1
-and 15 from its value at code 6; I2/I1 at code 1 is 1.83 at tt and 1.99 at
-ss_cold, while codes 6 and 15 stay within 0.90 to 1.02.
+In the same run, i2_to_i1_mismatch has 3 of its 20 fixed-seed samples above
+1.05 (sigma 3.1 %, mean 1.004). startup_peak_ratio is set by spikes of 10 ns
+to 30 ns on the pins while the biases switch on, before the hold on the
+signal nodes opens; doc/failures.rst gives the attempts at both.
 
 Own rows crossing_ff_cold_* and crossing_ss_hot_* run the osc bench at the
 crossings of the code range: ff_hot's fast MOS and small capacitors at -40 C,
-and ss_cold's slow MOS and large capacitors at 125 C. Their runs of 25
-December 2026 (osc bench, schematic, runs/crossings.md) pick codes 4 and 11,
-with fo 10.79 MHz and 9.87 MHz, I1 42.4 uA and 42.1 uA, THD 2.33 % and
-0.48 %. I2/I1 is 1.090 and 0.887 there, outside 0.95 to 1.05, the same
-drift with code as tuning_ratio's.
+and ss_cold's slow MOS and large capacitors at 125 C. In the same run they
+give fo 9.63 MHz and 9.84 MHz, I1 41.5 uA and 41.2 uA, THD 1.72 % and
+0.24 %, and I2/I1 1.052 (missed) and 0.961. signoff/crossings.toml runs the
+bias bench at the other crossings (ff MOS at 125 C and 3.0 V, and the
+passives against the MOS), and runs/crossings.md records every block bench
+and the oscillator there.
 
-Rows still open, at the other corners and under mismatch, are listed in
-signoff/pending with their reasons, and doc/failures.rst keeps the attempts
-at each missed limit.
+Rows still open are listed in signoff/pending with their reasons, and
+doc/failures.rst keeps the attempts at each missed limit.
 
 ## 3 Use
 
@@ -114,12 +130,16 @@ as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list.
 
     make typ       # the whole oscillator at tt: fo, I1 and I2 amplitude, phase error, THD
-    make test      # the measurement tests, then the whole sign-off
+    make test      # the measurement tests, then the whole sign-off of both configurations
 
 `make corners` runs every bench at the corners of its rows, the crossing runs
 included and mismatch left out, `make mc` runs the osc bench at tt with 20
 fixed-seed mismatch samples, `make codes` runs the oscillator forced to codes
-5 and 8, and `make blocks` runs the block benches.
+5 and 8, and `make blocks` runs the block benches. `make crossings` runs the
+bias, copies, pairs and detector benches and the oscillator at the crossings
+of the specification's ranges (signoff/crossings.toml, and the two crossing
+temperatures of the locked corners) and writes runs/crossings.md from the
+runs' own logs.
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## 4 Benches
@@ -138,14 +158,20 @@ nearest 10 MHz, where the bench makes its own run.
 
 | Bench | Figures |
 |---|---|
-| osc | fo_mhz, startup_us, i1_amp_ua, i2_i1_ratio, thd_pct, phase_error_deg, power_mw, and for the record the code, seed_mv, loop_share_pct, phase_departure_deg and inversion_error_pct |
+| osc | fo_mhz, startup_us, i1_amp_ua, i2_i1_ratio, thd_pct, phase_error_deg, power_mw, startup_peak_ratio, and for the record the code, seed_mv, loop_share_pct, prop_share_pct, phase_departure_deg and inversion_error_pct |
 | tuning | fo and I2/I1 at codes 1, 6 and 15 |
 | supply | spur_rejection_db with 20 mVpp at 1 MHz on vdd |
 | agc | overshoot_pct, the worse of a +10 % and a -10 % step of the loop's target alone |
 | bias | settle_us and the iref pin voltage |
-| copies, pairs, detector | block figures: Rf, gm1, gm2, each copy's gain and lag at 10 MHz, detector ripple and loop range |
+| copies, pairs, detector | block figures: Rf, gm1, gm2, each copy's and each mirror stage's gain and lag at 10 MHz, headroom, detector ripple and loop range |
+| large | gm1, gmf and sqrt(gmf/gm1) in large signal at the loop's own amplitude, codes 1, 3, 6 and 15 |
 
 benches/measure.py reads the waveforms that a deck writes and prints the
 oscillator's figures. Amplitude and phase are those of the fundamental over a
 whole number of periods, THD counts harmonics 2 to 10, and the spur comes from
-a Blackman-Harris spectrum over 8 us. Its tests are in tests/.
+a Blackman-Harris spectrum over 8 us. startup_peak_ratio is the largest
+distance of any pin from its final mean, over the whole run, divided by that
+pin's final amplitude. Means of Ib3 and its parts are taken over time, since
+the simulator's steps are uneven. The osc bench reads Ib3 from the devices of
+the bias and the loop that sink and source the ib3 net, because the core will
+be extracted and renumbered. Its tests are in tests/.
