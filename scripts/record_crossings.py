@@ -46,20 +46,27 @@ def figures_of(log):
     return found
 
 
-def run(config, bench, options, label, jobs):
+def run(config, bench, options, label, jobs, rerun=True):
     out = os.path.join(OUT, f"{os.path.basename(config)[:-5]}_{bench}" + (f"_{label.split()[0]}" if label else ""))
     command = ["signoff", "sim", config, bench, "-j", str(jobs), "--out", out] + options
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout, end="")
+    code = 0
+    if rerun:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(done.stdout, end="")
+        code = done.returncode
     results = {}
     folder = os.path.join(out, "spec", bench)
     for corner in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
-        log = os.path.join(folder, corner, "run.log")
-        name = label or corner
-        results[name] = figures_of(log) if os.path.exists(log) else {}
+        # the deck's own prints, then those of the bench's post script
+        found = {}
+        for log in ("run.log", "post.log"):
+            path = os.path.join(folder, corner, log)
+            if os.path.exists(path):
+                found.update(figures_of(path))
+        results[label or corner] = found
     if not results:
         results[label or "all corners"] = {}
-    return " ".join(["signoff", "sim", config, bench] + options), done.returncode, results
+    return " ".join(["signoff", "sim", config, bench] + options), code, results
 
 
 def table(bench, results):
@@ -79,12 +86,15 @@ def table(bench, results):
 
 
 def main(argv):
-    jobs = int(argv[1]) if len(argv) > 1 else 4
+    # --from-logs rewrites the record from the last runs without running again
+    rerun = "--from-logs" not in argv
+    numbers = [word for word in argv[1:] if word.isdigit()]
+    jobs = int(numbers[0]) if numbers else 4
     today = datetime.date.today().isoformat()
     sections, failed = [], False
     by_bench = {}
     for config, bench, options, label in RUNS:
-        command, code, results = run(config, bench, options, label, jobs)
+        command, code, results = run(config, bench, options, label, jobs, rerun)
         failed |= code != 0 or not any(results.values())
         by_bench.setdefault(bench, []).append((command, results))
     for bench, entries in by_bench.items():
