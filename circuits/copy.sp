@@ -30,18 +30,26 @@ Xn_neg_c     neg_n      nb         neg_nx     vss        sg13_hv_nmos w=4u l=0.4
 * ----------------------------------------------------------------------------
 
 * out_p, four units each side
-XRp_outp     vdd        outp_ps    vss        rppd w=2u l=54.2u m=4
+XRp_outpa    vdd        outp_ps    vss        rppd w=2u l=54.2u
+XRp_outpb    vdd        outp_ps    vss        rppd w=2u l=54.2u
+XRp_outpc    vdd        outp_ps    vss        rppd w=2u l=54.2u
+XRp_outpd    vdd        outp_ps    vss        rppd w=2u l=54.2u
 Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 Xp_outp_c    out_p      pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-XRn_outp     outp_ns    vss        vss        rppd w=2u l=54.2u m=4
+XRn_outpa    outp_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outpb    outp_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outpc    outp_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outpd    outp_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xn_outp_c    out_p      nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * det, two units each side
-XRp_det      vdd        det_ps     vss        rppd w=2u l=54.2u m=2
+XRp_deta     vdd        det_ps     vss        rppd w=2u l=54.2u
+XRp_detb     vdd        det_ps     vss        rppd w=2u l=54.2u
 Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XRn_det      det_ns     vss        vss        rppd w=2u l=54.2u m=2
+XRn_deta     det_ns     vss        vss        rppd w=2u l=54.2u
+XRn_detb     det_ns     vss        vss        rppd w=2u l=54.2u
 Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
@@ -52,25 +60,35 @@ Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.4
 * pos half to an NMOS diode, neg half to a PMOS diode. Two units each, so the
 * diodes are twice as fast as one unit under four and out_n lags out_p by
 * about 1.3 deg rather than 2 deg.
-XRp_crs      vdd        crs_ps     vss        rppd w=2u l=54.2u m=2
+XRp_crsa     vdd        crs_ps     vss        rppd w=2u l=54.2u
+XRp_crsb     vdd        crs_ps     vss        rppd w=2u l=54.2u
 Xp_crs       crs_px     pos_p      crs_ps     vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_crs_c     pos_n      pb         crs_px     crs_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XRn_crs      crs_ns     vss        vss        rppd w=2u l=54.2u m=2
+XRn_crsa     crs_ns     vss        vss        rppd w=2u l=54.2u
+XRn_crsb     crs_ns     vss        vss        rppd w=2u l=54.2u
 Xn_crs       crs_nx     neg_n      crs_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xn_crs_c     neg_p      nb         crs_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-XRn_posn     posn_ns    vss        vss        rppd w=2u l=54.2u m=2
+XRn_posna    posn_ns    vss        vss        rppd w=2u l=54.2u
+XRn_posnb    posn_ns    vss        vss        rppd w=2u l=54.2u
 Xn_posn      posn_nx    pos_n      posn_ns    vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xn_posn_c    pos_n      nb         posn_nx    vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XRp_negp     vdd        negp_ps    vss        rppd w=2u l=54.2u m=2
+XRp_negpa    vdd        negp_ps    vss        rppd w=2u l=54.2u
+XRp_negpb    vdd        negp_ps    vss        rppd w=2u l=54.2u
 Xp_negp      negp_px    neg_p      negp_ps    vdd        sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_negp_c    neg_p      pb         negp_px    negp_px    sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * out_n, four units each side from the two-unit diodes
-XRp_outn     vdd        outn_ps    vss        rppd w=2u l=54.2u m=4
+XRp_outna    vdd        outn_ps    vss        rppd w=2u l=54.2u
+XRp_outnb    vdd        outn_ps    vss        rppd w=2u l=54.2u
+XRp_outnc    vdd        outn_ps    vss        rppd w=2u l=54.2u
+XRp_outnd    vdd        outn_ps    vss        rppd w=2u l=54.2u
 Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 Xp_outn_c    out_n      pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-XRn_outn     outn_ns    vss        vss        rppd w=2u l=54.2u m=4
+XRn_outna    outn_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outnb    outn_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outnc    outn_ns    vss        vss        rppd w=2u l=54.2u
+XRn_outnd    outn_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
