@@ -143,9 +143,8 @@ A third reading took the circuit as it first landed, with its osc waveforms,
 and worked the cases below through it. The first five (D1 to D5) are faults
 of the circuit, the last five (V1 to V5) faults of the plan for the drawn
 core and the model. Each row names the run that covers it. The figures are
-from the whole sign-off run of 25 December 2026 (signoff run
-signoff/shaqo.toml on commit 8641fe7, schematic) unless the row names
-another bench.
+from the CI run of 25 December 2026 on a clean clone of commit 35b404a
+(schematic) unless the row names another bench.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +161,7 @@ another bench.
      - C2 = 4 C1, a larger first mirror stage, rppd degeneration in the cross
        stage and the copy stages, pin copies of four units, and an I-side
        trim that keeps the I and Q lags equal.
-     - Row phase_error_mismatch: worst of 20 samples 1.49 deg. The copies
+     - Row phase_error_mismatch: worst of 20 samples 1.21 deg. The copies
        bench prints each stage's gain (zc 1.34 % sigma on its own run).
        Fixed.
    * - D1b
@@ -172,8 +171,8 @@ another bench.
      - The copy stages of D1, gm1's loads and copies at four times the area,
        the detector's half-wave mirrors at twice the length, the Q taps and
        the target resistor centred.
-     - Rows i1_amplitude_mismatch (34.7 uA to 44.7 uA, met) and
-       i2_to_i1_mismatch (0.954 to 1.061, 3 of 20 outside, still open and
+     - Rows i1_amplitude_mismatch (36.8 uA to 45.7 uA, met) and
+       i2_to_i1_mismatch (0.927 to 1.068, 3 of 20 outside, still open and
        listed). The detector bench prints the detector's spread (1.6 %).
    * - D2
      - I2/I1 moved with code and temperature: 1.090 at code 4 cold, 0.887
@@ -193,7 +192,7 @@ another bench.
      - shaqo_hold keeps n1, n2 and n3 at vcm and the integrator at no loop
        current until a second timer stage fires, once vcm has settled. Ib3
        then starts near the condition.
-     - Own row startup_peak_ratio, still open and listed: 2.40 to 4.70, now
+     - Own row startup_peak_ratio, still open and listed: 2.40 to 4.71, now
        from spikes of 10 ns to 30 ns while the biases switch on. Row startup:
        5.65 us to 6.62 us.
    * - D4
@@ -241,8 +240,9 @@ another bench.
      - moderate
      - Repairs land before the layout, crossings live in their own
        configuration with one row.
-     - The whole sign-off of signoff/shaqo.toml took 18.2 minutes on 8
-       cores. Still to be checked with the drawn core.
+     - .ci/run took 15.5 minutes on a clean clone with 8 cores; the longest
+       run, the supply bench at ss_cold, took about 520 s of one core.
+       Still to be checked with the drawn core.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an
        undrawn block.

@@ -204,8 +204,8 @@ given for each.
 2 Limits not met
 ================
 
-The limits below are missed in the whole sign-off run of 25 December 2026
-(signoff run signoff/shaqo.toml, schematic, commit 8641fe7). Each stays in
+The limits below are missed in the CI run of 25 December 2026 on a clean
+clone of commit 35b404a (schematic). Each stays in
 signoff/pending with its reason until it is met. An attempt is a design change
 aimed at the limit, with the run that judged it.
 
@@ -217,8 +217,8 @@ aimed at the limit, with the run that judged it.
      - Best figure
      - Attempts
    * - i2_to_i1_mismatch
-     - 0.954 to 1.061 over 20 fixed-seed samples at tt, 3 above 1.05, sigma
-       3.1 %, mean 1.004 (osc bench)
+     - 0.927 to 1.068 over 20 fixed-seed samples at tt, 2 above 1.05 and 1
+       below 0.95, sigma 3.1 %, mean 1.010 (osc bench)
      - Before this work the same samples gave 0.899 to 1.099, sigma 5.1 %.
        1: degenerated copy stages and a larger first mirror stage in the
        follower (copies bench: I-side copy stage 0.55 % to 0.75 %, Q copies
@@ -227,12 +227,14 @@ aimed at the limit, with the run that judged it.
        gain sigma 4.6 % to 2.6 %). 3: the Q copy taps of 1.41 and 0.41 units
        instead of 1.44 and 0.44, which moved the mean from 1.031 to 1.004 and
        the count outside from 6 to 3 (osc bench, whole sign-off runs before
-       and after). What is left is mostly gm1's I path (the pair's drn2 diode
+       and after, commits 88c1eb4 and 8641fe7). Drawing the copy stages'
+       parallel resistors as separate instances gave them their own draws,
+       which moved the spread to the figure above. What is left is mostly gm1's I path (the pair's drn2 diode
        and the feeds XNfpos and XNfneg, about 1.6 % each) and the Q copies.
        Halving it needs about four times their area again, which moves their
        poles below the lag budget.
    * - startup_peak_ratio (own row)
-     - 2.40 at ff_hot, 3.85 at ss_cold and 4.70 at tt (osc bench)
+     - 2.40 at ff_hot, 3.84 at ss_cold and 4.71 at tt (osc bench)
      - The five attempts of section 1 (bias and loop, and the merge) removed
        the oscillation burst: on the merged core, the pins stay below their
        final amplitude once the hold opens at tt, ss_cold and ff_hot
@@ -256,5 +258,5 @@ aimed at the limit, with the run that judged it.
        1.5 V above the substrate and its drain up to 0.5 V from M1's.
 
 Rows met in the same run that stood here before: phase_error_mismatch (worst
-of 20 samples 1.49 deg, from 4.78 deg), tuning_ratio (at most 3.19 %, from
+of 20 samples 1.21 deg, from 4.78 deg), tuning_ratio (at most 3.19 %, from
 80 % to 100 %) and crossing_ss_hot_i2_i1 (0.961, from 0.887).

@@ -72,8 +72,8 @@ simulated from its schematic so far, with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification as measured so far, from the
-whole sign-off run of 25 December 2026 (`signoff run signoff/shaqo.toml` on
-commit 8641fe7). Every figure comes from the schematic (transistors with
+CI run of 25 December 2026 on a clean clone of commit 35b404a (`.ci/run`,
+which calls `make test`; 15.5 minutes on 8 cores). Every figure comes from the schematic (transistors with
 estimated wire loads, no layout yet): the core is not drawn, so the rows
 marked extracted are still judged on its schematic. The corners are those of
 the specification: tt (3.3 V, 27 C), ss_cold and ff_hot. The benches that
@@ -87,9 +87,9 @@ judge rows at the setting nearest 10 MHz found code 6 at each corner.
 | i2_to_i1 | 0.95 to 1.05 | 1.005 | 1.005 | 1.007 | osc |
 | thd | at most 3 % | 0.72 % | 0.70 % | 0.79 % | osc |
 | phase_error | at most 2 deg | 0.14 deg | 0.40 deg | 0.91 deg | osc |
-| phase_error_mismatch | at most 2 deg | 1.49 deg | | | osc, 20 samples |
-| i1_amplitude_mismatch | 32 to 48 uA | 34.7 to 44.7 uA | | | osc, 20 samples |
-| i2_to_i1_mismatch | 0.95 to 1.05 | 0.954 to 1.061, missed | | | osc, 20 samples |
+| phase_error_mismatch | at most 2 deg | 1.21 deg | | | osc, 20 samples |
+| i1_amplitude_mismatch | 32 to 48 uA | 36.8 to 45.7 uA | | | osc, 20 samples |
+| i2_to_i1_mismatch | 0.95 to 1.05 | 0.927 to 1.068, missed | | | osc, 20 samples |
 | power | at most 5 mW | 4.05 mW | | | osc |
 | tuning_low | at most 9 MHz | 3.22 MHz | 3.23 MHz | 3.01 MHz | tuning |
 | tuning_high | at least 11 MHz | 15.62 MHz | 15.38 MHz | 14.70 MHz | tuning |
@@ -100,11 +100,11 @@ judge rows at the setting nearest 10 MHz found code 6 at each corner.
 | phase_error_stretch | at most 1 deg | 0.14 deg | | | osc |
 | model_fo | at most 3 % | not built | | | model |
 | reference_inversion (own) | at most 5 % | 2.30 % | 2.26 % | 2.63 % | osc |
-| startup_peak_ratio (own) | at most 1.5 | 4.70, missed | 3.85, missed | 2.40, missed | osc |
+| startup_peak_ratio (own) | at most 1.5 | 4.71, missed | 3.84, missed | 2.40, missed | osc |
 | tuning_ratio (own) | at most 5 % | 1.90 % | 1.26 % | 3.19 % | tuning |
 
-In the same run, i2_to_i1_mismatch has 3 of its 20 fixed-seed samples above
-1.05 (sigma 3.1 %, mean 1.004). startup_peak_ratio is set by spikes of 10 ns
+In the same run, i2_to_i1_mismatch has 3 of its 20 fixed-seed samples outside
+0.95 to 1.05 (sigma 3.1 %, mean 1.010). startup_peak_ratio is set by spikes of 10 ns
 to 30 ns on the pins while the biases switch on, before the hold on the
 signal nodes opens; doc/failures.rst gives the attempts at both.
 
