@@ -240,8 +240,8 @@ from the CI run of 25 December 2026 on a clean clone of commit 35b404a
      - moderate
      - Repairs land before the layout, crossings live in their own
        configuration with one row.
-     - .ci/run took 15.5 minutes on a clean clone with 8 cores; the longest
-       run, the supply bench at ss_cold, took about 520 s of one core.
+     - .ci/run took 15.5 minutes on a clean clone of bb60141 with 8 cores,
+       and its longest run, the supply bench at ss_cold, 451 s of one core.
        Still to be checked with the drawn core.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an
