@@ -126,6 +126,36 @@ Xcw_pos_n    pos_n      vss        cparasitic c=4f
 Xcw_neg_p    neg_p      vss        cparasitic c=4f
 Xcw_nb       nb         vss        cparasitic c=3f
 Xcw_pb       pb         vss        cparasitic c=3f
+Xcw_pos_px   pos_px     vss        cparasitic c=1f
+Xcw_pos_ps   pos_ps     vss        cparasitic c=1f
+Xcw_neg_nx   neg_nx     vss        cparasitic c=1f
+Xcw_neg_ns   neg_ns     vss        cparasitic c=1f
+Xcw_outp_px  outp_px    vss        cparasitic c=1f
+Xcw_outp_ps  outp_ps    vss        cparasitic c=1f
+Xcw_outp_nx  outp_nx    vss        cparasitic c=1f
+Xcw_outp_ns  outp_ns    vss        cparasitic c=1f
+Xcw_det_px   det_px     vss        cparasitic c=1f
+Xcw_det_ps   det_ps     vss        cparasitic c=1f
+Xcw_det_nx   det_nx     vss        cparasitic c=1f
+Xcw_det_ns   det_ns     vss        cparasitic c=1f
+Xcw_crs_px   crs_px     vss        cparasitic c=1f
+Xcw_crs_ps   crs_ps     vss        cparasitic c=1f
+Xcw_crs_nx   crs_nx     vss        cparasitic c=1f
+Xcw_crs_ns   crs_ns     vss        cparasitic c=1f
+Xcw_posn_nx  posn_nx    vss        cparasitic c=1f
+Xcw_posn_ns  posn_ns    vss        cparasitic c=1f
+Xcw_negp_px  negp_px    vss        cparasitic c=1f
+Xcw_negp_ps  negp_ps    vss        cparasitic c=1f
+Xcw_outn_px  outn_px    vss        cparasitic c=1f
+Xcw_outn_ps  outn_ps    vss        cparasitic c=1f
+Xcw_outn_nx  outn_nx    vss        cparasitic c=1f
+Xcw_outn_ns  outn_ns    vss        cparasitic c=1f
+Xcw_bn1_ps   bn1_ps     vss        cparasitic c=1f
+Xcw_bn2_ps   bn2_ps     vss        cparasitic c=1f
+Xcw_bp1_ns   bp1_ns     vss        cparasitic c=1f
+Xcw_bp2_ns   bp2_ns     vss        cparasitic c=1f
+Xcw_nb_s     nb_s       vss        cparasitic c=1f
+Xcw_pb_s     pb_s       vss        cparasitic c=1f
 
 .ends shaqo_copy_q
 

@@ -112,7 +112,7 @@ XRn_z2n      z2n_ns     vss    vss        rppd w=2u l=62u
 Xn_z2n       z2n_nx     cross_n z2n_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* Cascode biases of the cross stage. A finger of the ib1 diode gives Ib1/2,
+* Cascode biases of the cross stage. A finger of the ib1 diode gives Ib1/3,
 * about Iq/3.8, into a long NMOS diode over 3.76 x 8 kohm, which drops what a
 * unit's resistor drops. A copy of that diode sinks the same current from a
 * long PMOS diode under 30 kohm for pbc.
@@ -132,8 +132,8 @@ XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
 * 1.41 I3 - 0.41 I4 into its NMOS diode: Iq each, and 1.82 If between them,
 * so the Q pins carry 7.3 If. 1.89 If gave I2/I1 of 1.03 over the corners and
 * 1.031 on average under mismatch (osc bench): n1 holds about 0.2 pF of pair
-* gates and drains more than n2, which
-* weighs against the small C1 (I2/I1 goes as the root of C1/C2 with them).
+* gates and drains more than n2, which weighs against the small C1 (I2/I1
+* goes as the root of C1/C2 with them).
 Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc shaqo_copy_q
 
 * ----------------------------------------------------------------------------
@@ -166,6 +166,15 @@ Xcw_z2p_px   z2p_px     vss    cparasitic c=1f
 Xcw_z2n_nx   z2n_nx     vss    cparasitic c=1f
 Xcw_nbc      nbc        vss    cparasitic c=3f
 Xcw_pbc      pbc        vss    cparasitic c=3f
+Xcw_crn_ns   crn_ns     vss        cparasitic c=1f
+Xcw_crp_ps   crp_ps     vss        cparasitic c=1f
+Xcw_zcn_ns   zcn_ns     vss        cparasitic c=1f
+Xcw_zcp_ps   zcp_ps     vss        cparasitic c=1f
+Xcw_z2n_ns   z2n_ns     vss        cparasitic c=1f
+Xcw_z2p_ps   z2p_ps     vss        cparasitic c=1f
+Xcw_nbc_s    nbc_s      vss        cparasitic c=1f
+Xcw_cbs_s    cbs_s      vss        cparasitic c=1f
+Xcw_pbc_s    pbc_s      vss        cparasitic c=1f
 Xcw_qpos     qpos       vss    cparasitic c=5f
 Xcw_qneg     qneg       vss    cparasitic c=5f
 
