@@ -143,7 +143,7 @@ A third reading took the circuit as it first landed, with its osc waveforms,
 and worked the cases below through it. The first five (D1 to D5) are faults
 of the circuit, the last five (V1 to V5) faults of the plan for the drawn
 core and the model. Each row names the run that covers it. The figures are
-from the CI run of 25 December 2026 on a clean clone of commit 35b404a
+from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
 (schematic) unless the row names another bench.
 
 .. list-table::
@@ -192,7 +192,7 @@ from the CI run of 25 December 2026 on a clean clone of commit 35b404a
      - shaqo_hold keeps n1, n2 and n3 at vcm and the integrator at no loop
        current until a second timer stage fires, once vcm has settled. Ib3
        then starts near the condition.
-     - Own row startup_peak_ratio, still open and listed: 2.40 to 4.71, now
+     - Own row startup_peak_ratio, still open and listed: 2.38 to 4.71, now
        from spikes of 10 ns to 30 ns while the biases switch on. Row startup:
        5.65 us to 6.62 us.
    * - D4
@@ -240,8 +240,8 @@ from the CI run of 25 December 2026 on a clean clone of commit 35b404a
      - moderate
      - Repairs land before the layout, crossings live in their own
        configuration with one row.
-     - .ci/run took 15.5 minutes on a clean clone of bb60141 with 8 cores,
-       and its longest run, the supply bench at ss_cold, 451 s of one core.
+     - .ci/run took 14.9 minutes on a clean clone of 384e1f9 with 8 cores,
+       and its longest run, the supply bench at ss_cold, 436 s of one core.
        Still to be checked with the drawn core.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an

@@ -205,7 +205,7 @@ given for each.
 ================
 
 The limits below are missed in the CI run of 25 December 2026 on a clean
-clone of commit 35b404a (schematic). Each stays in
+clone of commit 384e1f9 (schematic). Each stays in
 signoff/pending with its reason until it is met. An attempt is a design change
 aimed at the limit, with the run that judged it.
 
@@ -234,7 +234,7 @@ aimed at the limit, with the run that judged it.
        Halving it needs about four times their area again, which moves their
        poles below the lag budget.
    * - startup_peak_ratio (own row)
-     - 2.40 at ff_hot, 3.84 at ss_cold and 4.71 at tt (osc bench)
+     - 2.38 at ff_hot, 3.86 at ss_cold and 4.71 at tt (osc bench)
      - The five attempts of section 1 (bias and loop, and the merge) removed
        the oscillation burst: on the merged core, the pins stay below their
        final amplitude once the hold opens at tt, ss_cold and ff_hot

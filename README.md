@@ -72,8 +72,8 @@ simulated from its schematic so far, with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification as measured so far, from the
-CI run of 25 December 2026 on a clean clone of commit 35b404a (`.ci/run`,
-which calls `make test`; 15.5 minutes on 8 cores). Every figure comes from the schematic (transistors with
+CI run of 25 December 2026 on a clean clone of commit 384e1f9 (`.ci/run`,
+which calls `make test`; 14.9 minutes on 8 cores). Every figure comes from the schematic (transistors with
 estimated wire loads, no layout yet): the core is not drawn, so the rows
 marked extracted are still judged on its schematic. The corners are those of
 the specification: tt (3.3 V, 27 C), ss_cold and ff_hot. The benches that
@@ -85,8 +85,8 @@ judge rows at the setting nearest 10 MHz found code 6 at each corner.
 | startup | at most 10 us | 6.07 us | 6.62 us | 5.65 us | osc |
 | i1_amplitude | 32 to 48 uA | 41.4 uA | 42.0 uA | 40.7 uA | osc |
 | i2_to_i1 | 0.95 to 1.05 | 1.005 | 1.005 | 1.007 | osc |
-| thd | at most 3 % | 0.72 % | 0.70 % | 0.79 % | osc |
-| phase_error | at most 2 deg | 0.14 deg | 0.40 deg | 0.91 deg | osc |
+| thd | at most 3 % | 0.72 % | 0.70 % | 0.80 % | osc |
+| phase_error | at most 2 deg | 0.14 deg | 0.40 deg | 0.90 deg | osc |
 | phase_error_mismatch | at most 2 deg | 1.21 deg | | | osc, 20 samples |
 | i1_amplitude_mismatch | 32 to 48 uA | 36.8 to 45.7 uA | | | osc, 20 samples |
 | i2_to_i1_mismatch | 0.95 to 1.05 | 0.927 to 1.068, missed | | | osc, 20 samples |
@@ -99,8 +99,8 @@ judge rows at the setting nearest 10 MHz found code 6 at each corner.
 | thd_stretch | at most 1.5 % | 0.72 % | | | osc |
 | phase_error_stretch | at most 1 deg | 0.14 deg | | | osc |
 | model_fo | at most 3 % | not built | | | model |
-| reference_inversion (own) | at most 5 % | 2.30 % | 2.26 % | 2.63 % | osc |
-| startup_peak_ratio (own) | at most 1.5 | 4.71, missed | 3.84, missed | 2.40, missed | osc |
+| reference_inversion (own) | at most 5 % | 2.30 % | 2.26 % | 2.64 % | osc |
+| startup_peak_ratio (own) | at most 1.5 | 4.71, missed | 3.86, missed | 2.38, missed | osc |
 | tuning_ratio (own) | at most 5 % | 1.90 % | 1.26 % | 3.19 % | tuning |
 
 In the same run, i2_to_i1_mismatch has 3 of its 20 fixed-seed samples outside
