@@ -4,8 +4,23 @@
 
 CONFIG  := signoff/shaqo.toml
 BENCHES := osc tuning supply agc bias
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE    := build/layout/shaqo_core.gds
 
-.PHONY: typ corners mc test blocks codes crossings
+# Drawn core, from the kit's PCells, and the project's own check of LU.b and
+# the wide-metal space rules on it
+layout:
+	$(KLAYOUT) -r layout/core.py -rd out=$(CORE)
+
+rules: layout
+	python3 layout/rules.py $(CORE)
+
+# The oscillator on the extracted core at tt, one run
+pex: layout
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27
+
+.PHONY: typ corners mc test blocks codes crossings layout pex rules
 
 # Whole oscillator at the typical corner, one run: no mismatch samples, and
 # the crossing rows' temperatures replaced by the corner's 27 C
@@ -39,8 +54,9 @@ crossings:
 	python3 scripts/record_crossings.py 8
 
 # Measurement tests, then the whole sign-off of every configuration
-test:
+test: rules
 	python3 -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 	@echo "Open items (signoff/pending):"

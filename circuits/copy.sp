@@ -100,62 +100,25 @@ Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.
 * a long NMOS diode over 14 kohm, which drops Iq times 7 kohm like a unit.
 * The diode sits about 0.3 V above a unit cascode's Vgs, so the mirrors keep
 * that much Vds above their resistors.
-XRp_bn1      vdd        bn1_ps     vss        rppd w=1u l=108.4u
+XRp_bn1a     vdd        bn1_pm     vss        rppd w=1u l=54.2u
+XRp_bn1b     bn1_pm     bn1_ps     vss        rppd w=1u l=54.2u
 Xp_bn1       nb         pos_p      bn1_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRp_bn2      vdd        bn2_ps     vss        rppd w=1u l=108.4u
+XRp_bn2a     vdd        bn2_pm     vss        rppd w=1u l=54.2u
+XRp_bn2b     bn2_pm     bn2_ps     vss        rppd w=1u l=54.2u
 Xp_bn2       nb         neg_p      bn2_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xn_nb        nb         nb         nb_s       vss        sg13_hv_nmos w=0.5u l=1.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_nb       nb_s       vss        vss        rppd w=1u l=54.2u
 
 * pb: quarter NMOS copies of the neg half and the pos half into a long PMOS
 * diode under 14 kohm
-XRn_bp1      bp1_ns     vss        vss        rppd w=1u l=108.4u
+XRn_bp1a     bp1_ns     bp1_nm     vss        rppd w=1u l=54.2u
+XRn_bp1b     bp1_nm     vss        vss        rppd w=1u l=54.2u
 Xn_bp1       pb         neg_n      bp1_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRn_bp2      bp2_ns     vss        vss        rppd w=1u l=108.4u
+XRn_bp2a     bp2_ns     bp2_nm     vss        rppd w=1u l=54.2u
+XRn_bp2b     bp2_nm     vss        vss        rppd w=1u l=54.2u
 Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Xcw_pos_p    pos_p      vss        cparasitic c=4f
-Xcw_neg_n    neg_n      vss        cparasitic c=4f
-Xcw_pos_n    pos_n      vss        cparasitic c=4f
-Xcw_neg_p    neg_p      vss        cparasitic c=4f
-Xcw_nb       nb         vss        cparasitic c=3f
-Xcw_pb       pb         vss        cparasitic c=3f
-Xcw_pos_px   pos_px     vss        cparasitic c=1f
-Xcw_pos_ps   pos_ps     vss        cparasitic c=1f
-Xcw_neg_nx   neg_nx     vss        cparasitic c=1f
-Xcw_neg_ns   neg_ns     vss        cparasitic c=1f
-Xcw_outp_px  outp_px    vss        cparasitic c=1f
-Xcw_outp_ps  outp_ps    vss        cparasitic c=1f
-Xcw_outp_nx  outp_nx    vss        cparasitic c=1f
-Xcw_outp_ns  outp_ns    vss        cparasitic c=1f
-Xcw_det_px   det_px     vss        cparasitic c=1f
-Xcw_det_ps   det_ps     vss        cparasitic c=1f
-Xcw_det_nx   det_nx     vss        cparasitic c=1f
-Xcw_det_ns   det_ns     vss        cparasitic c=1f
-Xcw_crs_px   crs_px     vss        cparasitic c=1f
-Xcw_crs_ps   crs_ps     vss        cparasitic c=1f
-Xcw_crs_nx   crs_nx     vss        cparasitic c=1f
-Xcw_crs_ns   crs_ns     vss        cparasitic c=1f
-Xcw_posn_nx  posn_nx    vss        cparasitic c=1f
-Xcw_posn_ns  posn_ns    vss        cparasitic c=1f
-Xcw_negp_px  negp_px    vss        cparasitic c=1f
-Xcw_negp_ps  negp_ps    vss        cparasitic c=1f
-Xcw_outn_px  outn_px    vss        cparasitic c=1f
-Xcw_outn_ps  outn_ps    vss        cparasitic c=1f
-Xcw_outn_nx  outn_nx    vss        cparasitic c=1f
-Xcw_outn_ns  outn_ns    vss        cparasitic c=1f
-Xcw_bn1_ps   bn1_ps     vss        cparasitic c=1f
-Xcw_bn2_ps   bn2_ps     vss        cparasitic c=1f
-Xcw_bp1_ns   bp1_ns     vss        cparasitic c=1f
-Xcw_bp2_ns   bp2_ns     vss        cparasitic c=1f
-Xcw_nb_s     nb_s       vss        cparasitic c=1f
-Xcw_pb_s     pb_s       vss        cparasitic c=1f
 
 .ends shaqo_copy_q
 

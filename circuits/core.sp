@@ -49,13 +49,4 @@ XC2h n2 vss cap_cmim w=22.35u l=22.35u
 XC3a n3 vss cap_cmim w=22.35u l=22.35u
 XC3b n3 vss cap_cmim w=22.35u l=22.35u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* The signal nodes run across the capacitor array to three blocks.
-Xcw_n1  n1  vss cparasitic c=25f
-Xcw_n2  n2  vss cparasitic c=25f
-Xcw_n3  n3  vss cparasitic c=25f
-
 .ends shaqo_core

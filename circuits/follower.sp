@@ -93,12 +93,12 @@ XRn_crn      crn_ns     vss    vss        rppd w=2u l=62u
 Xn_crn       crn_nx     cross_n crn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn_crn_c     cross_n    nbc    crn_nx     vss        sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRp_crp      vdd        crp_ps vss        rppd w=2u l=62u
-Xp_crp       crp_px     cross_p crp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_crp       crp_px     cross_p crp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_crp_c     cross_p    pbc    crp_px     crp_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * zc
 XRp_zcp      vdd        zcp_ps vss        rppd w=2u l=62u
-Xp_zcp       zcp_px     cross_p zcp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_zcp       zcp_px     cross_p zcp_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_zcp_c     zc         pbc    zcp_px     zcp_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRn_zcn      zcn_ns     vss    vss        rppd w=2u l=62u
 Xn_zcn       zcn_nx     cross_n zcn_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -106,7 +106,7 @@ Xn_zcn_c     zc         nbc    zcn_nx     vss        sg13_hv_nmos w=4u l=0.45u n
 
 * z2
 XRp_z2p      vdd        z2p_ps vss        rppd w=2u l=62u
-Xp_z2p       z2p_px     cross_p z2p_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_z2p       z2p_px     cross_p z2p_ps    vdd        sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xp_z2p_c     z2         pbc    z2p_px     z2p_px     sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRn_z2n      z2n_ns     vss    vss        rppd w=2u l=62u
 Xn_z2n       z2n_nx     cross_n z2n_ns    vss        sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -118,11 +118,14 @@ Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u n
 * long PMOS diode under 30 kohm for pbc.
 Xp_cb_feed   nbc        ib1    vdd        vdd        sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 Xn_nbc       nbc        nbc    nbc_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRn_nbc      nbc_s      vss    vss        rppd w=1u l=116u
+XRn_nbca     nbc_s      nbc_m      vss        rppd w=1u l=58u
+XRn_nbcb     nbc_m      vss        vss        rppd w=1u l=58u
 Xn_cb_sink   pbc        nbc    cbs_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRn_cbs      cbs_s      vss    vss        rppd w=1u l=116u
+XRn_cbsa     cbs_s      cbs_m      vss        rppd w=1u l=58u
+XRn_cbsb     cbs_m      vss        vss        rppd w=1u l=58u
 Xp_pbc       pbc        pbc    pbc_s      vdd        sg13_hv_pmos w=1u l=1.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
+XRp_pbca     vdd        pbc_m      vss        rppd w=1u l=58u
+XRp_pbcb     pbc_m      pbc_s      vss        rppd w=1u l=58u
 
 * ----------------------------------------------------------------------------
 * Q and detector outputs
@@ -135,47 +138,5 @@ XRp_pbc      vdd        pbc_s  vss        rppd w=1u l=116u
 * gates and drains more than n2, which weighs against the small C1 (I2/I1
 * goes as the root of C1/C2 with them).
 Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc shaqo_copy_q
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Xcw_gate_n   gate_n     vss    cparasitic c=3f
-Xcw_gate_p   gate_p     vss    cparasitic c=3f
-Xcw_sink_s   sink_s     vss    cparasitic c=2f
-Xcw_sink_d   sink_d     vss    cparasitic c=2f
-Xcw_top      top        vss    cparasitic c=4f
-Xcw_top_x    top_x      vss    cparasitic c=1f
-Xcw_bot      bot        vss    cparasitic c=4f
-Xcw_bot_x    bot_x      vss    cparasitic c=1f
-Xcw_top_cr_x top_cr_x   vss    cparasitic c=1f
-Xcw_top_z1_x top_z1_x   vss    cparasitic c=1f
-Xcw_top_qa_x top_qa_x   vss    cparasitic c=1f
-Xcw_top_qb_x top_qb_x   vss    cparasitic c=1f
-Xcw_bot_cr_x bot_cr_x   vss    cparasitic c=1f
-Xcw_bot_z1_x bot_z1_x   vss    cparasitic c=1f
-Xcw_bot_qa_x bot_qa_x   vss    cparasitic c=1f
-Xcw_bot_qb_x bot_qb_x   vss    cparasitic c=1f
-Xcw_cross_n  cross_n    vss    cparasitic c=3f
-Xcw_crn_nx   crn_nx     vss    cparasitic c=1f
-Xcw_cross_p  cross_p    vss    cparasitic c=3f
-Xcw_crp_px   crp_px     vss    cparasitic c=1f
-Xcw_zcp_px   zcp_px     vss    cparasitic c=1f
-Xcw_zcn_nx   zcn_nx     vss    cparasitic c=1f
-Xcw_z2p_px   z2p_px     vss    cparasitic c=1f
-Xcw_z2n_nx   z2n_nx     vss    cparasitic c=1f
-Xcw_nbc      nbc        vss    cparasitic c=3f
-Xcw_pbc      pbc        vss    cparasitic c=3f
-Xcw_crn_ns   crn_ns     vss        cparasitic c=1f
-Xcw_crp_ps   crp_ps     vss        cparasitic c=1f
-Xcw_zcn_ns   zcn_ns     vss        cparasitic c=1f
-Xcw_zcp_ps   zcp_ps     vss        cparasitic c=1f
-Xcw_z2n_ns   z2n_ns     vss        cparasitic c=1f
-Xcw_z2p_ps   z2p_ps     vss        cparasitic c=1f
-Xcw_nbc_s    nbc_s      vss        cparasitic c=1f
-Xcw_cbs_s    cbs_s      vss        cparasitic c=1f
-Xcw_pbc_s    pbc_s      vss        cparasitic c=1f
-Xcw_qpos     qpos       vss    cparasitic c=5f
-Xcw_qneg     qneg       vss    cparasitic c=5f
 
 .ends shaqo_follower

@@ -81,23 +81,4 @@ XPcneg neg_n  vbpc sneg sneg sg13_hv_pmos w=26u l=0.5u ng=4 ad=4.94p as=6.89p pd
 
 Xcopy vdd vss pos_p neg_n i_p i_n idet_i vbnc vbpc shaqo_copy
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Xcw_tail   tail   vss cparasitic c=3f
-Xcw_drn1   drn1   vss cparasitic c=4f
-Xcw_drn2   drn2   vss cparasitic c=5f
-Xcw_casd1  casd1  vss cparasitic c=1f
-Xcw_casd2  casd2  vss cparasitic c=1f
-Xcw_srcp   srcp   vss cparasitic c=2f
-Xcw_srcn   srcn   vss cparasitic c=2f
-Xcw_snkp   snkp   vss cparasitic c=1f
-Xcw_snkn   snkn   vss cparasitic c=1f
-Xcw_fpos_s fpos_s vss cparasitic c=1f
-Xcw_fneg_s fneg_s vss cparasitic c=1f
-Xcw_sneg   sneg   vss cparasitic c=2f
-Xcw_pos_p  pos_p  vss cparasitic c=4f
-Xcw_neg_n  neg_n  vss cparasitic c=4f
-
 .ends shaqo_gm1

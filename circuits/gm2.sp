@@ -41,16 +41,4 @@ XPcasp xp   vbpc srcp srcp sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=3
 XNcasp xp   vbnc snkp vss  sg13_hv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 XNoutp snkp drn1 vss vss   sg13_hv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Xcw_tail  tail  vss cparasitic c=3f
-Xcw_drn1  drn1  vss cparasitic c=4f
-Xcw_drn2  drn2  vss cparasitic c=2f
-Xcw_casd1 casd1 vss cparasitic c=1f
-Xcw_casd2 casd2 vss cparasitic c=1f
-Xcw_srcp  srcp  vss cparasitic c=2f
-Xcw_snkp  snkp  vss cparasitic c=1f
-
 .ends shaqo_gm2
