@@ -13,14 +13,20 @@ CORE    := build/layout/shaqo_core.gds
 layout:
 	$(KLAYOUT) -r layout/core.py -rd out=$(CORE)
 
+# Magic's extraction of the core, matched to its schematic, then lightened
+# for the benches
+netlist: layout
+	signoff extract -D netlist= signoff/core.toml shaqo_core
+	python3 layout/reduce.py build/extracted/shaqo_core.spice build/layout/shaqo_core.spice
+
 rules: layout
 	python3 layout/rules.py $(CORE)
 
 # The oscillator on the extracted core at tt, one run
-pex: layout
+pex: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27
 
-.PHONY: typ corners mc test blocks codes crossings layout pex rules
+.PHONY: typ corners mc test blocks codes crossings layout netlist pex rules
 
 # Whole oscillator at the typical corner, one run: no mismatch samples, and
 # the crossing rows' temperatures replaced by the corner's 27 C
@@ -54,7 +60,7 @@ crossings:
 	python3 scripts/record_crossings.py 8
 
 # Measurement tests, then the whole sign-off of every configuration
-test: rules
+test: rules netlist
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)

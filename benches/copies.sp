@@ -3,8 +3,8 @@ copies: follower transfer, copy gains and lags, stage by stage
 * copies.sp  follower and copy stage testbench
 * ----------------------------------------------------------------------------
 * The follower is driven at f with the Q copy stage it holds, as in the
-* core. Beside it, shaqo_copy (gm1's stage for the I pins, with its trim
-* capacitors) and shaqo_copy_q (the follower's, without) are each driven alone
+* core. Beside it, shaqo_copy (gm1's stage for the I pins) and shaqo_copy_q
+* (the follower's, the same stage) are each driven alone
 * by two current sources as gm1 drives its stage. Run with --samples 20 for
 * the sigma of each stage and with --at temp=-40,125 for the lags there.
 

@@ -36,7 +36,7 @@ Xdut    vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i idet_q
 + shaqo_core
 
 * n1 and n3 held at vcm, n2 driven
-Vn1     n1      0       {vcm_level}
+Vn1     n1      0       dc {vcm_level} ac 0
 Vn2     n2      0       dc {vcm_level} ac 1
 Vn3     n3      0       {vcm_level}
 
@@ -58,7 +58,7 @@ Rqn     load_qn vload   1k
 Cqn     load_qn vload   2p
 
 .control
-save v(n2) i(vn2)
+save v(n2) i(vn2) i(vip) i(vqp)
 
 * ----------------------------------------------------------------------------
 * Admittance of n2 at 10 MHz
@@ -78,6 +78,20 @@ if b_n2 > 0
 else
   echo "error: n2 shows no capacitance"
 end
+
+* ----------------------------------------------------------------------------
+* Lags of the I and Q pins behind their nodes
+* ----------------------------------------------------------------------------
+
+* i_p from n1 and q_p from n2, printed only. Their difference is the part of
+* the phase error that the copy paths make, which the Q trims balance.
+alter vn2 ac = 0
+alter vn1 ac = 1
+ac lin 1 10meg 10meg
+let i_lag_deg = -180 / pi * ph(ac2.i(vip))
+let q_lag_deg = -180 / pi * ph(ac1.i(vqp))
+let lag_difference_deg = i_lag_deg - q_lag_deg
+print i_lag_deg q_lag_deg lag_difference_deg
 .endc
 
 .end

@@ -2,7 +2,7 @@
 * copy.sp  class-A output copies of a split signal current
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
 
 * out_p = +4 S, out_n = -4 S and det = +2 S for a signal S split into pos_p
 * (Iq + S/2 drawn out) and neg_n (Iq - S/2 pushed in). Every mirror unit sits
@@ -120,17 +120,15 @@ Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0
 Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 
-.ends shaqo_copy_q
-
-* ----------------------------------------------------------------------------
-* I-side copy stage, for gm1
-* ----------------------------------------------------------------------------
-
-* The same stage with a trim capacitor on each input diode, which adds the
-* lag that the follower's first stage gives the Q path over gm1's pair loads
-* (copies bench against pairs bench at 10 MHz).
-.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
-Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy_q
-XCt_pos      pos_p      vss        cap_cmim w=4.35u l=4.35u
-XCt_neg      neg_n      vss        cap_cmim w=4.35u l=4.35u
 .ends shaqo_copy
+
+* ----------------------------------------------------------------------------
+* Q-side copy stage, for the follower
+* ----------------------------------------------------------------------------
+
+* The same stage. The I path lags its node by about 1.2 deg more than the Q
+* path (core_ac bench, extracted core, tt), which is about what gm1's x1+
+* mirror pole takes from V2 inside the loop, so neither side takes a trim.
+.subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy
+.ends shaqo_copy_q

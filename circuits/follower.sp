@@ -9,9 +9,9 @@
 * its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, at the Vgs
 * that still leaves M3 and M4 their headroom at ss_cold. zc and z2 take a
 * cross stage after it, degenerated with 8 kohm per unit. The Q copy stage
-* takes 1.41 I4 - 0.41 I3 and 1.41 I3 - 0.41 I4, so that its inputs sit at
-* Iq and carry 1.82 If between them, and its pins 7.3 If, as the C2 = 4 C1
-* core needs (I2 = I1 / 2 inside, each pin 40 uA peak).
+* takes 1.383 I4 - 0.383 I3 and 1.383 I3 - 0.383 I4, so that its inputs sit
+* at Iq and carry 1.77 If between them, and its pins 7.06 If, as the
+* C2 = 4 C1 core needs (I2 = I1 / 2 inside, each pin 40 uA peak).
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -61,24 +61,24 @@ Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng
 Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* top copies: cross, z1, and 1.41 and 0.41 units for the Q copy stage
+* top copies: cross, z1, and 1.383 and 0.383 units for the Q copy stage
 Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=7.05u l=0.5u ng=3 ad=1.692p as=1.692p pd=10.84u ps=10.84u
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=6.915u l=0.5u ng=3 ad=1.6596p as=1.6596p pd=10.66u ps=10.66u
 Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=2.05u l=0.5u ng=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=1.915u l=0.5u ng=1 ad=0.6511p as=0.6511p pd=4.51u ps=4.51u
 Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
-* bot copies: cross, z1, and 1.41 and 0.41 units for the Q copy stage
+* bot copies: cross, z1, and 1.383 and 0.383 units for the Q copy stage
 Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=7.05u l=0.75u ng=3 ad=1.692p as=1.692p pd=10.84u ps=10.84u
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=6.915u l=0.75u ng=3 ad=1.6596p as=1.6596p pd=10.66u ps=10.66u
 Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=2.05u l=0.75u ng=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=1.915u l=0.75u ng=1 ad=0.6511p as=0.6511p pd=4.51u ps=4.51u
 Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * ----------------------------------------------------------------------------
@@ -131,12 +131,12 @@ XRp_pbcb     pbc_m      pbc_s      vss        rppd w=1u l=58u
 * Q and detector outputs
 * ----------------------------------------------------------------------------
 
-* qpos carries 1.41 I4 - 0.41 I3 out of the stage's PMOS diode and qneg
-* 1.41 I3 - 0.41 I4 into its NMOS diode: Iq each, and 1.82 If between them,
-* so the Q pins carry 7.3 If. 1.89 If gave I2/I1 of 1.03 over the corners and
-* 1.031 on average under mismatch (osc bench): n1 holds about 0.2 pF of pair
-* gates and drains more than n2, which weighs against the small C1 (I2/I1
-* goes as the root of C1/C2 with them).
+* qpos carries 1.383 I4 - 0.383 I3 out of the stage's PMOS diode and qneg
+* 1.383 I3 - 0.383 I4 into its NMOS diode: Iq each, and 1.77 If between
+* them, so the Q pins carry 7.06 If. I2/I1 goes as the root of C1/C2 with
+* their nodes' loads, and n1 holds about 0.2 pF of pair gates and drains and
+* 0.28 pF of wiring (extracted core) against the small C1. With 1.82 If the
+* drawn core gave I2/I1 of 1.036 at tt and 1.048 at ff_hot (osc bench).
 Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc shaqo_copy_q
 
 .ends shaqo_follower

@@ -87,17 +87,17 @@ COLUMNS = [
         ("pmos", [
             ("gm1.", "R=pref T=ptail P=psrcp N=psrcn A=pspos B=psneg", "d " + IB2 + " BA " + IB2[::-1] + " d"),
         ]),
-        ("pmos", copy_groups("gm1.copy.stage.", COPY_PMOS)),
-        ("res flipped", copy_groups("gm1.copy.stage.", COPY_RES)),
-        ("nmos", copy_groups("gm1.copy.stage.", COPY_NMOS)),
+        ("pmos", copy_groups("gm1.copy.", COPY_PMOS)),
+        ("res flipped", copy_groups("gm1.copy.", COPY_RES)),
+        ("nmos", copy_groups("gm1.copy.", COPY_NMOS)),
     ],
     [
-        ("nmos", copy_groups("fol.copy.", COPY_NMOS)),
-        ("res", copy_groups("fol.copy.", COPY_RES) + [
+        ("nmos", copy_groups("fol.copy.stage.", COPY_NMOS)),
+        ("res", copy_groups("fol.copy.stage.", COPY_RES) + [
             ("fol.", "C=rn_crn Z=rn_zcn Y=rn_z2n P=rp_crp Q=rp_zcp X=rp_z2p", "ZCYQPX"),
             ("fol.", "A=rn_nbca B=rn_nbcb C=rn_cbsa D=rn_cbsb E=rp_pbca F=rp_pbcb", "ABCDEF"),
         ]),
-        ("pmos", copy_groups("fol.copy.", COPY_PMOS)),
+        ("pmos", copy_groups("fol.copy.stage.", COPY_PMOS)),
         ("pmos", [
             ("fol.", "R=p_top_ref C=p_top_cr Z=p_top_z1 A=p_top_qa B=p_top_qb", "d ACZRABRZCA d"),
             ("fol.", "R=p_top_rcas", "RR"),
@@ -522,15 +522,13 @@ for net in local:
 # needs slits. Bridges of Metal5 join the plates to vss, and TopMetal2 straps,
 # one a net in each unit row, reach the top plates through TopVia2.
 
-UNIT, TRIM = 22.35, 4.35
+UNIT = 22.35
 STRAP, STRAP_AT = 2.4, {"d": 2.5, "2": 8.0, "1": 13.5, "3": 19.0}
-TRIMS = [("gm1.copy.ct_pos", "gm1.pos_p"), ("gm1.copy.ct_neg", "gm1.neg_n")]
 NET_OF = {"d": "vss", "1": "n1", "2": "n2", "3": "n3"}
 
 units_drawn = {}
 reach = {}               # net -> [y] of its spine's stacks down from the array
 unit_cell = kit_cell("cmim", w=um(UNIT), l=um(UNIT))
-trim_cell = kit_cell("cmim", w=um(TRIM), l=um(TRIM))
 spine_nets = local + gap_nets
 array_right = -6.0
 columns = len(CAP_ARRAY[0])
@@ -566,16 +564,17 @@ for row_number in range(len(CAP_ARRAY)):
         for rise in (-0.9, -0.3, 0.3, 0.9):
             via(top, "Via4", spine_x["vss"] + step, y0 + 10.5 + rise, CUT)
 
-# trim capacitors under the array, their plates bridged to the first unit
-for number, (name, net) in enumerate(TRIMS):
-    if name not in DEVICES:
-        fail(f"{name} is not in {NETLIST}")
+# any other capacitors under the array, their plates bridged to the first unit
+trims = [(name, device["pins"][0]) for name, device in DEVICES.items()
+         if device["model"] == "cap_cmim" and not re.fullmatch("(" + "|".join(CAP_UNITS.values()) + ")[a-z]", name)]
+for number, (name, net) in enumerate(trims):
+    side = DEVICES[name]["w"]
     x0 = array_x + number * CAP_PITCH + 9.0
     y0 = array_y - 12.0 - 6.0 * number
-    place(top, trim_cell, x0, y0)
-    box(top, "Metal5", x0 + 1.0, y0 + TRIM, x0 + 3.0, array_y)
-    via(top, "TopVia2", x0 + TRIM / 2, y0 + TRIM / 2, 0.9)
-    straps.append((net, y0 + TRIM / 2, x0))
+    place(top, kit_cell("cmim", w=um(side), l=um(DEVICES[name]["l"])), x0, y0)
+    box(top, "Metal5", x0 + 1.0, y0 + side, x0 + 3.0, array_y)
+    via(top, "TopVia2", x0 + side / 2, y0 + side / 2, 0.9)
+    straps.append((net, y0 + side / 2, x0))
 
 for net, y, x0 in straps:
     x1 = spine_x[net]
