@@ -2,14 +2,15 @@
 # Makefile  benches, tests and sign-off of Shaqo
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/shaqo.toml
-BENCHES := osc tuning supply agc bias
+CONFIG   := signoff/shaqo.toml
+BENCHES  := osc tuning supply agc bias
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CORE    := build/layout/shaqo_core.gds
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE     := build/layout/shaqo_core.gds
 
-# Drawn core, from the kit's PCells, and the project's own check of LU.b and
-# the wide-metal space rules on it
+.PHONY: layout netlist rules pex corners mc test blocks codes crossings
+
+# Drawn core, from the kit's PCells
 layout:
 	$(KLAYOUT) -r layout/core.py -rd out=$(CORE)
 
@@ -19,6 +20,7 @@ netlist: layout
 	signoff extract -D netlist= signoff/core.toml shaqo_core
 	python3 layout/reduce.py build/extracted/shaqo_core.spice build/layout/shaqo_core.spice
 
+# The project's own check of LU.b and the wide-metal space rules
 rules: layout
 	python3 layout/rules.py $(CORE)
 
@@ -26,40 +28,34 @@ rules: layout
 pex: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27
 
-.PHONY: typ corners mc test blocks codes crossings layout netlist pex rules
-
-# Whole oscillator at the typical corner, one run: no mismatch samples, and
-# the crossing rows' temperatures replaced by the corner's 27 C
-typ:
-	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27
-
 # Every bench at the corners of its rows, the crossing runs included, without
 # mismatch samples
-corners:
+corners: netlist
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --samples 0 || exit 1; \
 	done
 
 # Fixed-seed mismatch run of the oscillator at tt
-mc:
+mc: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples 20 --at temp=27
 
 # Block benches at the typical corner
-blocks:
+blocks: netlist
 	@for bench in copies pairs large detector; do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # The oscillator forced to codes 5 and 8 at tt
-codes:
+codes: netlist
 	signoff sim $(CONFIG) codes --corner tt
 
 # Block benches and the oscillator at the crossings of the ranges, recorded
 # in runs/crossings.md
-crossings:
+crossings: netlist
 	python3 scripts/record_crossings.py 8
 
-# Measurement tests, then the whole sign-off of every configuration
+# Rule check, measurement tests, then the whole sign-off of every
+# configuration
 test: rules netlist
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml

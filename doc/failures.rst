@@ -5,9 +5,9 @@ Shaqo design failures
 1 Failures met and mended
 =========================
 
-Each failure below was met in simulation at the typical corner, on the
-schematic, while the blocks were first drawn up. The cause and the fix are
-given for each.
+Each failure below was met in simulation while the blocks were first drawn
+up, on the schematic or, in the rows marked layout, on the extracted core.
+The cause and the fix are given for each.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,40 @@ given for each.
        at tt, ss_cold and ff_hot (oscdbg deck). A 200 kohm filter on the bias
        output gates halved the glitch of the next row but slowed bias settling
        to 2.48 us at ss_cold, so it was undone.
+
+   * - core layout
+     - The first floorplan put every row in one column and every spine in a
+       field beside the rows, so the nets between rows ran the whole width.
+       The zc residue came out 0.027 to 0.037 over the corners (core_ac
+       bench, extracted) against 0.0005 to 0.0024 on the schematic, and n2
+       gained 0.9 pF. The follower's top, bot, cross_n and cross_p nodes held
+       100 fF to 240 fF of wiring each. Deleting only the first stage's
+       wiring capacitors from that netlist brought the residue at tt from
+       0.029 to 0.0075.
+     - Two columns of rows, each holding whole blocks, so the follower's
+       NMOS and PMOS rows lie side by side, and every spine placed near the
+       median of its net's terminals. The residue is now 0.0018 to 0.0045.
+   * - core layout
+     - Tracks of the second column reached spines over the first column and
+       crossed its channels: 7 Metal3 space errors, and the stacks' short
+       Metal3 stubs tied vss to n2 (DRC and LVS of signoff/core.toml).
+     - The nets of both columns take their spines in the gap between them,
+       and the capacitor stacks drop to their spines without Metal3.
+   * - copy stages (layout)
+     - With the I-side trim capacitors of 4.35 um, the drawn core gave a
+       phase error of 3.36 deg at tt (osc bench, extracted, code 8). Its
+       wiring on gm1's pair nodes and on pos_p and neg_n lags the I path by
+       itself. Trims of 3.6 um moved to the Q side overshot, to a lag
+       difference of -0.95 deg (core_ac bench), because their straps added
+       wiring of their own.
+     - No trims. The phase error is 0.89 deg at tt and 0.19 deg at ff_hot
+       (osc bench, Magic's whole extraction).
+   * - follower (layout)
+     - I2/I1 rose to 1.036 at tt and 1.048 at ff_hot on the drawn core (osc
+       bench). n1 holds 0.28 pF of wiring against its 1.51 pF, and n2 only
+       0.34 pF against 6.02 pF.
+     - Q taps of 1.383 and 0.383 units instead of 1.41 and 0.41, which lower
+       the Q gain by 3 % and keep the inputs at Iq.
 
 2 Limits not met
 ================

@@ -114,27 +114,27 @@ The design values of the interface are these.
 +--------------------+-----------------------------+----------------------------------+
 | I(i_p), I(i_n)     | +4 I1, -4 I1, 40 uA peak    | into 1 kohm and 2 pF to vdd/2    |
 +--------------------+-----------------------------+----------------------------------+
-| I(q_p), I(q_n)     | +7.3 If, -7.3 If, 40 uA     | q_p lags i_p by 90 deg           |
+| I(q_p), I(q_n)     | +7.06 If, -7.06 If, 40 uA   | q_p lags i_p by 90 deg           |
 |                    | peak                        |                                  |
 +--------------------+-----------------------------+----------------------------------+
-| I(idet_i), idet_q  | +2 I1, +3.65 If, 20 uA peak | into shaqo_agc, which holds each |
+| I(idet_i), idet_q  | +2 I1, +3.53 If, 20 uA peak | into shaqo_agc, which holds each |
 |                    |                             | pin in 1.3 V to 2.0 V            |
 +--------------------+-----------------------------+----------------------------------+
 
 I1 is the x1+ current of gm1 into n2, and I2 = If. Because n2 integrates I1,
 I2 lags I1 by 90 deg, and with C2 = 4 C1 the internal I2 is half of I1 (10 uA
 and 5.3 uA peak). The Q copies therefore carry about twice the gain of the I
-copies. The I pins and idet_i pass through shaqo_copy, the Q stage with a
-trim capacitor on each input, so that the two paths lag alike.
+copies. The I pins and idet_i pass through shaqo_copy and the Q pins and
+idet_q through shaqo_copy_q, the same stage.
 
 4 Copy stage
 ============
 
 The subcircuits shaqo_copy_q and shaqo_copy (circuits/copy.sp) turn a signal
 current S, split into two class-AB halves, into three bidirectional class-A
-outputs: out_p = +4 S, out_n = -4 S and det = +2 S (shaqo_copy is
-shaqo_copy_q with a trim capacitor on each input). The follower feeds
-shaqo_copy_q with 1.41 I4 - 0.41 I3 and 1.41 I3 - 0.41 I4, so S = 1.82 If.
+outputs: out_p = +4 S, out_n = -4 S and det = +2 S (shaqo_copy_q holds
+one shaqo_copy). The follower feeds shaqo_copy_q with 1.383 I4 - 0.383 I3
+and 1.383 I3 - 0.383 I4, so S = 1.77 If.
 gm1 feeds shaqo_copy with its two pair currents, shifted to the same
 quiescent current, so S = I1. Every mirror unit sits over a 7 kohm rppd, and
 the cascodes take their gates from two local stacks that drop the same.

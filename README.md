@@ -30,7 +30,7 @@ integrator at its least loop current, so the oscillator starts from rest.
           +--+--------+--------+-------+---+
              |ib1     |ib2     |ib3    |itarget, iota
    +---------v--------v--------v--+  +-v-------------------+
-   | shaqo_core (to be drawn)     |  | shaqo_agc           |
+   | shaqo_core (drawn)           |  | shaqo_agc           |
    |  follower   gm1      gm2     |<-|  I and Q rectifier  |
    |  (Rf)       (x1+-)   (x2)    |  |  two-pole filter    |-- ib3 add
    |  C1 ------- C2 ------ C3     |->|  integrating OTA    |
@@ -49,7 +49,7 @@ Their ports, signs and levels are given in doc/interfaces.rst.
 | circuits/shaqo.sp | shaqo | Top level |
 | circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (1.51, 6.02 and 1.51 pF) |
 | circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies |
-| circuits/copy.sp | shaqo_copy_q, shaqo_copy | Output copy stage of the Q pins, and the same stage with trim capacitors for the I pins, so their lags match |
+| circuits/copy.sp | shaqo_copy, shaqo_copy_q | Output copy stage of the I pins, and the same stage for the Q pins |
 | circuits/gm1.sp | shaqo_gm1 | PMOS pair with x1+, x1-, the I pins and the detector copy |
 | circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
 | circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
@@ -66,8 +66,40 @@ The top-level pins are listed below.
 | i_p, i_n | output | +I1 and -I1, 40 uA peak, positive out of the pin |
 | q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
 
-The core (shaqo_core) is the block that will be drawn and extracted. It is
-simulated from its schematic so far, with estimated wire loads.
+The core (shaqo_core) is drawn and extracted. The bias, the loop and the
+hold switches stay schematic blocks with estimated wire loads, and the
+benches simulate the core from its extracted netlist.
+
+The core's layout is written by layout/core.py, a klayout.db script that
+places the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1) one at
+a time and wires them by one Metal3 track a net in the channel over and
+under each row, with one Metal4 spine a net. The capacitor array lies at the
+left, gm1 with its copy stage fills the first column of rows, and the
+follower with its copy stage and gm2 the second. The core measures
+630.9 um by 262.0 um, an area of 0.165 mm2 (shaqo_core.area_um2 =
+1.6527e+05 um2 from `signoff run signoff/core.toml`), and doc/core_layout.png
+shows it (scripts/layout_png.py).
+
+The matching is written out in the script, as follows.
+
+| Devices | Placement |
+|---|---|
+| C1, C2, C3 | 12 units of 22.35 um in one array with a ring of 18 dummies. C1 and C3 sit on the diagonals of the centre, so all three share its centroid |
+| Follower's first stage (top and bot), cross stage, zc, z2, z1 and the Q taps | Each copy interdigitated finger by finger with its reference, dummies at the group's ends |
+| Copy stages | Each input diode interdigitated with its copies, dummies at the ends, degeneration resistors side by side in one row |
+| Pairs of gm1 and gm2 | Common-centroid ABBA in one well, dummies at the ends |
+| Tails and loads of gm1 and gm2 | Interdigitated, symmetric about the row's centre |
+
+Every NMOS group has substrate ties at most 12 um apart and every PMOS group
+well ties, so LU.b and LU.a hold with margin. layout/rules.py measures LU.b
+and the wide-metal space rules on the GDS in `make test`. Magic's
+extraction (through `signoff extract`) is lightened by layout/reduce.py,
+which moves coupling capacitors under 1 fF to ground at both nets, drops the
+shorted dummies and joins each device's parallel fingers into one device of
+ng fingers, as in the schematic. A 2 us run of the whole oscillator at tt
+then takes about a quarter of the time, and the I and Q pin lags at 10 MHz
+move by about 0.1 deg (core_ac bench, tt). signoff checks that this netlist
+matches the schematic.
 
 ## 2 Results
 
@@ -129,8 +161,10 @@ corner and under mismatch, holds each figure to its limit and prints a verdict
 as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list.
 
-    make typ       # the whole oscillator at tt: fo, I1 and I2 amplitude, phase error, THD
-    make test      # the measurement tests, then the whole sign-off of both configurations
+    make layout    # the core's GDS, build/layout/shaqo_core.gds
+    make netlist   # its extraction, matched to the schematic and lightened
+    make pex       # the whole oscillator at tt on the extracted core
+    make test      # the rule script, the tests, then the whole sign-off of every configuration
 
 `make corners` runs every bench at the corners of its rows, the crossing runs
 included and mismatch left out, `make mc` runs the osc bench at tt with 20
@@ -165,6 +199,7 @@ nearest 10 MHz, where the bench makes its own run.
 | bias | settle_us and the iref pin voltage |
 | copies, pairs, detector | block figures: Rf, gm1, gm2, each copy's and each mirror stage's gain and lag at 10 MHz, headroom, detector ripple and loop range |
 | large | gm1, gmf and sqrt(gmf/gm1) in large signal at the loop's own amplitude, codes 1, 3, 6 and 15 |
+| core_ac | the core alone, biased by bench sources: zc_residue (Re over Im of the n2 admittance at 10 MHz with n1 and n3 held), the n2 capacitance and the I and Q pin lags behind their nodes |
 
 benches/measure.py reads the waveforms that a deck writes and prints the
 oscillator's figures. Amplitude and phase are those of the fundamental over a
@@ -173,5 +208,5 @@ a Blackman-Harris spectrum over 8 us. startup_peak_ratio is the largest
 distance of any pin from its final mean, over the whole run, divided by that
 pin's final amplitude. Means of Ib3 and its parts are taken over time, since
 the simulator's steps are uneven. The osc bench reads Ib3 from the devices of
-the bias and the loop that sink and source the ib3 net, because the core will
-be extracted and renumbered. Its tests are in tests/.
+the bias and the loop that sink and source the ib3 net, because the
+extracted core is flat and renumbered. Its tests are in tests/.
