@@ -160,10 +160,12 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
      - serious
      - C2 = 4 C1, a larger first mirror stage, rppd degeneration in the cross
        stage and the copy stages, pin copies of four units, and an I-side
-       trim that keeps the I and Q lags equal.
-     - Row phase_error_mismatch: worst of 20 samples 1.21 deg. The copies
-       bench prints each stage's gain (zc 1.34 % sigma on its own run).
-       Fixed.
+       trim that kept the I and Q lags equal on the schematic. The drawn
+       core needs no trim, because its wiring lags the I path by itself.
+     - Row phase_error_mismatch: worst of 20 samples 1.21 deg on the
+       schematic, 1.98 deg on the extracted core (CI run of 2a8f716). The
+       copies bench prints each stage's gain (zc 1.34 % sigma on its own
+       run). Fixed, with little margin on the drawn core.
    * - D1b
      - I2/I1 spread 0.899 to 1.099 and I1 34.5 uA to 46.3 uA over the same
        samples.
@@ -219,8 +221,9 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
      - serious
      - Ib3 is read from the devices of the bias and the loop on the ib3 net.
      - One run at ff_hot gave 11.642 uA against 11.648 uA from the gm2 probe
-       (oscdbg deck). The run with the layout key is still to come with the
-       drawn core.
+       (oscdbg deck). With the layout key in place the osc bench runs at
+       every corner and sample on the extracted core (CI run of 2a8f716).
+       Fixed.
    * - V2
      - A model fitted to bare block benches misses the extraction, and a
        fault that moves both sides of model_fo passes.
@@ -233,20 +236,35 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
        cost minutes.
      - serious
      - build = "make layout", and the zc fault aimed at the core's AC row.
-     - Not built yet (fault_zc_copy, fault_c3_unit, listed).
+     - signoff/core.toml: the C3 unit left open fails LVS (build "make
+       layout"), and the zc copy one finger short gives a residue of 0.053
+       to 0.063 against the row's 0.01 (build "make netlist", which draws and
+       extracts the fault's own layout). Both caught in 14 s. Fixed.
    * - V4
      - Extraction, faults, the model and crossings would bring CI to 37 to
        51 minutes.
      - moderate
      - Repairs land before the layout, crossings live in their own
        configuration with one row.
-     - .ci/run took 14.9 minutes on a clean clone of 384e1f9 with 8 cores,
-       and its longest run, the supply bench at ss_cold, 436 s of one core.
-       Still to be checked with the drawn core.
+     - .ci/run took 24.8 minutes on a clean clone of 2a8f716 with 8 cores,
+       with the extracted core in every bench, and its longest run, the
+       supply bench at ss_cold, 757 s of one core. Magic's whole netlist ran
+       the oscillator about four times slower than the lightened one that
+       layout/reduce.py writes. Met.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an
        undrawn block.
      - minor
      - Sources are named from the configuration.
-     - Every figure so far is from the schematic, which the README says.
-       Still to be applied once the core is drawn.
+     - The README names each figure's source from signoff/blocks.toml
+       (extracted core with the schematic bias and loop). Fixed.
+
+Two findings of the drawn core are recorded for the next issue. The core
+runs at 8.35 MHz to 8.92 MHz at code 6, about 15 % below its schematic,
+because n1 and n3 gain 0.19 pF to 0.28 pF of wiring against their 1.51 pF,
+so the setting nearest 10 MHz is code 7 or 8 and ss MOS at 125 C needs
+code 13 (6.32 mW). In an unfinished CI run of e971f5d, whose netlist kept the
+fingers apart, the search of benches/nearest.sp chose code 6 for two of the
+20 samples (8.95 MHz and 8.66 MHz), and those two took 14.3 us and 13.5 us
+to start. The cause was not traced. The joined netlist draws other
+samples, whose slowest start took 8.3 us.

@@ -212,7 +212,8 @@ The cause and the fix are given for each.
        0.029 to 0.0075.
      - Two columns of rows, each holding whole blocks, so the follower's
        NMOS and PMOS rows lie side by side, and every spine placed near the
-       median of its net's terminals. The residue is now 0.0018 to 0.0045.
+       median of its net's terminals. The residue is now 0.0018 to 0.0045
+       (Magic's whole extraction).
    * - core layout
      - Tracks of the second column reached spines over the first column and
        crossed its channels: 7 Metal3 space errors, and the stacks' short
@@ -239,9 +240,9 @@ The cause and the fix are given for each.
 ================
 
 The limits below are missed in the CI run of 25 December 2026 on a clean
-clone of commit 384e1f9 (schematic). Each stays in
-signoff/pending with its reason until it is met. An attempt is a design change
-aimed at the limit, with the run that judged it.
+clone of commit 2a8f716 (extracted core with the schematic bias and loop).
+Each stays in signoff/pending with its reason until it is met. An attempt is
+a design change aimed at the limit, with the run that judged it.
 
 .. list-table::
    :header-rows: 1
@@ -250,25 +251,9 @@ aimed at the limit, with the run that judged it.
    * - Row
      - Best figure
      - Attempts
-   * - i2_to_i1_mismatch
-     - 0.927 to 1.068 over 20 fixed-seed samples at tt, 2 above 1.05 and 1
-       below 0.95, sigma 3.1 %, mean 1.010 (osc bench)
-     - Before this work the same samples gave 0.899 to 1.099, sigma 5.1 %.
-       1: degenerated copy stages and a larger first mirror stage in the
-       follower (copies bench: I-side copy stage 0.55 % to 0.75 %, Q copies
-       1.4 % to 1.6 %); on the old gm1 the samples gave 0.952 to 1.105. 2:
-       gm1's NMOS loads and copies at four times the area (pairs bench: I-pin
-       gain sigma 4.6 % to 2.6 %). 3: the Q copy taps of 1.41 and 0.41 units
-       instead of 1.44 and 0.44, which moved the mean from 1.031 to 1.004 and
-       the count outside from 6 to 3 (osc bench, whole sign-off runs before
-       and after, commits 88c1eb4 and 8641fe7). Drawing the copy stages'
-       parallel resistors as separate instances gave them their own draws,
-       which moved the spread to the figure above. What is left is mostly gm1's I path (the pair's drn2 diode
-       and the feeds XNfpos and XNfneg, about 1.6 % each) and the Q copies.
-       Halving it needs about four times their area again, which moves their
-       poles below the lag budget.
    * - startup_peak_ratio (own row)
-     - 2.38 at ff_hot, 3.86 at ss_cold and 4.71 at tt (osc bench)
+     - 2.37 at ff_hot, 2.87 at ss_cold and 3.53 at tt (osc bench), from
+       2.38 to 4.71 on the schematic (commit 384e1f9)
      - The five attempts of section 1 (bias and loop, and the merge) removed
        the oscillation burst: on the merged core, the pins stay below their
        final amplitude once the hold opens at tt, ss_cold and ff_hot
@@ -283,14 +268,25 @@ aimed at the limit, with the run that judged it.
        PMOS half on 23 ns earlier and cut the Q spike from 144 uA to 120 uA,
        which is not enough, so both were undone.
    * - crossing_ff_cold_i2_i1 (own row)
-     - 1.052 at ff_hot run at -40 C, 9.63 MHz (osc bench)
+     - 1.064 at ff_hot run at -40 C, code 5, 10.12 MHz (osc bench), 1.052
+       on the schematic (commit 384e1f9)
      - From 1.090 before this work. The attempts are those of the gm1 and
        follower entry of section 1 (M4 at the pair's density, M3 at its
-       gm/Id, accurate feeds, pins at four units) and the Q tap trim above.
+       gm/Id, accurate feeds, pins at four units), the Q taps of 1.41 and
+       0.41 units instead of 1.44 and 0.44 (schematic), and on the drawn core
+       the taps of 1.383 and 0.383 units, which brought I2/I1 at tt from
+       1.036 to 1.013 but leave this crossing above 1.05.
        The large-signal bench still gives sqrt(gmf/gm1) 3 % to 7 % above its
        code-6 value at codes 1 to 3 with ff MOS, because M3's source sits
        1.5 V above the substrate and its drain up to 0.5 V from M1's.
 
-Rows met in the same run that stood here before: phase_error_mismatch (worst
-of 20 samples 1.21 deg, from 4.78 deg), tuning_ratio (at most 3.19 %, from
-80 % to 100 %) and crossing_ss_hot_i2_i1 (0.961, from 0.887).
+Rows met in the same run that stood here before: i2_to_i1_mismatch (0.972
+to 1.045 over the 20 samples, sigma 1.8 %, against 0.927 to 1.068 and sigma
+3.1 % on the schematic of 384e1f9), phase_error_mismatch (worst of 20
+samples 1.98 deg, 1.21 deg on the schematic, 4.78 deg before this work),
+tuning_ratio (at most 2.78 %, from 80 % to 100 % before) and
+crossing_ss_hot_i2_i1 (0.960, from 0.887 before). The fixed-seed samples of
+the extracted netlist are drawn for its own devices, so they are other parts
+than the schematic's 20, and the smaller I2/I1 spread was not traced to a
+cause. The three attempts at i2_to_i1_mismatch on the schematic stand in the
+history of this file.

@@ -103,51 +103,62 @@ matches the schematic.
 
 ## 2 Results
 
-The table gives each row of the specification as measured so far, from the
-CI run of 25 December 2026 on a clean clone of commit 384e1f9 (`.ci/run`,
-which calls `make test`; 14.9 minutes on 8 cores). Every figure comes from the schematic (transistors with
-estimated wire loads, no layout yet): the core is not drawn, so the rows
-marked extracted are still judged on its schematic. The corners are those of
-the specification: tt (3.3 V, 27 C), ss_cold and ff_hot. The benches that
-judge rows at the setting nearest 10 MHz found code 6 at each corner.
+The table gives each row of the specification from the CI run of
+25 December 2026 on a clean clone of commit 2a8f716 (`.ci/run`, which calls
+`make test`; 24.8 minutes on 8 cores). Every oscillator figure comes from
+the extracted core (Magic's extraction through signoff, lightened by
+layout/reduce.py) with the schematic bias, loop and hold switches, because
+signoff/blocks.toml gives shaqo_core its layout and every other block its
+schematic. signoff's own table calls these figures schematic, since their
+benches reach undrawn blocks. bias_startup comes from the bias block alone
+(schematic). The corners are those of the specification: tt (3.3 V, 27 C),
+ss_cold and ff_hot. The benches that judge rows at the setting nearest
+10 MHz found code 7 at tt and ss_cold and code 8 at ff_hot, because the
+drawn core runs at 8.35 MHz to 8.92 MHz at code 6.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| oscillation_typ, oscillation (fo) | 9 to 11 MHz | 10.38 MHz | 10.27 MHz | 9.92 MHz | osc |
-| startup | at most 10 us | 6.07 us | 6.62 us | 5.65 us | osc |
-| i1_amplitude | 32 to 48 uA | 41.4 uA | 42.0 uA | 40.7 uA | osc |
-| i2_to_i1 | 0.95 to 1.05 | 1.005 | 1.005 | 1.007 | osc |
-| thd | at most 3 % | 0.72 % | 0.70 % | 0.80 % | osc |
-| phase_error | at most 2 deg | 0.14 deg | 0.40 deg | 0.90 deg | osc |
-| phase_error_mismatch | at most 2 deg | 1.21 deg | | | osc, 20 samples |
-| i1_amplitude_mismatch | 32 to 48 uA | 36.8 to 45.7 uA | | | osc, 20 samples |
-| i2_to_i1_mismatch | 0.95 to 1.05 | 0.927 to 1.068, missed | | | osc, 20 samples |
-| power | at most 5 mW | 4.05 mW | | | osc |
-| tuning_low | at most 9 MHz | 3.22 MHz | 3.23 MHz | 3.01 MHz | tuning |
-| tuning_high | at least 11 MHz | 15.62 MHz | 15.38 MHz | 14.70 MHz | tuning |
-| supply_spur | at least 40 dB | 46.3 dB | 44.7 dB | 46.4 dB | supply |
-| amplitude_loop | at most 20 % | 0.13 % | 0.11 % | 0.21 % | agc |
-| bias_startup | at most 2 us | 1.56 us | 1.82 us | 1.24 us | bias |
-| thd_stretch | at most 1.5 % | 0.72 % | | | osc |
-| phase_error_stretch | at most 1 deg | 0.14 deg | | | osc |
-| model_fo | at most 3 % | not built | | | model |
-| reference_inversion (own) | at most 5 % | 2.30 % | 2.26 % | 2.64 % | osc |
-| startup_peak_ratio (own) | at most 1.5 | 4.71, missed | 3.86, missed | 2.38, missed | osc |
-| tuning_ratio (own) | at most 5 % | 1.90 % | 1.26 % | 3.19 % | tuning |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| oscillation_typ, oscillation (fo) | 9 to 11 MHz | 9.65 MHz | 9.63 MHz | 9.75 MHz | osc | extracted core |
+| startup | at most 10 us | 6.11 us | 6.64 us | 5.23 us | osc | extracted core |
+| i1_amplitude | 32 to 48 uA | 41.3 uA | 41.9 uA | 40.3 uA | osc | extracted core |
+| i2_to_i1 | 0.95 to 1.05 | 1.013 | 1.013 | 1.019 | osc | extracted core |
+| thd | at most 3 % | 0.76 % | 0.71 % | 0.82 % | osc | extracted core |
+| phase_error | at most 2 deg | 0.82 deg | 0.96 deg | 0.20 deg | osc | extracted core |
+| phase_error_mismatch | at most 2 deg | 1.98 deg | | | osc, 20 samples | extracted core |
+| i1_amplitude_mismatch | 32 to 48 uA | 37.8 to 44.6 uA | | | osc, 20 samples | extracted core |
+| i2_to_i1_mismatch | 0.95 to 1.05 | 0.972 to 1.045 | | | osc, 20 samples | extracted core |
+| power | at most 5 mW | 4.03 mW | | | osc | extracted core |
+| tuning_low | at most 9 MHz | 2.99 MHz | 3.03 MHz | 2.77 MHz | tuning | extracted core |
+| tuning_high | at least 11 MHz | 14.48 MHz | 14.45 MHz | 13.33 MHz | tuning | extracted core |
+| supply_spur | at least 40 dB | 46.3 dB | 44.7 dB | 45.8 dB | supply | extracted core |
+| amplitude_loop | at most 20 % | 0.14 % | 0.08 % | 0.13 % | agc | extracted core |
+| bias_startup | at most 2 us | 1.56 us | 1.82 us | 1.24 us | bias | schematic |
+| thd_stretch | at most 1.5 % | 0.76 % | | | osc | extracted core |
+| phase_error_stretch | at most 1 deg | 0.82 deg | | | osc | extracted core |
+| model_fo | at most 3 % | not built | | | model | |
+| reference_inversion (own) | at most 5 % | 2.68 % | 2.66 % | 3.23 % | osc | extracted core |
+| startup_peak_ratio (own) | at most 1.5 | 3.53, missed | 2.87, missed | 2.37, missed | osc | extracted core |
+| tuning_ratio (own) | at most 5 % | 1.95 % | 1.28 % | 2.78 % | tuning | extracted core |
+| core_zc_residue (own, signoff/core.toml) | -0.01 to 0.01 | 0.0016 | 0.0017 | 0.0043 | core_ac | extracted core |
 
-In the same run, i2_to_i1_mismatch has 3 of its 20 fixed-seed samples outside
-0.95 to 1.05 (sigma 3.1 %, mean 1.010). startup_peak_ratio is set by spikes of 10 ns
-to 30 ns on the pins while the biases switch on, before the hold on the
-signal nodes opens; doc/failures.rst gives the attempts at both.
+The core's layout passes the kit's DRC with no error and matches its
+schematic in LVS (signoff/core.toml, same run), and its area is
+0.165 mm2 (shaqo_core.area_um2 = 1.6527e+05). In the same run the 20
+fixed-seed samples give I2/I1 with a sigma of 1.8 % around 1.018.
+startup_peak_ratio is set by spikes of 10 ns to 30 ns on the pins while the
+biases switch on, before the hold on the signal nodes opens, and
+doc/failures.rst gives the attempts at it.
 
 Own rows crossing_ff_cold_* and crossing_ss_hot_* run the osc bench at the
 crossings of the code range: ff_hot's fast MOS and small capacitors at -40 C,
 and ss_cold's slow MOS and large capacitors at 125 C. In the same run they
-give fo 9.63 MHz and 9.84 MHz, I1 41.5 uA and 41.2 uA, THD 1.72 % and
-0.24 %, and I2/I1 1.052 (missed) and 0.961. signoff/crossings.toml runs the
-bias bench at the other crossings (ff MOS at 125 C and 3.0 V, and the
-passives against the MOS), and runs/crossings.md records every block bench
-and the oscillator there.
+give fo 10.12 MHz (code 5) and 9.91 MHz (code 13), I1 41.1 uA and 41.7 uA,
+THD 1.41 % and 0.30 %, and I2/I1 1.064 (missed) and 0.960. At code 13 the
+second draws 6.32 mW, which is recorded only, since the power row is judged
+at tt. signoff/crossings.toml runs the bias bench at the other crossings (ff
+MOS at 125 C and 3.0 V, and the passives against the MOS), and
+runs/crossings.md records every block bench and the oscillator there, on the
+schematic core of an earlier run.
 
 Rows still open are listed in signoff/pending with their reasons, and
 doc/failures.rst keeps the attempts at each missed limit.
