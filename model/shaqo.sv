@@ -1,0 +1,241 @@
+// ----------------------------------------------------------------------------
+// shaqo.sv  real-number model of the third-order loop
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// Forward Euler gives the loop a gain of (w0 h)^2 / 2 per step, which the
+// amplitude loop takes back by holding gm2 under the condition. That pulls fo
+// down by about 5.5 % per ns of step at 10 MHz (tests/cases/model_ideal.params),
+// so the step is kept at 0.02 ns.
+module shaqo_model #(
+  parameter real STEP_NS = 0.02
+) (
+  input  logic clk,
+  output real  i_p,
+  output real  i_n,
+  output real  q_p,
+  output real  q_n
+);
+
+  // ==========================================================================
+  // State
+  // ==========================================================================
+
+  real dt;
+  real v1 = 0.0, v2 = 0.0, v3 = 0.0;     // node voltages from vcm
+  real i1_copy = 0.0, if_copy = 0.0;     // copy stage outputs after their pole
+  real det1 = 0.0, det2 = 0.0;           // detector filter poles
+  real state = 0.0;                      // integrator, converter share 0 to 1
+
+  assign dt = STEP_NS * 1e-9;
+
+  // ==========================================================================
+  // Parameters from +params=FILE
+  // ==========================================================================
+
+  localparam int COUNT = 25;
+
+  string names [COUNT] = '{
+    "c1_pf", "c2_pf", "c3_pf", "gm1_us", "rf_kohm",
+    "vlim_gm1_v", "vlim_gm2_v", "vlim_f_v", "zc_gain",
+    "copy_i_gain", "copy_q_gain", "copy_i_lag_ns", "copy_q_lag_ns",
+    "det_i_gain", "det_q_gain", "det_pole1_mhz", "det_pole2_mhz",
+    "int_time_us", "gm2_floor_us", "gm2_ceiling_us", "gm2_prop_us",
+    "amp_target_ua", "seed_mv", "run_us", "window_us"
+  };
+  real values [COUNT];
+  bit  seen   [COUNT];
+  bit  loaded = 0;
+
+  real c1, c2, c3, gm1, gmf;
+  real vlim_gm1, vlim_gm2, vlim_f, zc_gain;
+  real copy_i_gain, copy_q_gain, copy_i_lag, copy_q_lag;
+  real det_i_gain, det_q_gain, det_tau1, det_tau2, det_target;
+  real int_time, gm2_floor, gm2_ceiling, gm2_prop;
+  real amp_target, seed, run_time, window;
+
+  function automatic real value(input string name);
+    for (int k = 0; k < COUNT; k++)
+      if (names[k] == name) return values[k];
+    $fatal(1, "shaqo_model: no parameter slot %s", name);
+  endfunction
+
+  task automatic read_params();
+    string path, line, name, rest;
+    real   number;
+    int    fd, fields, row, known;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "shaqo_model: no +params=FILE given");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "shaqo_model: cannot open parameter file %s", path);
+
+    row = 0;
+    while ($fgets(line, fd)) begin
+      row++;
+      name   = "";
+      rest   = "";
+      fields = $sscanf(line, "%s %f %s", name, number, rest);
+      if (fields <= 0 || name.substr(0, 0) == "#")
+        continue;
+      if (fields != 2)
+        $fatal(1, "shaqo_model: %s line %0d is not a 'name value' pair: %s",
+               path, row, line);
+      known = -1;
+      for (int k = 0; k < COUNT; k++)
+        if (names[k] == name) known = k;
+      if (known < 0)
+        $fatal(1, "shaqo_model: %s line %0d has an unknown name %s", path, row, name);
+      if (seen[known])
+        $fatal(1, "shaqo_model: %s line %0d sets %s twice", path, row, name);
+      values[known] = number;
+      seen[known]   = 1;
+    end
+    $fclose(fd);
+
+    for (int k = 0; k < COUNT; k++)
+      if (!seen[k])
+        $fatal(1, "shaqo_model: %s does not set %s", path, names[k]);
+  endtask
+
+  function automatic real positive(input string name);
+    real number = value(name);
+    if (!(number > 0.0))
+      $fatal(1, "shaqo_model: %s must be above zero, not %g", name, number);
+    return number;
+  endfunction
+
+  // A lag of 0 ns means no pole. A nonzero one below two steps would make
+  // forward Euler ring, so it is refused rather than run.
+  function automatic real lag(input string name);
+    real number = value(name) * 1e-9;
+    if (number < 0.0 || (number > 0.0 && number < 2.0 * STEP_NS * 1e-9))
+      $fatal(1, "shaqo_model: %s must be 0 or at least %g ns", name, 2.0 * STEP_NS);
+    return number;
+  endfunction
+
+  initial begin
+    read_params();
+
+    c1          = positive("c1_pf") * 1e-12;
+    c2          = positive("c2_pf") * 1e-12;
+    c3          = positive("c3_pf") * 1e-12;
+    gm1         = positive("gm1_us") * 1e-6;
+    gmf         = 1.0 / (positive("rf_kohm") * 1e3);
+    vlim_gm1    = positive("vlim_gm1_v");
+    vlim_gm2    = positive("vlim_gm2_v");
+    vlim_f      = positive("vlim_f_v");
+    zc_gain     = value("zc_gain");
+    copy_i_gain = value("copy_i_gain");
+    copy_q_gain = value("copy_q_gain");
+    copy_i_lag  = lag("copy_i_lag_ns");
+    copy_q_lag  = lag("copy_q_lag_ns");
+    det_i_gain  = positive("det_i_gain");
+    det_q_gain  = positive("det_q_gain");
+    det_tau1    = 1.0 / (2.0 * 3.14159265358979 * positive("det_pole1_mhz") * 1e6);
+    det_tau2    = 1.0 / (2.0 * 3.14159265358979 * positive("det_pole2_mhz") * 1e6);
+    int_time    = positive("int_time_us") * 1e-6;
+    gm2_floor   = value("gm2_floor_us") * 1e-6;
+    gm2_ceiling = value("gm2_ceiling_us") * 1e-6;
+    gm2_prop    = value("gm2_prop_us") * 1e-6;
+    amp_target  = positive("amp_target_ua") * 1e-6;
+    seed        = value("seed_mv") * 1e-3;
+    run_time    = positive("run_us") * 1e-6;
+    window      = positive("window_us") * 1e-6;
+
+    if (copy_i_gain == 0.0 || copy_q_gain == 0.0)
+      $fatal(1, "shaqo_model: a copy gain of zero leaves no pin signal");
+    if (!(gm2_ceiling > gm2_floor && gm2_floor >= 0.0))
+      $fatal(1, "shaqo_model: gm2 needs 0 <= floor < ceiling");
+    if (!(window < run_time))
+      $fatal(1, "shaqo_model: window_us must be shorter than run_us");
+
+    // The detector averages (2/pi)(|a| + |b|) for sines of peak a and b, and
+    // the target is that average with both pins at amp_target.
+    det_target = 2.0 / 3.14159265358979 * amp_target
+                 * (det_i_gain / $abs(copy_i_gain) + det_q_gain / $abs(copy_q_gain));
+
+    v1 = seed;
+    loaded = 1;
+  end
+
+  // ==========================================================================
+  // Transconductors and follower
+  // ==========================================================================
+
+  // Each pair's output saturates at its tail, gm times the stated overdrive.
+  // gm2's tail moves with the loop, so its limit moves with gm2.
+  real i1, ix2, i_f, gm2;
+
+  assign i1  =  gm1 * vlim_gm1 * $tanh(v1 / vlim_gm1);
+  assign ix2 = -gm2 * vlim_gm2 * $tanh(v3 / vlim_gm2);
+  assign i_f =  gmf * vlim_f   * $tanh(v2 / vlim_f);
+
+  // ==========================================================================
+  // Node currents
+  // ==========================================================================
+
+  // Signs follow doc/interfaces.rst section 2 and the instances in core.sp
+  //   gm1 inp = n1, inn = vcm  x1+ = +i1 into n2, x1- = -i1 into n1 (gm1.sp)
+  //   gm2 inp = vcm, inn = n3  x2 = -gm2 V3 into n1 (gm2.sp)
+  //   follower f = n2          If = V2 / Rf drawn out of n2
+  //   follower zc = n2         +zc If into n2, which cancels f's load at 1.0
+  //   follower z2 = n3         +If into n3
+  //   follower z1 = n1         -If into n1
+  real in1, in2, in3;
+
+  assign in1 = -i1 + ix2 - i_f;
+  assign in2 =  i1 - i_f + zc_gain * i_f;
+  assign in3 =  i_f;
+
+  // ==========================================================================
+  // Copy stages and pins
+  // ==========================================================================
+
+  assign i_p =  copy_i_gain * i1_copy;
+  assign i_n = -i_p;
+  assign q_p =  copy_q_gain * if_copy;
+  assign q_n = -q_p;
+
+  // ==========================================================================
+  // Amplitude loop
+  // ==========================================================================
+
+  real det_in, error, gm2_loop;
+
+  assign det_in   = det_i_gain * $abs(i1_copy) + det_q_gain * $abs(if_copy);
+  assign error    = 1.0 - det2 / det_target;
+  assign gm2_loop = gm2_floor + (gm2_ceiling - gm2_floor) * state;
+
+  // The proportional term is added after the converter, as in agc.sp, and
+  // only gm2 itself is kept from going negative.
+  assign gm2 = (gm2_loop + gm2_prop * error > 0.0) ? gm2_loop + gm2_prop * error : 0.0;
+
+  // ==========================================================================
+  // Forward Euler step
+  // ==========================================================================
+
+  function automatic real follow(input real target, input real now, input real tau);
+    return (tau == 0.0) ? target : now + dt * (target - now) / tau;
+  endfunction
+
+  function automatic real clamp(input real number);
+    return (number < 0.0) ? 0.0 : (number > 1.0) ? 1.0 : number;
+  endfunction
+
+  always @(posedge clk) if (loaded) begin
+    v1      <= v1 + dt * in1 / c1;
+    v2      <= v2 + dt * in2 / c2;
+    v3      <= v3 + dt * in3 / c3;
+
+    i1_copy <= follow(i1,  i1_copy, copy_i_lag);
+    if_copy <= follow(i_f, if_copy, copy_q_lag);
+
+    det1    <= det1 + dt * (det_in - det1) / det_tau1;
+    det2    <= det2 + dt * (det1 - det2) / det_tau2;
+    state   <= clamp(state + dt * error / int_time);
+  end
+
+endmodule
