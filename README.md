@@ -166,7 +166,8 @@ doc/failures.rst keeps the attempts at each missed limit.
 ## 3 Use
 
 The project needs these tools, which the machine provides: ngspice 45, the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic,
+Icarus Verilog, Python 3 with NumPy and pytest, and
 `signoff`, the project's sign-off command. signoff runs every bench at each
 corner and under mismatch, holds each figure to its limit and prints a verdict
 as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -187,6 +188,16 @@ temperatures of the locked corners) and writes runs/crossings.md from the
 runs' own logs.
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
+The real-number model, model/shaqo.sv, integrates the three node voltages
+with C1, C2 and C3 at a fixed 0.02 ns step, with tanh limits on the pairs,
+one pole for each copy path and the saturating amplitude loop. It reads
+every parameter from a plain `name value` file and refuses to run on a
+missing or garbled one. tests/test_model.py checks it against
+fo = sqrt(gm1/(C1 C2 Rf))/2 pi within 0.5 % on an ideal loop
+(tests/cases/model_ideal.params) and against a wrong sign of zc. Its fit
+from the extracted core and its comparison with the transistors (row
+model_fo) are not built yet.
+
 ## 4 Benches
 
 Every bench is a plain ngspice deck under benches/. The shared stimulus in
@@ -200,6 +211,11 @@ agc) share one search, benches/nearest.sp: it runs code 6 first, predicts the
 nearest code from fo going as the square root of the code, runs 7 us at that
 code and at its neighbour towards 10 MHz, and keeps the code whose fo is
 nearest 10 MHz, where the bench makes its own run.
+
+The copies, pairs and large benches drive the core's blocks as schematics.
+These carry no wire loads since the core was drawn, because the core's
+wiring now comes from its extraction, so their printed figures leave the
+wiring out.
 
 | Bench | Figures |
 |---|---|
