@@ -126,9 +126,10 @@ XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 * Q-side copy stage, for the follower
 * ----------------------------------------------------------------------------
 
-* The same stage. The I path lags its node by about 1.2 deg more than the Q
-* path (core_ac bench, extracted core, tt), which is about what gm1's x1+
-* mirror pole takes from V2 inside the loop, so neither side takes a trim.
+* The same stage. In the drawn core the I path lags its node by 1.3 deg to
+* 2.0 deg more than the Q path (core_ac bench, extracted core, three
+* corners), and the loop leaves a phase error of 0.2 deg to 0.96 deg with
+* no trim on either side (osc bench), so neither takes one.
 .subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
 Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy
 .ends shaqo_copy_q

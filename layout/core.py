@@ -529,7 +529,6 @@ NET_OF = {"d": "vss", "1": "n1", "2": "n2", "3": "n3"}
 units_drawn = {}
 reach = {}               # net -> [y] of its spine's stacks down from the array
 unit_cell = kit_cell("cmim", w=um(UNIT), l=um(UNIT))
-spine_nets = local + gap_nets
 array_right = -6.0
 columns = len(CAP_ARRAY[0])
 array_x = array_right - columns * CAP_PITCH
@@ -550,10 +549,10 @@ for row_number, pattern in enumerate(CAP_ARRAY):
     for letter in sorted(set(pattern), key=lambda letter: STRAP_AT[letter]):
         straps.append((NET_OF[letter], y0 + STRAP_AT[letter], array_x + pattern.index(letter) * CAP_PITCH))
 
-for base, count in units_drawn.items():
+for base in CAP_UNITS.values():
     wanted = sum(1 for name in DEVICES if re.fullmatch(base + "[a-z]", name))
-    if count != wanted:
-        fail(f"{base} has {wanted} units in {NETLIST} and {count} drawn")
+    if units_drawn.get(base, 0) != wanted:
+        fail(f"{base} has {wanted} units in {NETLIST} and {units_drawn.get(base, 0)} drawn")
 
 # bottom plates to the vss spine, one bridge a unit row
 for row_number in range(len(CAP_ARRAY)):
@@ -590,6 +589,7 @@ for net, y, x0 in straps:
 # Tracks and spines
 # ----------------------------------------------------------------------------
 
+spine_nets = local + gap_nets
 for net, runs in tracks.items():
     width = track_width(net)
     for y, x0, x1 in runs:
