@@ -248,9 +248,11 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
        configuration with one row.
      - .ci/run took 24.8 minutes on a clean clone of 2a8f716 with 8 cores,
        with the extracted core in every bench, and its longest run, the
-       supply bench at ss_cold, 757 s of one core. Magic's whole netlist ran
-       the oscillator about four times slower than the lightened one that
-       layout/reduce.py writes. Met.
+       supply bench at ss_cold, 757 s of one core. A 2 us transient of the
+       oscillator took 33 s on Magic's whole netlist and 8.3 s on the
+       lightened one that layout/reduce.py writes (one run each, outside the
+       benches). Met, near the aim: the identical runs of 2718b80 and
+       e4f7f6e took 27.5 and 29.7 minutes.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an
        undrawn block.

@@ -8,9 +8,10 @@
 # and the parallel fingers of a device become one device of ng fingers with
 # their junctions summed, which gives each the single mismatch draw of its
 # schematic device. pre_layout=0 keeps the kit's models from adding layout
-# estimates a second time. On the core this makes a 2 us run of the whole
-# oscillator about four times faster, and moves the I and Q pin lags at
-# 10 MHz by about 0.1 deg (core_ac bench, tt).
+# estimates a second time. A 2 us transient of the whole oscillator at tt
+# took 8.3 s on the result against 33 s on Magic's netlist (one run each,
+# outside the benches), and the I and Q pin lags at 10 MHz moved by about
+# 0.1 deg (core_ac bench, tt).
 
 import re
 import sys

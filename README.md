@@ -77,7 +77,8 @@ under each row, with one Metal4 spine a net. The capacitor array lies at the
 left, gm1 with its copy stage fills the first column of rows, and the
 follower with its copy stage and gm2 the second. The core measures
 630.9 um by 262.0 um, an area of 0.165 mm2 (shaqo_core.area_um2 =
-1.6527e+05 um2 from `signoff run signoff/core.toml`), and doc/core_layout.png
+1.6527e+05 um2 from `signoff run signoff/core.toml` in the CI run of
+2a8f716), and doc/core_layout.png
 shows it (scripts/layout_png.py).
 
 The matching is written out in the script, as follows.
@@ -96,10 +97,11 @@ and the wide-metal space rules on the GDS in `make test`. Magic's
 extraction (through `signoff extract`) is lightened by layout/reduce.py,
 which moves coupling capacitors under 1 fF to ground at both nets, drops the
 shorted dummies and joins each device's parallel fingers into one device of
-ng fingers, as in the schematic. A 2 us run of the whole oscillator at tt
-then takes about a quarter of the time, and the I and Q pin lags at 10 MHz
-move by about 0.1 deg (core_ac bench, tt). signoff checks that this netlist
-matches the schematic.
+ng fingers, as in the schematic. A 2 us transient of the whole oscillator's
+netlist at tt took 8.3 s on it against 33 s on Magic's whole netlist (one run
+of each, outside the benches, with other simulations on the machine), and
+the I and Q pin lags at 10 MHz move by about 0.1 deg (core_ac bench, tt).
+signoff checks that this netlist matches the schematic.
 
 ## 2 Results
 
