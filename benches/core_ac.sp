@@ -84,7 +84,7 @@ end
 * ----------------------------------------------------------------------------
 
 * i_p from n1 and q_p from n2, printed only. Their difference is the part of
-* the phase error that the copy paths make, which the Q trims balance.
+* the phase error that the copy paths make.
 alter vn2 ac = 0
 alter vn1 ac = 1
 ac lin 1 10meg 10meg

@@ -99,7 +99,8 @@ Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.
 * nb: quarter PMOS copies of the pos half and the neg half, Iq/2 in all, into
 * a long NMOS diode over 14 kohm, which drops Iq times 7 kohm like a unit.
 * The diode sits about 0.3 V above a unit cascode's Vgs, so the mirrors keep
-* that much Vds above their resistors.
+* that much Vds above their resistors. The 28 kohm resistors of the quarter
+* copies are two halves in series, so that they fit the core's resistor row.
 XRp_bn1a     vdd        bn1_pm     vss        rppd w=1u l=54.2u
 XRp_bn1b     bn1_pm     bn1_ps     vss        rppd w=1u l=54.2u
 Xp_bn1       nb         pos_p      bn1_ps     vdd        sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -115,7 +115,8 @@ Xn_z2n_c     z2         nbc    z2n_nx     vss        sg13_hv_nmos w=4u l=0.45u n
 * Cascode biases of the cross stage. A finger of the ib1 diode gives Ib1/3,
 * about Iq/3.8, into a long NMOS diode over 3.76 x 8 kohm, which drops what a
 * unit's resistor drops. A copy of that diode sinks the same current from a
-* long PMOS diode under 30 kohm for pbc.
+* long PMOS diode under 30 kohm for pbc. Each 30 kohm resistor is two halves
+* in series, so that it fits the core's resistor row.
 Xp_cb_feed   nbc        ib1    vdd        vdd        sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 Xn_nbc       nbc        nbc    nbc_s      vss        sg13_hv_nmos w=0.5u l=2.7u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XRn_nbca     nbc_s      nbc_m      vss        rppd w=1u l=58u
