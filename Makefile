@@ -8,7 +8,10 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE     := build/layout/shaqo_core.gds
 
-.PHONY: layout netlist rules pex corners mc test blocks codes crossings
+FIT      ?= ss
+FIT_AT   := $(if $(filter ss,$(FIT)),ss_cold,$(if $(filter ff,$(FIT)),ff_hot,$(FIT)))
+
+.PHONY: layout netlist rules pex corners mc test blocks codes crossings model
 
 # Drawn core, from the kit's PCells
 layout:
@@ -38,6 +41,12 @@ corners: netlist
 # Fixed-seed mismatch run of the oscillator at tt
 mc: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples 20 --at temp=27
+
+# Model fitted at one corner (FIT = tt, ss or ff), run, and compared with
+# the transistors; the parameter file lands in build/model
+model: netlist
+	signoff sim $(CONFIG) model --corner $(FIT_AT) --out build/model/$(FIT_AT)
+	cp build/model/$(FIT_AT)/spec/model/$(FIT_AT)/$(FIT_AT).params build/model/
 
 # Block benches at the typical corner
 blocks: netlist

@@ -24,6 +24,8 @@ module shaqo_model #(
 
   real dt;
   real v1 = 0.0, v2 = 0.0, v3 = 0.0;     // node voltages from vcm
+  real x1p = 0.0, x2 = 0.0;              // gm1's x1+ and gm2's output after their pole
+  real z1 = 0.0, z2 = 0.0;               // follower's z1 and z2 after their pole
   real i1_copy = 0.0, if_copy = 0.0;     // copy stage outputs after their pole
   real det1 = 0.0, det2 = 0.0;           // detector filter poles
   real state = 0.0;                      // integrator, converter share 0 to 1
@@ -34,11 +36,12 @@ module shaqo_model #(
   // Parameters from +params=FILE
   // ==========================================================================
 
-  localparam int COUNT = 25;
+  localparam int COUNT = 30;
 
   string names [COUNT] = '{
     "c1_pf", "c2_pf", "c3_pf", "gm1_us", "rf_kohm",
     "vlim_gm1_v", "vlim_gm2_v", "vlim_f_v", "zc_gain",
+    "gm1_lag_ns", "gm2_lag_ns", "gm2_lag_ref_us", "z1_lag_ns", "z2_lag_ns",
     "copy_i_gain", "copy_q_gain", "copy_i_lag_ns", "copy_q_lag_ns",
     "det_i_gain", "det_q_gain", "det_pole1_mhz", "det_pole2_mhz",
     "int_time_us", "gm2_floor_us", "gm2_ceiling_us", "gm2_prop_us",
@@ -50,6 +53,7 @@ module shaqo_model #(
 
   real c1, c2, c3, gm1, gmf;
   real vlim_gm1, vlim_gm2, vlim_f, zc_gain;
+  real gm1_lag, gm2_lag, gm2_lag_ref, z1_lag, z2_lag;
   real copy_i_gain, copy_q_gain, copy_i_lag, copy_q_lag;
   real det_i_gain, det_q_gain, det_tau1, det_tau2, det_target;
   real int_time, gm2_floor, gm2_ceiling, gm2_prop;
@@ -128,6 +132,11 @@ module shaqo_model #(
     vlim_gm2    = positive("vlim_gm2_v");
     vlim_f      = positive("vlim_f_v");
     zc_gain     = value("zc_gain");
+    gm1_lag     = lag("gm1_lag_ns");
+    gm2_lag     = lag("gm2_lag_ns");
+    gm2_lag_ref = positive("gm2_lag_ref_us") * 1e-6;
+    z1_lag      = lag("z1_lag_ns");
+    z2_lag      = lag("z2_lag_ns");
     copy_i_gain = value("copy_i_gain");
     copy_q_gain = value("copy_q_gain");
     copy_i_lag  = lag("copy_i_lag_ns");
@@ -184,11 +193,28 @@ module shaqo_model #(
   //   follower zc = n2         +zc If into n2, which cancels f's load at 1.0
   //   follower z2 = n3         +If into n3
   //   follower z1 = n1         -If into n1
+  // The outputs that reach another node lag by one pole each. x1-, f and zc
+  // load their own node, and their lags are part of C1 and C2 as fitted.
+  real x1p_out, x2_out, z1_out, z2_out;
   real in1, in2, in3;
 
-  assign in1 = -i1 + ix2 - i_f;
-  assign in2 =  i1 - i_f + zc_gain * i_f;
-  assign in3 =  i_f;
+  assign x1p_out = (gm1_lag == 0.0) ? i1  : x1p;
+  assign x2_out  = (gm2_lag == 0.0) ? ix2 : x2;
+
+  // gm2's pole moves with its tail, so its lag goes as 1 / gm2, from
+  // gm2_lag at gm2_lag_ref. It is held between two steps and ten times the
+  // stated lag, where gm2 runs near zero.
+  real gm2_tau;
+
+  assign gm2_tau = (gm2 * 10.0 > gm2_lag_ref)
+                   ? ((gm2_lag * gm2_lag_ref / gm2 > 2.0 * dt) ? gm2_lag * gm2_lag_ref / gm2 : 2.0 * dt)
+                   : 10.0 * gm2_lag;
+  assign z1_out  = (z1_lag == 0.0)  ? i_f : z1;
+  assign z2_out  = (z2_lag == 0.0)  ? i_f : z2;
+
+  assign in1 = -i1 + x2_out - z1_out;
+  assign in2 =  x1p_out - i_f + zc_gain * i_f;
+  assign in3 =  z2_out;
 
   // ==========================================================================
   // Copy stages and pins
@@ -229,6 +255,11 @@ module shaqo_model #(
     v1      <= v1 + dt * in1 / c1;
     v2      <= v2 + dt * in2 / c2;
     v3      <= v3 + dt * in3 / c3;
+
+    x1p     <= follow(i1,  x1p, gm1_lag);
+    x2      <= follow(ix2, x2,  gm2_tau);
+    z1      <= follow(i_f, z1,  z1_lag);
+    z2      <= follow(i_f, z2,  z2_lag);
 
     i1_copy <= follow(i1,  i1_copy, copy_i_lag);
     if_copy <= follow(i_f, if_copy, copy_q_lag);
