@@ -54,9 +54,9 @@ blocks: netlist
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# The oscillator forced to codes 5 and 8 at tt
+# The oscillator forced to codes 5 and 8 at tt, recorded in runs/codes.md
 codes: netlist
-	signoff sim $(CONFIG) codes --corner tt
+	python3 scripts/record_codes.py
 
 # Block benches and the oscillator at the crossings of the ranges, recorded
 # in runs/crossings.md

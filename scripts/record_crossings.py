@@ -35,6 +35,13 @@ CORNERS = {
 }
 
 
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "") if done.returncode == 0 else "unknown"
+
+
 def figures_of(log):
     """The 'name = number' lines of a run's log; a later value replaces an earlier one."""
     found = {}
@@ -107,8 +114,10 @@ def main(argv):
         "# Benches at the crossings",
         "",
         f"Written by scripts/record_crossings.py on {today} from the logs of the runs",
-        "it made, on the schematic. Each table gives every figure that the bench",
-        "printed, at each crossing of the specification's ranges:",
+        f"it made on commit {commit()}. The block benches (bias, copies, pairs,",
+        "detector) drive schematic blocks alone. The osc bench runs the extracted",
+        "core with the schematic bias, loop and hold. Each table gives every figure",
+        "that the bench printed, at each crossing of the specification's ranges:",
         "",
     ] + [f"- {name}: {words}" for name, words in CORNERS.items()] + [""]
     with open(RECORD, "w") as handle:
