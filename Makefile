@@ -7,11 +7,14 @@ BENCHES  := osc tuning supply agc bias
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE     := build/layout/shaqo_core.gds
+SWEEPS   ?= runs/sweeps.csv
+SWEEPS_RUN ?= $(RUN)
 
 FIT      ?= ss
+
 FIT_AT   := $(if $(filter ss,$(FIT)),ss_cold,$(if $(filter ff,$(FIT)),ff_hot,$(FIT)))
 
-.PHONY: layout netlist rules pex corners mc test blocks codes crossings model
+.PHONY: layout netlist rules pex corners mc test blocks codes crossings model datasheet
 
 # Drawn core, from the kit's PCells
 layout:
@@ -72,3 +75,17 @@ test: rules netlist
 	signoff run signoff/crossings.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Datasheet, its plots and the README's results from the last sign-off run
+# (build/signoff) and the sweeps. RUN names that run, and SWEEPS_RUN the one
+# that wrote the sweeps when it differs.
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifeq ($(RUN),)
+$(error make datasheet needs RUN, the name of the sign-off run, as RUN="CI run of <commit>")
+endif
+endif
+
+datasheet: layout
+	python3 scripts/plots.py --run "$(RUN)" --sweeps $(SWEEPS) --sweeps-run "$(SWEEPS_RUN)"
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$(CORE) -rd png=doc/core_layout.png
+	python3 scripts/datasheet.py --run "$(RUN)" --sweeps $(SWEEPS) --sweeps-run "$(SWEEPS_RUN)"
