@@ -22,7 +22,9 @@ save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xpp.nsg13_hv_pmos[ids]
 * Final run
 * ----------------------------------------------------------------------------
 
-tran 1n 20u 0 1n
+* 14 us leaves at least 7 us of steady oscillation after the slowest start-up
+* (6.6 us at ss_cold), and the figures are read over the last 4 us.
+tran 1n 14u 0 1n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)

@@ -235,6 +235,20 @@ The cause and the fix are given for each.
        0.34 pF against 6.02 pF.
      - Q taps of 1.383 and 0.383 units instead of 1.41 and 0.41, which lower
        the Q gain by 3 % and keep the inputs at Iq.
+   * - model
+     - The first fit of the model, with every transconductor instantaneous,
+       ran at 11.57 MHz against the transistors' 9.65 MHz at tt, code 7
+       (model bench, fitted on the extracted core). gm2, z1 and z2 lag by 3
+       to 5 deg at 10 MHz, and their lags add to the loop through n3 and n1
+       a share that lowers fo by almost a fifth. With one pole on x1+, z1,
+       z2 and x2, and gm2's lag taken at the oscillation condition, the
+       model ran at 9.84 MHz, 2.0 % high. The loop holds gm2 at 180 uS, not
+       at the 264 uS of the condition, because the lags add loop gain, and
+       gm2's pole moves with its tail.
+     - gm2's lag is fitted through both clamps as a pole whose time
+       constant goes as 1 / gm2, so it follows the loop. The model runs at
+       9.666 MHz, 0.15 % from the transistors at tt, 0.07 % at ss_cold and
+       0.01 % at ff_hot.
 
 2 Limits not met
 ================

@@ -204,13 +204,15 @@ because `make test` draws no plot.
     make layout    # the core's GDS, build/layout/shaqo_core.gds
     make netlist   # its extraction, matched to the schematic and lightened
     make pex       # the whole oscillator at tt on the extracted core
+    make model FIT=ss   # the model fitted at ss_cold and compared with the transistors
+    make sweeps    # tuning curve, long records and loop steps on the model, into runs/sweeps.md
     make test      # the rule script, the tests, then the whole sign-off of every configuration
     make datasheet RUN="CI run of <commit>"   # doc/datasheet.rst, its plots and the results above
 
 `make corners` runs every bench at the corners of its rows, the crossing runs
 included and mismatch left out, `make mc` runs the osc bench at tt with 20
 fixed-seed mismatch samples, `make codes` runs the oscillator forced to codes
-5 and 8, and `make blocks` runs the block benches. `make crossings` runs the
+5 and 8 and writes runs/codes.md, and `make blocks` runs the block benches. `make crossings` runs the
 bias, copies, pairs and detector benches and the oscillator at the crossings
 of the specification's ranges (signoff/crossings.toml, and the two crossing
 temperatures of the locked corners) and writes runs/crossings.md from the
@@ -218,14 +220,36 @@ runs' own logs.
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 The real-number model, model/shaqo.sv, integrates the three node voltages
-with C1, C2 and C3 at a fixed 0.02 ns step, with tanh limits on the pairs,
-one pole for each copy path and the saturating amplitude loop. It reads
-every parameter from a plain `name value` file and refuses to run on a
-missing or garbled one. tests/test_model.py checks it against
-fo = sqrt(gm1/(C1 C2 Rf))/2 pi within 0.5 % on an ideal loop
-(tests/cases/model_ideal.params) and against a wrong sign of zc. Its fit
-from the extracted core and its comparison with the transistors (row
-model_fo) are not built yet.
+with C1, C2 and C3 at a fixed 0.02 ns step. The pairs and the follower have
+tanh limits, each output that reaches another node (x1+, x2, z1 and z2) and
+each copy path lags by one pole, and the saturating amplitude loop closes
+through the detector's two poles, the clamped integrator and the
+proportional term. gm2's pole moves with its tail, so its lag goes as
+1 / gm2. The model reads every parameter from a plain `name value` file and
+refuses to run on a missing or garbled one. tests/test_model.py checks it
+against fo = sqrt(gm1/(C1 C2 Rf))/2 pi within 0.5 % on an ideal loop
+(tests/cases/model_ideal.params) and against a wrong sign of zc.
+
+The command bench model (model/fit.py) takes every parameter from runs at
+the corner being judged, at code 7, and from nothing that the transistor
+oscillator measures. The core is the extracted one, biased by the schematic
+shaqo_bias and shaqo_agc, with n1, n2 and n3 held at vcm:
+
+| Parameter | Run |
+|---|---|
+| gm1, the x1+ lag, C1 | AC at 10 MHz, n1 driven: current into n2, and n1's own admittance |
+| gmf (Rf), z2 and z1 lags, zc gain, C2 | AC at 10 MHz, n2 driven: currents into n3 and n1, and n2's own admittance |
+| gm2 at both clamps and its lag, C3 | AC at 10 MHz, n3 driven, with the loop's integrator held and released |
+| copy gains and lags, detector gains | the I and Q pins and detector pins against the driven node |
+| pair limits | 150 mV sine at 10 MHz on each node, fundamental against the AC figure |
+| loop range, integrator, target, proportional term, detector poles | the operating points at both clamps, and the detector bench |
+
+A lagging conductance on a node shows as part of that node's capacitance, so
+the lags of x1-, f and zc stay in C1 and C2 as fitted. The bench then runs
+the model and the transistor oscillator at the same corner and code, and
+prints fo_error_pct and model_i2_i1. `make model FIT=ss` runs it at ss_cold
+(FIT = tt or ff for the other corners) and leaves the parameter file in
+build/model.
 
 ## 4 Benches
 
