@@ -385,29 +385,31 @@ def compression(large, small):
 def parameters(fit, detector, run_us, window_us):
     omega = 2 * math.pi * FREQ
 
-    # Transconductances and capacitances at 10 MHz. Each node's lagging
-    # conductances show as part of its capacitance, so they are kept there.
-    gm1 = abs(fit["y21"])
-    gmf = abs(fit["y32"])
+    # Lags of the outputs that reach another node. gm2's pole moves with its
+    # tail, so its lag is fitted as 1 / gm2 through both clamps.
+    gm1_lag = lag_ns(fit["y21"])
+    z2_lag = lag_ns(fit["y32"])
+    z1_lag = lag_ns(-fit["y12"])
+    gm2_low_lag = lag_ns(-fit["y13_low"])
+    gm2_high_lag = lag_ns(-fit["y13_high"])
+
+    # Transconductances are the DC gains of those poles. Each node's own
+    # lagging conductances show as part of its capacitance, so they are
+    # kept there.
+    gm1 = pole_gain(abs(fit["y21"]), gm1_lag)
+    gmf = pole_gain(abs(fit["y32"]), z2_lag)
+    gm2_low = pole_gain(abs(fit["y13_low"]), gm2_low_lag)
+    gm2_high = pole_gain(abs(fit["y13_high"]), gm2_high_lag)
     c1 = fit["y11"].imag / omega
     c2 = fit["y22"].imag / omega
     c3 = fit["y33"].imag / omega
     zc_gain = 1 - fit["y22"].real / gmf
-    gm2_high = abs(fit["y13_high"])
-    gm2_low = abs(fit["y13_low"])
     for name, value in (("c1", c1), ("c2", c2), ("c3", c3), ("gm1", gm1), ("gmf", gmf),
                         ("gm2 at the high clamp", gm2_high), ("gm2 at the low clamp", gm2_low)):
         if not value > 0:
             raise FitError(f"{name} is not above zero ({value:g})")
-
-    # Lags of the outputs that reach another node
-    gm1_lag = lag_ns(fit["y21"])
-    z2_lag = lag_ns(fit["y32"])
-    z1_lag = lag_ns(-fit["y12"])
-    # gm2's pole moves with its tail, so its lag is fitted as 1 / gm2
-    # through both clamps, at their geometric mean.
     gm2_lag_ref = math.sqrt(gm2_low * gm2_high)
-    gm2_lag = (lag_ns(-fit["y13_low"]) * gm2_low + lag_ns(-fit["y13_high"]) * gm2_high) / 2 / gm2_lag_ref
+    gm2_lag = (gm2_low_lag * gm2_low + gm2_high_lag * gm2_high) / 2 / gm2_lag_ref
 
     # Copy paths: each pin against the node that its pair or follower reads
     copy_i_lag = lag_ns(fit["pin_i"])
