@@ -280,6 +280,7 @@ wiring out.
 | copies, pairs, detector | block figures: Rf, gm1, gm2, each copy's and each mirror stage's gain and lag at 10 MHz, headroom, detector ripple and loop range |
 | large | gm1, gmf and sqrt(gmf/gm1) in large signal at the loop's own amplitude, codes 1, 3, 6 and 15 |
 | core_ac | the core alone, biased by bench sources: zc_residue (Re over Im of the n2 admittance at 10 MHz with n1 and n3 held), the n2 capacitance and the I and Q pin lags behind their nodes |
+| model | a command bench (model/fit.py): fo_error_pct and model_i2_i1, with the fitted parameters, the model's and the transistors' fo and I2/I1 at code 7 |
 
 benches/measure.py reads the waveforms that a deck writes and prints the
 oscillator's figures. Amplitude and phase are those of the fundamental over a
@@ -290,3 +291,18 @@ pin's final amplitude. Means of Ib3 and its parts are taken over time, since
 the simulator's steps are uneven. The osc bench reads Ib3 from the devices of
 the bias and the loop that sink and source the ib3 net, because the
 extracted core is flat and renumbered. Its tests are in tests/.
+
+## 5 Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of
+the project, rebuilds and runs against the row it names. The first lines of
+each patch say that it is a deliberate test bug.
+
+| Patch | Slip | Build | Row that must fail |
+|---|---|---|---|
+| c3_unit_open.patch | the TopVia2 of one C3 unit left out, so its top plate floats | make layout | LVS of the core (signoff/core.toml) |
+| zc_copy_short.patch | the zc copy one finger short, in schematic and layout | make netlist | core_zc_residue (signoff/core.toml) |
+| follower_pair_half.patch | the follower's output pair M3 and M4 at half width, in schematic and layout | make netlist | i2_to_i1 on the transistors, and model_i2_i1 on the fitted model (signoff/shaqo.toml) |
+
+The follower fault moves a figure of the model, because the model is fitted
+on the faulted extraction. No logic is planned, so no logic fault is listed.
