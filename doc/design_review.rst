@@ -230,7 +230,13 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
      - serious
      - Fit from an AC bench on the extracted core, and an own row on the
        model's I2/I1.
-     - Not built yet (model, listed).
+     - The command bench model fits every parameter on the extracted core
+       with the schematic bias and loop, at the corner being judged, and
+       prints model_i2_i1 beside fo_error_pct. With the follower's output
+       pair at half width, the fault runs gave I2/I1 of 0.77 to 0.79 on the
+       transistors and 0.79 to 0.82 on the model, against 1.01 to 1.03
+       without it (faults of signoff/shaqo.toml run alone on d43c6f1).
+       Fixed.
    * - V3
      - A fault's copy keeps the old layout, and faults aimed at the osc bench
        cost minutes.

@@ -42,7 +42,7 @@ class FitError(Exception):
 # ----------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise FitError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -116,12 +116,12 @@ def includes(env):
 # ----------------------------------------------------------------------------
 
 def fit_deck(env, code):
+    vdd = float(env["SIGNOFF_VDD"])
     scale = " ".join(f"Vs{bit} scale{bit} 0 {{{level}*vdd}}\n"
                      for bit, level in zip((3, 2, 1, 0), code_bits(code)))
     return f"""fit: admittances and limits of the extracted core at code {code}
 {includes(env)}.include {ROOT}/circuits/hold.sp
 
-.param loop_hold = 0
 
 * ----------------------------------------------------------------------------
 * Supply, reference and code
@@ -151,7 +151,7 @@ Vmdq    idq     idqa    0
 * The loop's hold pin is driven apart from the node switches, so that the
 * integrator sits at either end of its range while the switches stay open.
 Xagc    vdd 0 idia idqa ita iotaa ib3a vcm vbnc vbpc lhold shaqo_agc
-Vlhold  lhold   0       {{loop_hold}}
+Vlhold  lhold   0       0
 Xhold   0 n1 n2 n3 vcm nhold shaqo_hold
 Vnhold  nhold   0       0
 
@@ -249,13 +249,14 @@ alter @va2[sin] = [ 0 {DRIVE} {FREQ} ]
 tran 0.5n {LARGE_NS}n
 let current = i(vh3)
 wrdata large2.dat current
+alter @va2[sin] = [ 0 0 {FREQ} ]
 
 * ----------------------------------------------------------------------------
 * Loop held: integrator at its low clamp
 * ----------------------------------------------------------------------------
 
-alterparam loop_hold = {{vdd}}
-reset
+* Every drive is back at 0 V, so a new operating point needs no reset.
+alter vlhold dc = {vdd}
 op
 let ib3_low_ua = (i(vm3) + i(vm3a)) * 1e6
 print ib3_low_ua
