@@ -357,7 +357,7 @@ class Run:
         found = {}
         for name in names:
             figures = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = os.path.join(folder, name, log)
                 if os.path.exists(path):
                     figures.update(figures_of(path))
@@ -714,7 +714,9 @@ def datasheet(run, label, sweeps_label, inputs):
                for row in model_rows], widest=30)
     if run.model:
         fields = ["code", "fo_model_mhz", "fo_transistor_mhz", "fo_error_pct", "model_i2_i1", "transistor_i2_i1"]
-        out.table(f"The model bench printed these figures ({run.sources['model']}, {label}).",
+        out.table(f"""The model bench printed these figures ({label}). The model's come from the
+            {run.sources['model']}, and the transistors' from the {run.sources['osc']}, run by
+            the same bench at the same code.""",
                   ["Place"] + fields,
                   [[where_text(where)] + [number(figures[name]) if name in figures else "" for name in fields]
                    for where, figures in run.model.items()], widest=14)
