@@ -17,15 +17,17 @@ RECORD = os.path.join(ROOT, "runs", "codes.md")
 
 def main(argv):
     rerun = "--from-logs" not in argv
+    tree = record_crossings.commit() if rerun else "not recorded, since the record was rewritten from earlier logs"
     command, code, results = record_crossings.run("signoff/shaqo.toml", "codes", ["--corner", "tt"], None, 1, rerun)
     head = [
         "# Forced codes 5 and 8 at tt",
         "",
         f"Written by scripts/record_codes.py on {datetime.date.today().isoformat()} from the logs of",
-        f"`{command}`, run on commit {record_crossings.commit()}. The core is the extracted",
-        "layout, and the bias, loop and hold are schematics. Each figure is what",
-        "benches/measure.py printed for the last 4 us of a 16 us run, and its",
-        "name ends in the code.",
+        f"`{command}`.",
+        f"The tree that ran was at commit {tree}.",
+        "The core is the extracted layout, and the bias, loop and hold are",
+        "schematics. Each figure is what benches/measure.py printed for the last",
+        "4 us of a 16 us run, and its name ends in the code.",
         "",
     ]
     with open(RECORD, "w") as handle:

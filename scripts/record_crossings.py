@@ -95,6 +95,7 @@ def table(bench, results):
 def main(argv):
     # --from-logs rewrites the record from the last runs without running again
     rerun = "--from-logs" not in argv
+    tree = commit() if rerun else "not recorded, since the record was rewritten from earlier logs"
     numbers = [word for word in argv[1:] if word.isdigit()]
     jobs = int(numbers[0]) if numbers else 4
     today = datetime.date.today().isoformat()
@@ -114,10 +115,11 @@ def main(argv):
         "# Benches at the crossings",
         "",
         f"Written by scripts/record_crossings.py on {today} from the logs of the runs",
-        f"it made on commit {commit()}. The block benches (bias, copies, pairs,",
-        "detector) drive schematic blocks alone. The osc bench runs the extracted",
-        "core with the schematic bias, loop and hold. Each table gives every figure",
-        "that the bench printed, at each crossing of the specification's ranges:",
+        f"it made. The tree that ran was at commit {tree}.",
+        "The block benches (bias, copies, pairs, detector) drive schematic blocks",
+        "alone. The osc bench runs the extracted core with the schematic bias,",
+        "loop and hold. Each table gives every figure that the bench printed, at",
+        "each crossing of the specification's ranges:",
         "",
     ] + [f"- {name}: {words}" for name, words in CORNERS.items()] + [""]
     with open(RECORD, "w") as handle:
