@@ -1,8 +1,11 @@
 # Benches at the crossings
 
 Written by scripts/record_crossings.py on 2026-12-25 from the logs of the runs
-it made, on the schematic. Each table gives every figure that the bench
-printed, at each crossing of the specification's ranges:
+it made. The tree that ran was at commit 4ef5dfd.
+The block benches (bias, copies, pairs, detector) drive schematic blocks
+alone. The osc bench runs the extracted core with the schematic bias,
+loop and hold. Each table gives every figure that the bench printed, at
+each crossing of the specification's ranges:
 
 - ff_hot_3v0: ff MOS, bcs passives, 3.0 V, 125 C
 - ss_bcs: ss MOS, bcs passives, 3.0 V, -40 C
@@ -49,66 +52,56 @@ Made by `signoff sim signoff/crossings.toml copies`.
 
 | Figure | ff_hot_3v0 | ff_wcs | ss_bcs |
 |---|---|---|---|
-| iq_m3_ua | 10.97 | 11.65 | 10.22 |
-| iq_m4_ua | 11.47 | 11.51 | 11.02 |
-| iq_qpos_ua | 11.82 | 11.62 | 11.9 |
-| iq_qneg_ua | 10.75 | 11.69 | 9.322 |
-| idd_ua | 309.4 | 317.6 | 294.5 |
-| cs_idd_ua | 278.9 | 279.4 | 277.8 |
 | m3_room_v | 0.5261 | 1.113 | 0.3562 |
 | m4_room_v | 0.5861 | 0.5854 | 0.4721 |
 | top_ref_room_v | 0.409 | 0.4075 | 0.2933 |
 | bot_ref_room_v | 0.2429 | 0.2424 | 0.1749 |
 | if_offset_ua | 0.4988 | -0.1389 | 0.7999 |
-| zc_offset_ua | 0.4492 | -0.1718 | 0.8024 |
+| zc_offset_ua | 0.4502 | -0.1707 | 0.8025 |
 | z1_offset_ua | -0.4631 | 0.1754 | -0.8176 |
-| z2_offset_ua | 0.4492 | -0.1718 | 0.8024 |
-| q_p_offset_ua | 4.205 | -0.4139 | 10.21 |
-| q_n_offset_ua | -4.217 | 0.4205 | -10.28 |
-| idet_q_offset_ua | 2.089 | -0.1941 | 5.091 |
-| cs_out_p_offset_ua | -0.1121 | -0.1349 | -0.1118 |
-| cs_out_n_offset_ua | 0.09711 | 0.1275 | 0.06404 |
-| cs_det_offset_ua | -0.07411 | -0.05218 | -0.07816 |
-| cs_pos_v | 2.091 | 2.658 | 1.839 |
-| cs_neg_v | 0.8775 | 0.9059 | 1.022 |
+| z2_offset_ua | 0.4502 | -0.1707 | 0.8025 |
+| q_p_offset_ua | 4.426 | -0.06391 | 11.66 |
+| q_n_offset_ua | -4.438 | 0.06978 | -11.73 |
+| idet_q_offset_ua | 2.2 | -0.0191 | 5.813 |
+| cs_out_p_offset_ua | -0.1122 | -0.1351 | -0.1119 |
+| cs_out_n_offset_ua | 0.09717 | 0.1276 | 0.06408 |
+| cs_det_offset_ua | -0.07418 | -0.05227 | -0.07825 |
+| cs_pos_v | 2.091 | 2.658 | 1.838 |
+| cs_neg_v | 0.8776 | 0.9059 | 1.022 |
 | gmf_fit_ms | 0.1713 | 0.1756 | 0.2161 |
 | if_nonlin_ua | 0.7983 | 0.9261 | 1.98 |
 | if_nonlin_pct | 3.107 | 3.515 | 6.108 |
 | first_p_gain | 0.9975 | 0.9976 | 1.001 |
 | first_n_gain | 1.003 | 1.004 | 1.003 |
 | cross_n_gain | 1.003 | 1.003 | 1.003 |
-| cross_p_gain | 1.001 | 1.002 | 1.001 |
+| cross_p_gain | 1.001 | 1.001 | 1.001 |
 | w3 | 0.5336 | 0.5437 | 0.5461 |
-| zc_first_gain | 1 | 1.001 | 1.002 |
-| zc_cross_gain | 1.002 | 1.003 | 1.002 |
-| zc_stage_gain | 1.002 | 1.003 | 1.004 |
-| q_first_gain | 0.9159 | 0.9161 | 0.9352 |
 | rf_kohm | 5.877 | 5.736 | 4.679 |
-| f_cap_ff | -4.952 | -5.721 | -4.04 |
+| f_cap_ff | -5.082 | -5.847 | -4.173 |
 | zc_gain | 1.002 | 1.003 | 1.004 |
 | z1_gain | -0.9994 | -0.9995 | -1.001 |
 | z2_gain | 1.002 | 1.003 | 1.004 |
-| q_p_gain | 7.331 | 7.332 | 7.492 |
-| q_n_gain | -7.343 | -7.345 | -7.514 |
-| idet_q_gain | 3.667 | 3.666 | 3.747 |
-| zc_lag_deg | 5.782 | 5.868 | 4.124 |
-| z1_lag_deg | 4.089 | 4.041 | 2.769 |
-| z2_lag_deg | 5.782 | 5.868 | 4.124 |
-| q_p_lag_deg | 8.574 | 8.906 | 6.248 |
-| q_n_lag_deg | 10.14 | 10.58 | 7.472 |
-| idet_q_lag_deg | 8.537 | 8.87 | 6.21 |
-| zc_gain_10mhz | 1.001 | 1.001 | 1.003 |
-| cs_out_p_gain | 3.996 | 3.996 | 4.002 |
+| q_p_gain | 7.138 | 7.138 | 7.345 |
+| q_n_gain | -7.15 | -7.152 | -7.367 |
+| idet_q_gain | 3.571 | 3.569 | 3.674 |
+| zc_lag_deg | 5.325 | 5.301 | 3.766 |
+| z1_lag_deg | 3.867 | 3.783 | 2.614 |
+| z2_lag_deg | 5.325 | 5.301 | 3.766 |
+| q_p_lag_deg | 7.702 | 7.795 | 5.551 |
+| q_n_lag_deg | 9.127 | 9.282 | 6.658 |
+| idet_q_lag_deg | 7.665 | 7.759 | 5.513 |
+| zc_gain_10mhz | 1.001 | 1.002 | 1.003 |
+| cs_out_p_gain | 3.997 | 3.996 | 4.002 |
 | cs_out_n_gain | -3.997 | -3.997 | -4.008 |
 | cs_det_gain | 1.999 | 1.998 | 2.002 |
-| cs_out_p_lag_deg | 5.642 | 6.741 | 4.591 |
-| cs_out_n_lag_deg | 6.998 | 8.249 | 5.61 |
-| cs_det_lag_deg | 5.602 | 6.702 | 4.551 |
-| csq_out_p_gain | 3.996 | 3.996 | 4.002 |
-| csq_out_p_lag_deg | 3.821 | 4.32 | 3.026 |
-| cs_trim_lag_deg | 1.821 | 2.421 | 1.565 |
-| q_first_lag_deg | 4.754 | 4.586 | 3.222 |
-| q_p_lag_over_cs_deg | 2.933 | 2.165 | 1.657 |
+| cs_out_p_lag_deg | 3.569 | 3.982 | 2.811 |
+| cs_out_n_lag_deg | 4.799 | 5.322 | 3.723 |
+| cs_det_lag_deg | 3.529 | 3.944 | 2.771 |
+| csq_out_p_gain | 3.997 | 3.996 | 4.002 |
+| csq_out_p_lag_deg | 3.569 | 3.982 | 2.811 |
+| cs_trim_lag_deg | -1.887e-13 | -2.93e-12 | 3.941e-12 |
+| q_first_lag_deg | 4.134 | 3.813 | 2.74 |
+| q_p_lag_over_cs_deg | 4.134 | 3.813 | 2.74 |
 
 ## pairs
 
@@ -120,9 +113,9 @@ Made by `signoff sim signoff/crossings.toml pairs`.
 | gm2_idd_ua | 116.9 | 117.2 | 116.4 |
 | gm1_xp_offset_ua | -0.2359 | -0.444 | -0.2801 |
 | gm1_xn_offset_ua | -0.2359 | -0.444 | -0.2801 |
-| gm1_ip_offset_ua | 0.6698 | 1.664 | 0.5976 |
-| gm1_in_offset_ua | -0.6848 | -1.671 | -0.6461 |
-| gm1_det_offset_ua | 0.3169 | 0.8472 | 0.2768 |
+| gm1_ip_offset_ua | 0.6697 | 1.664 | 0.5975 |
+| gm1_in_offset_ua | -0.6848 | -1.671 | -0.646 |
+| gm1_det_offset_ua | 0.3169 | 0.8471 | 0.2767 |
 | gm2_xp_offset_ua | -0.2359 | -0.444 | -0.2801 |
 | gm1_xp_copy_gain | 1.004 | 1.004 | 1.004 |
 | gm1_xn_copy_gain | 1.004 | 1.004 | 1.004 |
@@ -134,28 +127,28 @@ Made by `signoff sim signoff/crossings.toml pairs`.
 | gm1_sneg_ratio | 0.9985 | 0.9945 | 0.9974 |
 | gm1_ms | 0.1811 | 0.1815 | 0.2265 |
 | gm2_ms | 0.1807 | 0.1812 | 0.2258 |
-| gm1_xp_lag_deg | 2.3 | 2.318 | 1.704 |
-| gm1_xn_lag_deg | 4.073 | 4.082 | 3.07 |
-| gm1_ip_lag_deg | 9.874 | 10.88 | 7.791 |
-| gm1_in_lag_deg | 11.23 | 12.4 | 8.812 |
-| gm1_det_lag_deg | 9.834 | 10.84 | 7.751 |
-| gm2_xp_lag_deg | 2.657 | 2.665 | 2.017 |
-| gm1_ip_lag_xp_deg | 7.574 | 8.56 | 6.086 |
-| gm1_in_lag_xp_deg | 8.932 | 10.08 | 7.108 |
-| gm1_det_lag_xp_deg | 7.535 | 8.522 | 6.047 |
-| gm1_xn_gain | -0.996 | -0.9971 | -0.9961 |
-| gm1_ip_gain | 3.951 | 3.952 | 3.961 |
-| gm1_in_gain | -3.949 | -3.95 | -3.966 |
-| gm1_det_gain | 1.976 | 1.976 | 1.982 |
+| gm1_xp_lag_deg | 2.25 | 2.257 | 1.667 |
+| gm1_xn_lag_deg | 3.949 | 3.93 | 2.974 |
+| gm1_ip_lag_deg | 7.426 | 7.635 | 5.697 |
+| gm1_in_lag_deg | 8.659 | 8.984 | 6.61 |
+| gm1_det_lag_deg | 7.387 | 7.597 | 5.658 |
+| gm2_xp_lag_deg | 2.554 | 2.538 | 1.937 |
+| gm1_ip_lag_xp_deg | 5.177 | 5.378 | 4.029 |
+| gm1_in_lag_xp_deg | 6.409 | 6.727 | 4.943 |
+| gm1_det_lag_xp_deg | 5.137 | 5.34 | 3.99 |
+| gm1_xn_gain | -0.9961 | -0.9972 | -0.9961 |
+| gm1_ip_gain | 3.963 | 3.971 | 3.97 |
+| gm1_in_gain | -3.962 | -3.97 | -3.975 |
+| gm1_det_gain | 1.983 | 1.986 | 1.986 |
 | gm2_ms_ib3_3ua | 0.06861 | 0.06882 | 0.09188 |
 | gm2_ms_ib3_8ua | 0.1334 | 0.1337 | 0.1695 |
 | gm2_ms_ib3_13ua | 0.1807 | 0.1812 | 0.2258 |
 | gm2_ms_ib3_20ua | 0.2342 | 0.235 | 0.2893 |
 | gm2_ms_ib3_30ua | 0.2963 | 0.298 | 0.3622 |
 | gm1_xp_amp_ua | 17.83 | 17.86 | 22.13 |
-| gm1_xp_hd3_pct | 0.5296 | 0.5279 | 0.7738 |
+| gm1_xp_hd3_pct | 0.5293 | 0.5276 | 0.7736 |
 | gm2_xp_amp_ua | 17.77 | 17.83 | 22.06 |
-| gm2_xp_hd3_pct | 0.5287 | 0.5268 | 0.7732 |
+| gm2_xp_hd3_pct | 0.5281 | 0.526 | 0.7726 |
 
 ## detector
 
@@ -186,20 +179,20 @@ Made by `signoff sim signoff/crossings.toml osc` and `signoff sim signoff/shaqo.
 
 | Figure | ff_hot_3v0 | ff_wcs | ss_bcs | ff_hot at -40 C | ss_cold at 125 C |
 |---|---|---|---|---|---|
-| ta | 5.01e-06 | 5.078e-06 | 5.009e-06 | 5.015e-06 | 5.04e-06 |
-| tb | 5.961e-06 | 6.129e-06 | 6.116e-06 | 5.926e-06 | 6.052e-06 |
-| fo6_mhz | 8.964 | 7.616 | 11.32 | 12.15 | 7.179 |
-| code | 7 | 10 | 5 | 4 | 11 |
-| fo_mhz | 9.757 | 10.11 | 10.18 | 9.634 | 9.84 |
-| i1_amp_ua | 40.73 | 39.58 | 42.08 | 41.5 | 41.15 |
-| i2_i1_ratio | 1.001 | 0.9901 | 1.023 | 1.052 | 0.9606 |
-| thd_pct | 0.7146 | 0.4797 | 1.215 | 1.718 | 0.2419 |
-| phase_error_deg | 0.9553 | 0.147 | 0.5927 | 0.7676 | 0.2861 |
-| phase_departure_deg | 0.9553 | 0.147 | 0.5927 | 0.7676 | -0.2861 |
-| inversion_error_pct | 2.564 | 2.627 | 2.372 | 2.375 | 2.238 |
-| power_mw | 3.7 | 6.26 | 2.695 | 2.794 | 5.473 |
-| startup_peak_ratio | 2.832 | 2.878 | 3.986 | 2.334 | 3.999 |
-| startup_us | 5.74 | 6.628 | 6.776 | 7.058 | 6.91 |
-| loop_share_pct | 59.14 | 56.41 | 65.49 | 69.36 | 56.25 |
-| prop_share_pct | 66.22 | 45 | 89.39 | 111.7 | 40.28 |
-| seed_mv | 20.24 | 19.78 | 17.75 | 32.36 | 8.718 |
+| ta | 5.005e-06 | 5.087e-06 | 5.054e-06 | 5.068e-06 | 5.026e-06 |
+| tb | 6.046e-06 | 6.106e-06 | 6.012e-06 | 6.185e-06 | 6.002e-06 |
+| fo6_mhz | 8.216 | 7.103 | 10.44 | 11.23 | 6.694 |
+| code | 9 | 11 | 6 | 5 | 13 |
+| fo_mhz | 10.21 | 9.858 | 10.41 | 10.12 | 9.911 |
+| i1_amp_ua | 40.22 | 39.32 | 41.7 | 41.11 | 41.68 |
+| i2_i1_ratio | 1.013 | 0.9968 | 1.036 | 1.064 | 0.9595 |
+| thd_pct | 0.6849 | 0.522 | 1.034 | 1.41 | 0.2966 |
+| phase_error_deg | 0.2649 | 0.03886 | 0.9225 | 0.7935 | 0.6108 |
+| phase_departure_deg | 0.2649 | -0.03886 | -0.9225 | -0.7935 | -0.6108 |
+| inversion_error_pct | 3.2 | 3.257 | 2.829 | 2.764 | 2.733 |
+| power_mw | 4.604 | 6.792 | 3.132 | 3.341 | 6.319 |
+| startup_peak_ratio | 3.235 | 3.075 | 2.929 | 3.161 | 3.778 |
+| startup_us | 4.996 | 5.478 | 5.861 | 6.125 | 6.861 |
+| loop_share_pct | 51.65 | 52.02 | 60.56 | 63.51 | 51.46 |
+| prop_share_pct | 57.95 | 44.85 | 79.56 | 95.69 | 37.28 |
+| seed_mv | 16.83 | 19.55 | 15.24 | 27.62 | 9.641 |
