@@ -264,8 +264,9 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
        undrawn block.
      - minor
      - Sources are named from the configuration.
-     - The README names each figure's source from signoff/blocks.toml
-       (extracted core with the schematic bias and loop). Fixed.
+     - scripts/datasheet.py names each figure's source from the cells that
+       its bench reaches and from which of them signoff/blocks.toml gives a
+       layout, for the datasheet and the README's results alike. Fixed.
 
 Two findings of the drawn core are recorded for the next issue. The core
 runs at 8.35 MHz to 8.92 MHz at code 6, about 15 % below its schematic,
@@ -276,3 +277,10 @@ fingers apart, the search of benches/nearest.sp chose code 6 for two of the
 20 samples (8.95 MHz and 8.66 MHz), and those two took 14.3 us and 13.5 us
 to start. The cause was not traced. The joined netlist draws other
 samples, whose slowest start took 8.3 us.
+
+The fitted model accounts for most of the low fo. At code 7 and tt the
+extracted core gives gm1, Rf, C1 and C2 for which sqrt(gm1/(C1 C2 Rf))/2 pi
+is 11.6 MHz, while the transistors run at 9.65 MHz. The lags of gm2, z1 and
+z2 (3 to 5 deg at 10 MHz) add to the loop through n3 and n1 and pull fo down
+by that much, and the model with those lags runs within 0.4 % of the
+transistors (model bench).

@@ -183,8 +183,8 @@ and ss_cold's slow MOS and large capacitors at 125 C. The power row is judged
 at tt alone, and the datasheet gives the power at every place that the osc
 bench ran. signoff/crossings.toml runs the bias bench at the other crossings
 (ff MOS at 125 C and 3.0 V, and the passives against the MOS), and
-runs/crossings.md records every block bench and the oscillator there, on the
-schematic core of an earlier run.
+runs/crossings.md records every block bench and the oscillator there, the
+oscillator on the extracted core.
 
 Rows still open are listed in signoff/pending with their reasons, and
 doc/failures.rst keeps the attempts at each missed limit.
