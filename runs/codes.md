@@ -1,19 +1,31 @@
 # Forced codes 5 and 8 at tt
 
-Run with `make codes` (`signoff sim signoff/shaqo.toml codes --corner tt`) on
-the schematic, 3.3 V, 27 C, on 2026-12-24. The figures are those that
-benches/measure.py printed for the last 4 us of each 16 us run. The copy below
-was typed from the run's output.
+Written by scripts/record_codes.py on 2026-12-25 from the logs of
+`signoff sim signoff/shaqo.toml codes --corner tt`.
+The tree that ran was at commit 5ce8b58.
+The core is the extracted layout, and the bias, loop and hold are
+schematics. Each figure is what benches/measure.py printed for the last
+4 us of a 16 us run, and its name ends in the code.
 
-| Figure | Code 5 | Code 8 |
-|---|---|---|
-| fo (MHz) | 9.34 | 12.04 |
-| I1 amplitude (uA peak) | 42.6 | 42.0 |
-| I2/I1 | 1.029 | 0.989 |
-| THD of I1 (%) | 1.19 | 0.40 |
-| Phase error (deg) | 0.73 | 0.63 |
-| Start-up (us) | 7.8 | 6.0 |
-| Supply power (mW) | 2.71 | 3.99 |
-
-The amplitude target is not scaled with the code, so I1 stays within 2 % of
-42 uA at both codes, inside the 32 uA to 48 uA of the i1_amplitude row.
+| Figure | tt |
+|---|---|
+| fo_mhz_5 | 7.983 |
+| i1_amp_ua_5 | 41.58 |
+| i2_i1_ratio_5 | 1.018 |
+| thd_pct_5 | 1.089 |
+| phase_error_deg_5 | 0.6974 |
+| phase_departure_deg_5 | -0.6974 |
+| inversion_error_pct_5 | 2.53 |
+| power_mw_5 | 3.021 |
+| startup_peak_ratio_5 | 3.152 |
+| startup_us_5 | 7.39 |
+| fo_mhz_8 | 10.39 |
+| i1_amp_ua_8 | 41.05 |
+| i2_i1_ratio_8 | 1.011 |
+| thd_pct_8 | 0.6646 |
+| phase_error_deg_8 | 0.8803 |
+| phase_departure_deg_8 | -0.8803 |
+| inversion_error_pct_8 | 2.762 |
+| power_mw_8 | 4.533 |
+| startup_peak_ratio_8 | 3.789 |
+| startup_us_8 | 5.968 |
