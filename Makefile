@@ -11,7 +11,12 @@ CORE     := build/layout/shaqo_core.gds
 FIT      ?= ss
 FIT_AT   := $(if $(filter ss,$(FIT)),ss_cold,$(if $(filter ff,$(FIT)),ff_hot,$(FIT)))
 
-.PHONY: layout netlist rules pex corners mc test blocks codes crossings model
+SWEEPS   := build/sweeps
+JOBS     ?= 8
+CORNERS  := tt,ss_cold,ff_hot
+CODES    := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+.PHONY: layout netlist rules pex corners mc test blocks codes crossings model sweeps
 
 # Drawn core, from the kit's PCells
 layout:
@@ -62,6 +67,29 @@ codes: netlist
 # in runs/crossings.md
 crossings: netlist
 	python3 scripts/record_crossings.py 8
+
+# One sweep into $(SWEEPS)/NAME, with signoff's output in NAME.out and the
+# start, end, exit status and command in NAME.time. A failed sweep does not
+# stop the next, because the record script reports every failure.
+define sweep
+	@echo "$(1): $(2)"
+	@start=$$(date +%s); $(2) --out $(SWEEPS)/$(1) > $(SWEEPS)/$(1).out 2>&1; \
+	    status=$$?; echo "$$start $$(date +%s) $$status $(2)" > $(SWEEPS)/$(1).time
+endef
+
+# The model's tuning at every code, its long record under the supply tone and
+# its target steps at code 7, and the transistors' tuning, at the three
+# corners on at most JOBS cores; recorded in runs/sweeps.md and runs/sweeps.csv
+sweeps: netlist
+	rm -rf $(SWEEPS)
+	mkdir -p $(SWEEPS)
+	git rev-parse HEAD > $(SWEEPS)/commit
+	git status --porcelain --untracked-files=no >> $(SWEEPS)/commit
+	$(call sweep,tuning,signoff sim $(CONFIG) sweeps --corner $(CORNERS) --at code=$(CODES) -j $(JOBS))
+	$(call sweep,long,signoff sim $(CONFIG) sweeps --corner $(CORNERS) --at code=7 --at tone_mv=10 -j $(JOBS))
+	$(call sweep,steps,signoff sim $(CONFIG) sweeps --corner $(CORNERS) --at code=7 --at step_pct=10 -j $(JOBS))
+	$(call sweep,transistor,signoff sim $(CONFIG) tuning --corner $(CORNERS) --samples 0 -j $(JOBS))
+	python3 scripts/record_sweeps.py $(SWEEPS) "make sweeps JOBS=$(JOBS)"
 
 # Rule check, measurement tests, then the whole sign-off of every
 # configuration

@@ -24,6 +24,8 @@ import numpy as np  # noqa: E402
 
 CODE = 7               # nearest code to 10 MHz at tt and ss_cold
 FREQ = 10e6            # frequency of every AC fit
+TONE = 1e6             # supply tone of the supply bench
+NUDGE = 1.1            # reference step for the gm exponents
 DRIVE = 0.15           # sine drive at which each pair's compression is fitted
 LARGE_NS = 400         # length of those runs, read over the last two periods
 OSC_US = 14            # transistor run, fo read over its last 4 us
@@ -127,9 +129,11 @@ def fit_deck(env, code):
 * Supply, reference and code
 * ----------------------------------------------------------------------------
 
-Vdd     vdd     0       {{vdd}}
+Vdd     vdd     0       dc {{vdd}} ac 0
 Iref    vdd     iref    10u
 Rref    vdd     iref    10meg
+* The harness's 1 pF beside the source carries the supply tone into iref.
+Cref    vdd     iref    1p
 {scale}
 * ----------------------------------------------------------------------------
 * Blocks, with an ammeter on every bias net
@@ -232,6 +236,46 @@ let y33 = -i(vh3)
 print y13_high y33
 
 * ----------------------------------------------------------------------------
+* Supply at the tone's frequency: bias currents and vcm per volt
+* ----------------------------------------------------------------------------
+
+alter va3 ac = 0
+alter vdd ac = 1
+ac lin 1 {TONE} {TONE}
+let ib1_supply = i(vm1)
+let ib2_supply = i(vm2)
+let ib3_supply = i(vm3) + i(vm3a)
+let vcm_supply = v(vcm)
+print ib1_supply ib2_supply ib3_supply vcm_supply
+alter vdd ac = 0
+
+* ----------------------------------------------------------------------------
+* Reference raised by {100 * (NUDGE - 1):g} %: each gm against its bias current
+* ----------------------------------------------------------------------------
+
+alter iref dc = {10 * NUDGE:g}u
+op
+let ib1_nudge_ua = i(vm1) * 1e6
+let ib2_nudge_ua = i(vm2) * 1e6
+let ib3_nudge_ua = (i(vm3) + i(vm3a)) * 1e6
+print ib1_nudge_ua ib2_nudge_ua ib3_nudge_ua
+alter va1 ac = 1
+ac lin 1 {FREQ} {FREQ}
+let y21_nudge = i(vh2)
+print y21_nudge
+alter va1 ac = 0
+alter va2 ac = 1
+ac lin 1 {FREQ} {FREQ}
+let y32_nudge = i(vh3)
+print y32_nudge
+alter va2 ac = 0
+alter va3 ac = 1
+ac lin 1 {FREQ} {FREQ}
+let y13_nudge = i(vh1)
+print y13_nudge
+alter iref dc = 10u
+
+* ----------------------------------------------------------------------------
 * Large-signal transfer of gm1 and the follower
 * ----------------------------------------------------------------------------
 
@@ -276,7 +320,9 @@ wrdata large3.dat current
 
 FIT_NAMES = ("ib1_ua", "ib2_ua", "ib3_fixed_ua", "ib3_high_ua", "ib3_low_ua", "itarget_ua",
              "iota_ua", "vcm_v", "y21", "y11", "y31", "pin_i", "det_i", "y32", "y12", "y22",
-             "pin_q", "det_q", "y13_high", "y13_low", "y33")
+             "pin_q", "det_q", "y13_high", "y13_low", "y33", "ib1_supply", "ib2_supply",
+             "ib3_supply", "vcm_supply", "ib1_nudge_ua", "ib2_nudge_ua", "ib3_nudge_ua",
+             "y21_nudge", "y32_nudge", "y13_nudge")
 
 
 # ----------------------------------------------------------------------------
@@ -382,6 +428,18 @@ def compression(large, small):
     return math.sqrt(low * high)
 
 
+def degrees(phasor):
+    return math.degrees(math.atan2(phasor.imag, phasor.real))
+
+
+def power(gm_ratio, current_ratio, name):
+    """Exponent of gm in its bias current between two reference currents."""
+    if abs(current_ratio - 1) < 0.01:
+        raise FitError(f"the reference step moved {name}'s bias current by only "
+                       f"{100 * (current_ratio - 1):.2f} %")
+    return math.log(gm_ratio) / math.log(current_ratio)
+
+
 def parameters(fit, detector, run_us, window_us):
     omega = 2 * math.pi * FREQ
 
@@ -453,6 +511,17 @@ def parameters(fit, detector, run_us, window_us):
     det_sum = det_i_gain / copy_i_gain + det_q_gain / copy_q_gain
     amp_target = rect_target / rect_gain / (2 / math.pi * det_sum)
 
+    # Supply paths: each bias current's share per volt of supply at the
+    # tone, vcm per volt, and each gm's power of its bias current
+    supply = {
+        "ib1": fit["ib1_supply"] / (fit["ib1_ua"] * 1e-6),
+        "ib2": fit["ib2_supply"] / (fit["ib2_ua"] * 1e-6),
+        "ib3": fit["ib3_supply"] / (fit["ib3_high_ua"] * 1e-6),
+    }
+    gm1_power = power(abs(fit["y21_nudge"]) / gm1, fit["ib2_nudge_ua"] / fit["ib2_ua"], "gm1")
+    gmf_power = power(abs(fit["y32_nudge"]) / gmf, fit["ib1_nudge_ua"] / fit["ib1_ua"], "gmf")
+    gm2_power = power(abs(fit["y13_nudge"]) / gm2_high, fit["ib3_nudge_ua"] / fit["ib3_high_ua"], "gm2")
+
     return {
         "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "c3_pf": c3 * 1e12,
         "gm1_us": gm1 * 1e6, "rf_kohm": 1 / gmf * 1e-3,
@@ -469,6 +538,11 @@ def parameters(fit, detector, run_us, window_us):
         "gm2_prop_us": gm2_prop * 1e6,
         "amp_target_ua": amp_target,
         "seed_mv": 10, "run_us": run_us, "window_us": window_us,
+        "tone_mv": 0, "tone_mhz": TONE / 1e6,
+        **{f"{name}_supply_{part}": value for name, share in supply.items()
+           for part, value in (("per_v", abs(share)), ("deg", degrees(share)))},
+        "vcm_supply_v_per_v": abs(fit["vcm_supply"]), "vcm_supply_deg": degrees(fit["vcm_supply"]),
+        "gm1_power": gm1_power, "gmf_power": gmf_power, "gm2_power": gm2_power,
     }
 
 
@@ -480,7 +554,7 @@ def write_params(path, params, corner, code):
         handle.write("# Generated by model/fit.py from the extracted core, schematic bias and\n")
         handle.write("# loop, and the detector bench. Do not edit.\n\n")
         for name, value in params.items():
-            handle.write(f"{name:<16} {value:.6g}\n")
+            handle.write(f"{name:<19}{value:.6g}\n")
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ module shaqo_model #(
   parameter real STEP_NS = 0.02
 ) (
   input  logic clk,
+  input  real  target_scale,
   output real  i_p,
   output real  i_n,
   output real  q_p,
@@ -29,6 +30,7 @@ module shaqo_model #(
   real i1_copy = 0.0, if_copy = 0.0;     // copy stage outputs after their pole
   real det1 = 0.0, det2 = 0.0;           // detector filter poles
   real state = 0.0;                      // integrator, converter share 0 to 1
+  real elapsed = 0.0;                    // time since the parameters were read
 
   assign dt = STEP_NS * 1e-9;
 
@@ -36,7 +38,7 @@ module shaqo_model #(
   // Parameters from +params=FILE
   // ==========================================================================
 
-  localparam int COUNT = 30;
+  localparam int COUNT = 43;
 
   string names [COUNT] = '{
     "c1_pf", "c2_pf", "c3_pf", "gm1_us", "rf_kohm",
@@ -45,7 +47,10 @@ module shaqo_model #(
     "copy_i_gain", "copy_q_gain", "copy_i_lag_ns", "copy_q_lag_ns",
     "det_i_gain", "det_q_gain", "det_pole1_mhz", "det_pole2_mhz",
     "int_time_us", "gm2_floor_us", "gm2_ceiling_us", "gm2_prop_us",
-    "amp_target_ua", "seed_mv", "run_us", "window_us"
+    "amp_target_ua", "seed_mv", "run_us", "window_us",
+    "tone_mv", "tone_mhz", "ib1_supply_per_v", "ib1_supply_deg",
+    "ib2_supply_per_v", "ib2_supply_deg", "ib3_supply_per_v", "ib3_supply_deg",
+    "vcm_supply_v_per_v", "vcm_supply_deg", "gm1_power", "gmf_power", "gm2_power"
   };
   real values [COUNT];
   bit  seen   [COUNT];
@@ -55,9 +60,12 @@ module shaqo_model #(
   real vlim_gm1, vlim_gm2, vlim_f, zc_gain;
   real gm1_lag, gm2_lag, gm2_lag_ref, z1_lag, z2_lag;
   real copy_i_gain, copy_q_gain, copy_i_lag, copy_q_lag;
-  real det_i_gain, det_q_gain, det_tau1, det_tau2, det_target;
+  real det_i_gain, det_q_gain, det_tau1, det_tau2, det_base;
   real int_time, gm2_floor, gm2_ceiling, gm2_prop;
   real amp_target, seed, run_time, window;
+  real tone, tone_omega, gm1_power, gmf_power, gm2_power;
+  real ib1_supply, ib2_supply, ib3_supply, vcm_supply;
+  real ib1_angle, ib2_angle, ib3_angle, vcm_angle;
 
   function automatic real value(input string name);
     for (int k = 0; k < COUNT; k++)
@@ -153,6 +161,19 @@ module shaqo_model #(
     seed        = value("seed_mv") * 1e-3;
     run_time    = positive("run_us") * 1e-6;
     window      = positive("window_us") * 1e-6;
+    tone        = value("tone_mv") * 1e-3;
+    tone_omega  = 2.0 * 3.14159265358979 * positive("tone_mhz") * 1e6;
+    ib1_supply  = value("ib1_supply_per_v");
+    ib2_supply  = value("ib2_supply_per_v");
+    ib3_supply  = value("ib3_supply_per_v");
+    vcm_supply  = value("vcm_supply_v_per_v");
+    ib1_angle   = value("ib1_supply_deg") * 3.14159265358979 / 180.0;
+    ib2_angle   = value("ib2_supply_deg") * 3.14159265358979 / 180.0;
+    ib3_angle   = value("ib3_supply_deg") * 3.14159265358979 / 180.0;
+    vcm_angle   = value("vcm_supply_deg") * 3.14159265358979 / 180.0;
+    gm1_power   = value("gm1_power");
+    gmf_power   = value("gmf_power");
+    gm2_power   = value("gm2_power");
 
     if (copy_i_gain == 0.0 || copy_q_gain == 0.0)
       $fatal(1, "shaqo_model: a copy gain of zero leaves no pin signal");
@@ -160,15 +181,38 @@ module shaqo_model #(
       $fatal(1, "shaqo_model: gm2 needs 0 <= floor < ceiling");
     if (!(window < run_time))
       $fatal(1, "shaqo_model: window_us must be shorter than run_us");
+    if (tone < 0.0)
+      $fatal(1, "shaqo_model: tone_mv must not be negative");
+    if ($abs(ib1_supply * tone) >= 0.5 || $abs(ib2_supply * tone) >= 0.5
+        || $abs(ib3_supply * tone) >= 0.5)
+      $fatal(1, "shaqo_model: the tone moves a bias current by half or more");
 
     // The detector averages (2/pi)(|a| + |b|) for sines of peak a and b, and
     // the target is that average with both pins at amp_target.
-    det_target = 2.0 / 3.14159265358979 * amp_target
-                 * (det_i_gain / $abs(copy_i_gain) + det_q_gain / $abs(copy_q_gain));
+    det_base = 2.0 / 3.14159265358979 * amp_target
+               * (det_i_gain / $abs(copy_i_gain) + det_q_gain / $abs(copy_q_gain));
 
     v1 = seed;
     loaded = 1;
   end
+
+  // ==========================================================================
+  // Supply tone
+  // ==========================================================================
+
+  // The tone reaches the loop through the bias currents and vcm alone. Each
+  // bias current moves by its fitted share per volt and phase, and each gm
+  // goes as its bias current to the fitted power: gm1 with ib2, gmf with ib1
+  // and gm2 with ib3. The node voltages are taken from vcm while C1, C2 and
+  // C3 return to ground, so vcm's slope drives each node through its own
+  // capacitor. Overdrives are held, so each tail limit moves with its gm.
+  real tone_phase, ib1_share, ib2_share, ib3_share, vcm_slope;
+
+  assign tone_phase = tone_omega * elapsed;
+  assign ib1_share  = 1.0 + ib1_supply * tone * $sin(tone_phase + ib1_angle);
+  assign ib2_share  = 1.0 + ib2_supply * tone * $sin(tone_phase + ib2_angle);
+  assign ib3_share  = 1.0 + ib3_supply * tone * $sin(tone_phase + ib3_angle);
+  assign vcm_slope  = vcm_supply * tone * tone_omega * $cos(tone_phase + vcm_angle);
 
   // ==========================================================================
   // Transconductors and follower
@@ -176,11 +220,15 @@ module shaqo_model #(
 
   // Each pair's output saturates at its tail, gm times the stated overdrive.
   // gm2's tail moves with the loop, so its limit moves with gm2.
-  real i1, ix2, i_f, gm2;
+  real i1, ix2, i_f, gm2, gm1_now, gmf_now, gm2_now;
 
-  assign i1  =  gm1 * vlim_gm1 * $tanh(v1 / vlim_gm1);
-  assign ix2 = -gm2 * vlim_gm2 * $tanh(v3 / vlim_gm2);
-  assign i_f =  gmf * vlim_f   * $tanh(v2 / vlim_f);
+  assign gm1_now = gm1 * $pow(ib2_share, gm1_power);
+  assign gmf_now = gmf * $pow(ib1_share, gmf_power);
+  assign gm2_now = gm2 * $pow(ib3_share, gm2_power);
+
+  assign i1  =  gm1_now * vlim_gm1 * $tanh(v1 / vlim_gm1);
+  assign ix2 = -gm2_now * vlim_gm2 * $tanh(v3 / vlim_gm2);
+  assign i_f =  gmf_now * vlim_f   * $tanh(v2 / vlim_f);
 
   // ==========================================================================
   // Node currents
@@ -229,11 +277,13 @@ module shaqo_model #(
   // Amplitude loop
   // ==========================================================================
 
-  real det_in, error, gm2_loop;
+  // target_scale steps the target as the itarget input would.
+  real det_target, det_in, error, gm2_loop;
 
-  assign det_in   = det_i_gain * $abs(i1_copy) + det_q_gain * $abs(if_copy);
-  assign error    = 1.0 - det2 / det_target;
-  assign gm2_loop = gm2_floor + (gm2_ceiling - gm2_floor) * state;
+  assign det_target = det_base * target_scale;
+  assign det_in     = det_i_gain * $abs(i1_copy) + det_q_gain * $abs(if_copy);
+  assign error      = 1.0 - det2 / det_target;
+  assign gm2_loop   = gm2_floor + (gm2_ceiling - gm2_floor) * state;
 
   // The proportional term is added after the converter, as in agc.sp, and
   // only gm2 itself is kept from going negative.
@@ -252,9 +302,10 @@ module shaqo_model #(
   endfunction
 
   always @(posedge clk) if (loaded) begin
-    v1      <= v1 + dt * in1 / c1;
-    v2      <= v2 + dt * in2 / c2;
-    v3      <= v3 + dt * in3 / c3;
+    v1      <= v1 + dt * (in1 / c1 - vcm_slope);
+    v2      <= v2 + dt * (in2 / c2 - vcm_slope);
+    v3      <= v3 + dt * (in3 / c3 - vcm_slope);
+    elapsed <= elapsed + dt;
 
     x1p     <= follow(i1,  x1p, gm1_lag);
     x2      <= follow(ix2, x2,  gm2_tau);

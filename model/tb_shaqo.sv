@@ -12,11 +12,12 @@ module tb_shaqo;
   real  i_p, i_n, q_p, q_n;
 
   shaqo_model #(.STEP_NS(STEP_NS)) model (
-    .clk (clk),
-    .i_p (i_p),
-    .i_n (i_n),
-    .q_p (q_p),
-    .q_n (q_n)
+    .clk          (clk),
+    .target_scale (1.0),
+    .i_p          (i_p),
+    .i_n          (i_n),
+    .q_p          (q_p),
+    .q_n          (q_n)
   );
 
   initial forever #(STEP_NS / 2.0) clk = ~clk;

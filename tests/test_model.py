@@ -6,27 +6,42 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 HERE = os.path.dirname(__file__)
 ROOT = os.path.join(HERE, "..")
 SOURCES = [os.path.join(ROOT, "model", "shaqo.sv"), os.path.join(ROOT, "model", "tb_shaqo.sv")]
+SWEEP_SOURCES = [os.path.join(ROOT, "model", "shaqo.sv"), os.path.join(ROOT, "model", "tb_sweeps.sv")]
 IDEAL = os.path.join(HERE, "cases", "model_ideal.params")
 GARBLED = os.path.join(HERE, "cases", "model_garbled.params")
 
 FO_TOLERANCE = 0.005
 STOPPED_SHARE = 0.1
+TONE_HZ = 1e6
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+
+def compile_model(folder, sources):
+    # A missing simulator must fail every test, never skip it.
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are required"
+    path = folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path)] + sources, check=True,
+                   capture_output=True, text=True)
+    return path
 
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
-    # A missing simulator must fail every test, never skip it.
-    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are required"
-    path = tmp_path_factory.mktemp("model") / "shaqo.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path)] + SOURCES, check=True,
-                   capture_output=True, text=True)
-    return path
+    return compile_model(tmp_path_factory.mktemp("model"), SOURCES)
+
+
+@pytest.fixture(scope="module")
+def sweep_binary(tmp_path_factory):
+    return compile_model(tmp_path_factory.mktemp("sweeps"), SWEEP_SOURCES)
 
 
 def run(binary, params):
@@ -131,3 +146,27 @@ def test_unknown_parameter_is_refused(binary, tmp_path):
     path = variant(tmp_path, "extra.params", {})
     path.write_text(path.read_text() + "gm3_us 100\n")
     assert_refused(run(binary, path))
+
+
+# ============================================================================
+# Supply tone
+# ============================================================================
+
+def test_tone_gives_sidebands(sweep_binary, tmp_path):
+    """A 10 mV tone on gm1's bias puts lines at fo +- 1 MHz, and fo holds."""
+    params = read_params(IDEAL)
+    path = variant(tmp_path, "tone.params", {"tone_mv": 10, "ib2_supply_per_v": 1.0, "run_us": 14})
+    wave = tmp_path / "tone.dat"
+    result = subprocess.run(["vvp", "-n", str(sweep_binary), f"+params={path}", f"+wave={wave}",
+                             "+from_us=6", "+every_ns=0.5"], capture_output=True, text=True, timeout=120)
+    figures(result)
+
+    waves = measure.read_waves(str(wave))
+    t, i_p = waves["time"], waves["i_p"]
+    fo = measure.frequency(t, i_p, t[0], t[-1])
+    assert abs(fo / 1e6 / expected_fo_mhz(params) - 1) <= FO_TOLERANCE, fo
+
+    rejection = measure.spur_rejection_db(t, i_p, TONE_HZ, t[0], t[-1], 0.5e-9)
+    offside = measure.spur_rejection_db(t, i_p, 1.5 * TONE_HZ, t[0], t[-1], 0.5e-9)
+    assert 20 < rejection < 60, rejection
+    assert offside > rejection + 20, (rejection, offside)
