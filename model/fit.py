@@ -66,14 +66,19 @@ def ngspice(folder, name, text):
     with open(deck, "w") as handle:
         handle.write(text)
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
+    errors = os.path.join(folder, name + ".err")
+    # Messages go to a file of their own, because on a shared one they break
+    # into the printed values.
+    with open(log, "w") as handle, open(errors, "w") as messages:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
+                                stderr=messages, timeout=1800)
     with open(log) as handle:
         output = handle.read()
+    with open(errors) as handle:
+        said = handle.read()
     if result.returncode != 0:
         raise FitError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    for line in output.splitlines():
+    for line in (output + "\n" + said).splitlines():
         low = line.lower()
         if low.startswith("error") or "simulation(s) aborted" in low or "timestep too small" in low:
             raise FitError(f"{name}: {line.strip()} (see {log})")
@@ -132,8 +137,10 @@ def fit_deck(env, code):
 Vdd     vdd     0       dc {{vdd}} ac 0
 Iref    vdd     iref    10u
 Rref    vdd     iref    10meg
-* The harness's 1 pF beside the source carries the supply tone into iref.
-Cref    vdd     iref    1p
+* The harness's 1 pF beside the source carries the supply tone into iref. It
+* is switched in for the supply run alone, because with it the transient
+* operating point that ngspice falls back on fails at some codes.
+Cref    vdd     iref    0
 {scale}
 * ----------------------------------------------------------------------------
 * Blocks, with an ammeter on every bias net
@@ -240,6 +247,7 @@ print y13_high y33
 * ----------------------------------------------------------------------------
 
 alter va3 ac = 0
+alter cref = 1p
 alter vdd ac = 1
 ac lin 1 {TONE} {TONE}
 let ib1_supply = i(vm1)
@@ -248,6 +256,7 @@ let ib3_supply = i(vm3) + i(vm3a)
 let vcm_supply = v(vcm)
 print ib1_supply ib2_supply ib3_supply vcm_supply
 alter vdd ac = 0
+alter cref = 0
 
 * ----------------------------------------------------------------------------
 * Reference raised by {100 * (NUDGE - 1):g} %: each gm against its bias current
