@@ -199,6 +199,11 @@ Rqn     lqn     vload   1k
 Cqn     lqn     vload   2p
 
 .control
+* Newton's operating point fails on this deck, and at some codes and corners
+* so do gmin stepping and the short transient that ngspice falls back on.
+* The fallback is given a 10 us ramp of the supplies in their place.
+optran 0 0 0 10n 10u 0
+
 * ----------------------------------------------------------------------------
 * Loop released: integrator at its high clamp
 * ----------------------------------------------------------------------------
