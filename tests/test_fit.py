@@ -34,6 +34,12 @@ def bench(gm1=200e-6, gmf=220e-6, gm2_low=150e-6, gm2_high=300e-6, lags=(0, 0, 0
         "y13_low": -lagging(gm2_low, gm2_lag * 200e-6 / gm2_low),
         "y33": complex(0, OMEGA * 1.5e-12),
     }
+    # supply at the tone, and every bias 10 % up with gm as its square root
+    found.update({"ib1_supply": 1e-8 + 0j, "ib2_supply": 2e-8 + 0j, "ib3_supply": 3e-8 + 0j,
+                  "vcm_supply": 0.01 + 0j, "ib1_nudge_ua": 11.0, "ib2_nudge_ua": 16.5,
+                  "ib3_nudge_ua": 24.2})
+    for name in ("y21", "y32", "y13_high"):
+        found[name.replace("_high", "") + "_nudge"] = found[name] * math.sqrt(1.1)
     share = fit.tanh_share(vlim) * fit.DRIVE
     found["large1"] = abs(found["y21"]) * share
     found["large2"] = abs(found["y32"]) * share
@@ -62,6 +68,8 @@ def test_ideal_core_gives_its_own_values():
     assert params["copy_i_lag_ns"] == pytest.approx(2.0, rel=1e-6)
     assert params["det_i_gain"] == pytest.approx(2.0, rel=1e-6)
     assert params["det_q_gain"] == pytest.approx(3.5, rel=1e-6)
+    for name in ("gm1", "gmf", "gm2"):
+        assert params[f"{name}_power"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_lags_come_back_as_poles():
