@@ -79,7 +79,7 @@ endef
 
 # The model's tuning at every code, its long record under the supply tone and
 # its target steps at code 7, and the transistors' tuning, at the three
-# corners on at most JOBS cores; recorded in runs/sweeps.md and runs/sweeps.csv
+# corners on at most JOBS cores, recorded in runs/sweeps.md and runs/sweeps.csv
 sweeps: netlist
 	rm -rf $(SWEEPS)
 	mkdir -p $(SWEEPS)

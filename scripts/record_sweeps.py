@@ -171,14 +171,15 @@ def transistor_runs(folder, sweep, bench, timing):
 
 def failure(line, log, missing):
     """Why a run printed too little: signoff's word, else the script's own."""
+    reason = "printed no " + ", ".join(missing)
     if line and re.search(r"exited|error|failed|time|never|cannot|no ", line, re.IGNORECASE):
-        return line.split("; see ")[0]
-    if os.path.exists(log):
+        reason = line.split("; see ")[0]
+    elif os.path.exists(log):
         with open(log) as handle:
             said = [text.strip() for text in handle if re.match(r"^\S+\.py[: ]", text.strip())]
         if said:
-            return said[-1]
-    return "printed no " + ", ".join(missing)
+            reason = said[-1]
+    return reason.replace(ROOT + os.sep, "")
 
 
 # ----------------------------------------------------------------------------
