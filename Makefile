@@ -82,7 +82,7 @@ endef
 
 # The model's tuning at every code, its long record under the supply tone and
 # its target steps at code 7, and the transistors' tuning, at the three
-# corners on at most JOBS cores; recorded in runs/sweeps.md and runs/sweeps.csv
+# corners on at most JOBS cores, recorded in runs/sweeps.md and runs/sweeps.csv
 sweeps: netlist
 	rm -rf $(SWEEP_OUT)
 	mkdir -p $(SWEEP_OUT)
