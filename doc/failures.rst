@@ -247,14 +247,29 @@ The cause and the fix are given for each.
        gm2's pole moves with its tail.
      - gm2's lag is fitted through both clamps as a pole whose time
        constant goes as 1 / gm2, so it follows the loop. The model runs at
-       9.666 MHz, 0.15 % from the transistors at tt, 0.07 % at ss_cold and
-       0.01 % at ff_hot.
+       9.683 MHz at tt, 0.32 % from the transistors, and within 0.09 % at
+       ss_cold and 0.28 % at ff_hot (model bench, CI run of 76c5ee4).
+   * - model fit
+     - A DC sweep of a held node lost the bias loop's operating point
+       ("timestep too small" at the reference pin), so the pairs' limits
+       could not be read from DC transfers.
+     - Each limit comes from a 150 mV sine at 10 MHz on the node, whose
+       fundamental is matched to a tanh's describing function.
+   * - model fit
+     - The fit deck's operating point failed at some codes: with the
+       reference's 1 pF to vdd always in place at codes 6 and 11, and with
+       ngspice's short fallback ramp at codes 8 and 9 (sweeps, fit decks).
+     - The 1 pF is switched in for the supply run alone, and the fallback
+       gets a 10 us supply ramp (optran). At ss_cold, code 15 still fails,
+       and at code 1 the integrator's two clamps give one Ib3, so the loop
+       has no range to fit. Both stay in runs/sweeps.md as failed fits.
 
 2 Limits not met
 ================
 
 The limits below are missed in the CI run of 25 December 2026 on a clean
-clone of commit 2a8f716 (extracted core with the schematic bias and loop).
+clone of commit 76c5ee4 (extracted core with the schematic bias and loop),
+as they were in that of 2a8f716.
 Each stays in signoff/pending with its reason until it is met. An attempt is
 a design change aimed at the limit, with the run that judged it.
 

@@ -78,7 +78,7 @@ left, gm1 with its copy stage fills the first column of rows, and the
 follower with its copy stage and gm2 the second. The core measures
 630.9 um by 262.0 um, an area of 0.165 mm2 (shaqo_core.area_um2 =
 1.6527e+05 um2 from `signoff run signoff/core.toml` in the CI run of
-2a8f716), and doc/core_layout.png
+76c5ee4), and doc/core_layout.png
 shows it (scripts/layout_png.py).
 
 The matching is written out in the script, as follows.
@@ -205,7 +205,7 @@ because `make test` draws no plot.
     make netlist   # its extraction, matched to the schematic and lightened
     make pex       # the whole oscillator at tt on the extracted core
     make model FIT=ss   # the model fitted at ss_cold and compared with the transistors
-    make sweeps    # tuning curve, long records and loop steps on the model, into runs/sweeps.md
+    make sweeps    # tuning curve, long records and loop steps on the model, into runs/sweeps.md and .csv
     make test      # the rule script, the tests, then the whole sign-off of every configuration
     make datasheet RUN="CI run of <commit>"   # doc/datasheet.rst, its plots and the results above
 
@@ -250,6 +250,23 @@ the model and the transistor oscillator at the same corner and code, and
 prints fo_error_pct and model_i2_i1. `make model FIT=ss` runs it at ss_cold
 (FIT = tt or ff for the other corners) and leaves the parameter file in
 build/model.
+
+The same fit also gives the supply's path into the model. An AC run from vdd
+at 1 MHz reads each bias current and vcm per volt, with the reference's 1 pF
+to vdd in place, and a second operating point with iref 10 % higher gives
+each gm's power of its bias current (gm1 of ib2, gmf of ib1, gm2 of ib3).
+The model moves each gm by its bias current's share of a supply tone and
+drives each node through its capacitor from vcm's slope. It leaves out the
+supply's paths through the copy stages' output conductance, the detector,
+itarget and iota.
+
+`make sweeps` runs the command bench sweeps (model/sweeps.py) at the three
+corners on at most JOBS cores (8 by default): the model at every code from
+1 to 15, each from its own fit, a 200 us record at code 7 under a 20 mVpp
+1 MHz supply tone, and steps of the loop's target by 1.1 and 0.9 through
+model/tb_sweeps.sv, with the transistors' tuning bench beside them.
+scripts/record_sweeps.py writes runs/sweeps.md and runs/sweeps.csv from
+those runs' own output, failures included, with the time each sweep took.
 
 ## 4 Benches
 
