@@ -284,3 +284,13 @@ is 11.6 MHz, while the transistors run at 9.65 MHz. The lags of gm2, z1 and
 z2 (3 to 5 deg at 10 MHz) add to the loop through n3 and n1 and pull fo down
 by that much, and the model with those lags runs within 0.4 % of the
 transistors (model bench).
+
+The sweeps on the model (runs/sweeps.md, make sweeps of 0af1499) show where
+it departs from the transistors. Its fo lies within 0.7 % of the tuning
+bench's at codes 1, 6 and 15, where both ran. Its loop overshoots by 6.7 %
+to 11.1 % after the agc bench's target steps, where the transistors'
+overshoot is 0.08 % to 0.14 %, and its spectrum is cleaner, with THD of
+0.22 % to 0.26 % and a spur rejection of 52 dB to 55 dB against 0.71 % to
+0.82 % and 44.7 dB to 46.3 dB. At codes 1 and 2 its I1 stays at 9 uA to 12 uA
+and 28 uA to 31 uA, below the target. None of these was traced to a cause.
+Two fits failed at ss_cold, at codes 1 and 15, and are listed there.

@@ -385,6 +385,10 @@ def read_sweeps(path):
     for line in reader:
         if line["record"] not in RECORDS or line["source"] not in SWEEP_SOURCES:
             raise InputError(f"{path}: unknown record or source in {line}")
+        # a failed run keeps its reason where the value would be
+        if line["figure"] == "failed":
+            rows.append(dict(line, code=int(line["code"]), value=None, reason=line["value"]))
+            continue
         rows.append(dict(line, code=int(line["code"]), value=float(line["value"])))
     for record in RECORDS:
         if not any(line["record"] == record for line in rows):
@@ -483,6 +487,7 @@ def crossing_lines(run):
 
 def sweep_table(lines):
     """Figures of a sweep record by figure and code, with a column per corner and source."""
+    lines = [line for line in lines if line["value"] is not None]
     columns = []
     for line in lines:
         key = (line["corner"], line["source"])
@@ -677,6 +682,12 @@ def datasheet(run, label, sweeps_label, inputs):
         section 4 holds the tuning rows. {sweep_sources(run, tuning)}""", *sweep_table(tuning), widest=14)
     out.figure("tuning.png", f"""fo against the scale code at each corner, the model as
         lines and the transistors as points ({sweeps_label}).""")
+    failed = [line for line in run.sweeps if line["value"] is None]
+    if failed:
+        out.table("""These runs of the sweeps failed, so no figure stands for them in the
+            tables of this section and the next.""", ["Record", "Corner", "Code", "Reason"],
+                  [[line["record"], line["corner"], str(line["code"]), line["reason"]] for line in failed],
+                  widest=60)
 
     # 6 spectrum and long records
     out.title("6 Spectrum and long records", "=")

@@ -76,3 +76,13 @@ def test_missing_input_fails(inputs, missing):
     assert done.returncode != 0
     assert "missing" in done.stderr or "printed no" in done.stderr
     assert not (inputs / "datasheet.rst").exists()
+
+
+def test_failed_sweep_run_is_listed_with_its_reason(inputs):
+    sweeps = inputs / "sweeps.csv"
+    sweeps.write_text(open(SWEEPS).read()
+                      + 'tuning,ss_cold,15,failed,"fit15: Error: Transient op failed",,model\n')
+    done = generate(inputs, sweeps=sweeps)
+    assert done.returncode == 0, done.stderr
+    text = (inputs / "datasheet.rst").read_text()
+    assert "fit15: Error: Transient op failed" in text
