@@ -5,7 +5,7 @@
 CONFIG   := signoff/shaqo.toml
 BENCHES  := osc tuning supply agc bias
 PDK_ROOT ?= /opt/pdk
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT  := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE     := build/layout/shaqo_core.gds
 SWEEPS   ?= runs/sweeps.csv
 SWEEPS_RUN ?= $(RUN)
@@ -21,8 +21,11 @@ CODES    := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 .PHONY: layout netlist rules pex corners mc test blocks codes crossings model sweeps datasheet
 
-# Drawn core, from the kit's PCells
+# Drawn core, from the kit's PCells. The kit's PCell library writes its
+# preprocessed code into the temporary folder under a fixed name, so each
+# tree keeps its own, or two builds at once (the planted faults) collide.
 layout:
+	mkdir -p build/tmp
 	$(KLAYOUT) -r layout/core.py -rd out=$(CORE)
 
 # Magic's extraction of the core, matched to its schematic, then lightened

@@ -263,6 +263,13 @@ The cause and the fix are given for each.
        gets a 10 us supply ramp (optran). At ss_cold, code 15 still fails,
        and at code 1 the integrator's two clamps give one Ib3, so the loop
        has no range to fit. Both stay in runs/sweeps.md as failed fits.
+   * - fault builds
+     - In the CI run of adf9e4e the fault follower_pair_model failed to
+       build. The kit's PCell library writes its preprocessed code to
+       /tmp/via_stack_code_pre.py, and the two faults' make netlist ran
+       KLayout at the same time, so one build deleted the other's file.
+     - make layout gives KLayout a temporary folder of its own under
+       build/tmp, so each copy of the project keeps its own.
 
 2 Limits not met
 ================
