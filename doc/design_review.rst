@@ -258,7 +258,10 @@ from the CI run of 25 December 2026 on a clean clone of commit 384e1f9
        oscillator took 33 s on Magic's whole netlist and 8.3 s on the
        lightened one that layout/reduce.py writes (one run each, outside the
        benches). Met, near the aim: the identical runs of 2718b80 and
-       e4f7f6e took 27.5 and 29.7 minutes.
+       e4f7f6e took 27.5 and 29.7 minutes. With the model bench and the
+       follower fault added and the osc bench's final run cut from 20 us
+       to 14 us, .ci/run on a clean clone of 971b22d took 29.4 minutes:
+       1302 s for the spec check, then 388 s for the faults.
    * - V5
      - values.csv calls a figure schematic whenever its bench reaches an
        undrawn block.

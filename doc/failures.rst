@@ -274,9 +274,9 @@ The cause and the fix are given for each.
 2 Limits not met
 ================
 
-The limits below are missed in the CI run of 25 December 2026 on a clean
-clone of commit 76c5ee4 (extracted core with the schematic bias and loop),
-as they were in that of 2a8f716.
+The limits below are missed in the CI runs of 25 December 2026 on clean
+clones of commits 76c5ee4 and 971b22d (extracted core with the schematic
+bias and loop, identical figures), as they were in that of 2a8f716.
 Each stays in signoff/pending with its reason until it is met. An attempt is
 a design change aimed at the limit, with the run that judged it.
 
