@@ -607,22 +607,14 @@ def fit_corner(env, folder, code, run_us=12, window_us=4):
     need(fit, FIT_NAMES, "fit deck")
     for number in (1, 2, 3):
         fit[f"large{number}"] = fundamental(folder, f"large{number}.dat")
-    detector_path = os.path.join(folder, "detector_figures.txt")
-    if os.path.exists(detector_path):
-        with open(detector_path) as handle:
-            detector = figures(handle.read())
-    else:
-        detector = ngspice(folder, "detector", detector_deck(env))
-        need(detector, DETECTOR_NAMES, "detector bench")
-        with open(detector_path, "w") as handle:
-            handle.writelines(f"{name} = {detector[name]:.9g}\n" for name in DETECTOR_NAMES)
+    detector = ngspice(folder, "detector", detector_deck(env))
+    need(detector, DETECTOR_NAMES, "detector bench")
     return parameters(fit, detector, run_us, window_us), fit
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=CODE)
-    parser.add_argument("--copy-to", help="folder that also receives the parameter file")
     args = parser.parse_args(argv)
     try:
         env = environment()
@@ -631,9 +623,6 @@ def main(argv):
         params, fit = fit_corner(env, folder, args.code)
         path = os.path.join(folder, f"{corner}.params")
         write_params(path, params, corner, args.code)
-        if args.copy_to:
-            os.makedirs(args.copy_to, exist_ok=True)
-            shutil.copy(path, args.copy_to)
 
         model = run_model(folder, path)
         ngspice(folder, "osc", osc_deck(env, args.code))
