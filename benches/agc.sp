@@ -10,9 +10,9 @@
 Xbias vdd 0 iref s3 s2 s1 s0 ib1 ib2 ib3 itarget_bias iota vcm vbnc vbpc
 + hold shaqo_bias
 Xcore vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i idet_q
-+ shaqo_core
++ mute mute_n shaqo_core
 Xagc vdd 0 idet_i idet_q itarget iota ib3 vcm vbnc vbpc hold shaqo_agc
-Xhold 0 n1 n2 n3 vcm hold shaqo_hold
+Xhold vdd 0 n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 
 * The bias block's own target output sinks into a diode like the loop's input.
 Xtarget_load itarget_bias itarget_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1

@@ -3,7 +3,7 @@
 .include circuits/shaqo.sp
 .include benches/harness.sp
 
-Xdut vdd 0 iref s3 s2 s1 s0 i_p i_n q_p q_n shaqo
+Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
 .control
 save i(vmip) i(vmin) i(vmqp) i(vmqn) i(vdd) v(vdd)

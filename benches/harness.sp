@@ -13,6 +13,9 @@
 Vdd    vdd    vddac  PWL(0 0 {trise} {vdd})
 Vtone  vddac  0      SIN(0 {ripple} 1meg)
 
+* the IP's own vdd pin, through an ammeter
+Vmdd   vdd    vdd_ip 0
+
 * ----------------------------------------------------------------------------
 * Reference
 * ----------------------------------------------------------------------------
@@ -58,3 +61,6 @@ Cip   lip  vload  2p
 Cin   lin  vload  2p
 Cqp   lqp  vload  2p
 Cqn   lqn  vload  2p
+
+* ready into a level shifter's input
+Cready ready  0  50f

@@ -30,7 +30,7 @@ Iib2    ib2     0       13u
 * ----------------------------------------------------------------------------
 
 Vsig1   sig1    vcm     dc 0 ac 1 sin(0 10m 10meg)
-Xgm1    vdd 0 sig1 vcm xp xn i_p i_n idet_i ib2 vbnc vbpc shaqo_gm1
+Xgm1    vdd 0 sig1 vcm xp xn i_p i_n idet_i ib2 vbnc vbpc 0 vdd shaqo_gm1
 
 Vxp     xp      hold    0
 Vxn     xn      hold    0
@@ -47,7 +47,7 @@ Cin     load_in vload   2p
 * ----------------------------------------------------------------------------
 
 Vf      f       0       dc {vcm_level} ac 1 sin({vcm_level} 10m 10meg)
-Xfol    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc shaqo_follower
+Xfol    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd shaqo_follower
 
 Vz1     z1      0       1.5
 Vz2     z2      0       1.5

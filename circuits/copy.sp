@@ -2,7 +2,7 @@
 * copy.sp  class-A output copies of a split signal current
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc
+.subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
 
 * out_p = +4 S, out_n = -4 S and det = +2 S for a signal S split into pos_p
 * (Iq + S/2 drawn out) and neg_n (Iq - S/2 pushed in). Every mirror unit sits
@@ -35,13 +35,13 @@ XRp_outpb    vdd        outp_ps    vss        rppd w=2u l=54.2u
 XRp_outpc    vdd        outp_ps    vss        rppd w=2u l=54.2u
 XRp_outpd    vdd        outp_ps    vss        rppd w=2u l=54.2u
 Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xp_outp_c    out_p      pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xp_outp_c    out_p      pbo        outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outpa    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpb    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpc    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpd    outp_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xn_outp_c    out_p      nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xn_outp_c    out_p      nbo        outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * det, two units each side
 XRp_deta     vdd        det_ps     vss        rppd w=2u l=54.2u
@@ -84,13 +84,13 @@ XRp_outnb    vdd        outn_ps    vss        rppd w=2u l=54.2u
 XRp_outnc    vdd        outn_ps    vss        rppd w=2u l=54.2u
 XRp_outnd    vdd        outn_ps    vss        rppd w=2u l=54.2u
 Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xp_outn_c    out_n      pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xp_outn_c    out_n      pbo        outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outna    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnb    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnc    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnd    outn_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xn_outn_c    out_n      nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xn_outn_c    out_n      nbo        outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * ----------------------------------------------------------------------------
 * Cascode biases
@@ -121,6 +121,19 @@ Xn_bp2       pb         pos_n      bp2_ns     vss        sg13_hv_nmos w=0.5u l=0
 Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 
+* ----------------------------------------------------------------------------
+* Output mute
+* ----------------------------------------------------------------------------
+
+* While mute is high the cascodes of out_p and out_n have their gates at the
+* rails, so the pins carry no current while the biases come up. The mirrors,
+* the detector copy and the cascode stacks keep running, so the outputs come
+* back at their quiescent currents when the mute falls.
+Xp_mute_on   pbo        mute       pb         vdd        sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_mute_off  pbo        mute_n     vdd        vdd        sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xn_mute_on   nbo        mute_n     nb         vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xn_mute_off  nbo        mute       vss        vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 .ends shaqo_copy
 
 * ----------------------------------------------------------------------------
@@ -131,6 +144,6 @@ XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 * 2.0 deg more than the Q path (core_ac bench, extracted core, three
 * corners), and the loop leaves a phase error of 0.2 deg to 0.96 deg with
 * no trim on either side (osc bench), so neither takes one.
-.subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc
-Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc shaqo_copy
+.subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
+Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n shaqo_copy
 .ends shaqo_copy_q

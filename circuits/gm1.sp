@@ -2,7 +2,8 @@
 * gm1.sp  x1 transconductor with I and detector outputs
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_gm1 vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc
+.subckt shaqo_gm1 vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc mute
++ mute_n
 
 * ----------------------------------------------------------------------------
 * Tail and fixed sources
@@ -79,6 +80,6 @@ XPcneg neg_n  vbpc sneg sneg sg13_hv_pmos w=26u l=0.5u ng=4 ad=4.94p as=6.89p pd
 * I and detector outputs
 * ----------------------------------------------------------------------------
 
-Xcopy vdd vss pos_p neg_n i_p i_n idet_i vbnc vbpc shaqo_copy
+Xcopy vdd vss pos_p neg_n i_p i_n idet_i vbnc vbpc mute mute_n shaqo_copy
 
 .ends shaqo_gm1

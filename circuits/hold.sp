@@ -1,8 +1,12 @@
 * ----------------------------------------------------------------------------
-* hold.sp  start-up hold of the three signal nodes
+* hold.sp  hold switches, output mute and ready pin
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_hold vss n1 n2 n3 vcm hold
+.subckt shaqo_hold vdd vss n1 n2 n3 vcm hold mute mute_n ready
+
+* ----------------------------------------------------------------------------
+* Signal node switches
+* ----------------------------------------------------------------------------
 
 * The signal nodes start at 0 V while vcm rises only once the bias runs, so
 * without these switches the loop wakes with about 1 V on each capacitor and
@@ -23,9 +27,40 @@ XSn3      n3      gate    vcm     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ----------------------------------------------------------------------------
+* Mute of the output copy stages
+* ----------------------------------------------------------------------------
+
+* Two inverters from the slow switch gate, so that the mute ends as the
+* nodes are let go
+XPm1      mute_n  gate    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNm1      mute_n  gate    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPm2      mute    mute_n  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNm2      mute    mute_n  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* ----------------------------------------------------------------------------
+* ready pin
+* ----------------------------------------------------------------------------
+
+* high once the mute has ended; drives a few hundred fF with edges of a few ns
+XPr1      rdy_n   mute_n  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNr1      rdy_n   mute_n  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPr2      ready   rdy_n   vdd     vdd     sg13_hv_pmos w=8u l=0.5u ng=2
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XNr2      ready   rdy_n   vss     vss     sg13_hv_nmos w=4u l=0.5u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-Xcw_gate  gate    vss     cparasitic c=2f
+Xcw_gate   gate    vss     cparasitic c=2f
+Xcw_mute_n mute_n  vss     cparasitic c=2f
+Xcw_rdy_n  rdy_n   vss     cparasitic c=1f
 
 .ends shaqo_hold

@@ -7,15 +7,15 @@
 .include agc.sp
 .include hold.sp
 
-.subckt shaqo vdd vss iref scale3 scale2 scale1 scale0 i_p i_n q_p q_n
+.subckt shaqo vdd vss iref scale3 scale2 scale1 scale0 i_p i_n q_p q_n ready
 
 Xbias vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget iota vcm
 + vbnc vbpc hold shaqo_bias
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
-+ idet_q shaqo_core
++ idet_q mute mute_n shaqo_core
 
-Xhold vss n1 n2 n3 vcm hold shaqo_hold
+Xhold vdd vss n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 
 * The loop's share of Ib3 is sunk from the same net as the fixed part.
 Xagc vdd vss idet_i idet_q itarget iota ib3 vcm vbnc vbpc hold shaqo_agc

@@ -155,7 +155,8 @@ Vm3a    ib3     ib3a    0
 Vmt     itb     ita     0
 Vmo     iotab   iotaa   0
 
-Xcore   vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idi idq shaqo_core
+Xcore   vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idi idq 0 vdd
++ shaqo_core
 Vmdi    idi     idia    0
 Vmdq    idq     idqa    0
 
@@ -163,7 +164,7 @@ Vmdq    idq     idqa    0
 * integrator sits at either end of its range while the switches stay open.
 Xagc    vdd 0 idia idqa ita iotaa ib3a vcm vbnc vbpc lhold shaqo_agc
 Vlhold  lhold   0       0
-Xhold   0 n1 n2 n3 vcm nhold shaqo_hold
+Xhold   vdd 0 n1 n2 n3 vcm nhold nmute nmute_n nready shaqo_hold
 Vnhold  nhold   0       0
 
 * ----------------------------------------------------------------------------
@@ -365,7 +366,7 @@ def osc_deck(env, code):
 {includes(env)}.include {ROOT}/circuits/shaqo.sp
 .include {ROOT}/benches/harness.sp
 
-Xdut vdd 0 iref s3 s2 s1 s0 i_p i_n q_p q_n shaqo
+Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
 .control
 save i(vmip) i(vmqp)
