@@ -37,7 +37,9 @@ LAYER = {
 # dummy. Each pattern is written out so that the matched devices of a group
 # share its centroid, with a dummy at either end. Substrate and well ties are
 # added in every group at most TAP_PITCH apart. A resistor row may be
-# flipped, so that each resistor's inner node faces the row it serves.
+# flipped, so that each resistor's inner node faces the row it serves. The
+# mute switches of a copy stage close its MOS rows, beside the output
+# cascodes whose gates they drive.
 
 TAP_PITCH = 12.0
 
@@ -45,6 +47,7 @@ COPY_NMOS = [
     ("R=n_neg O=n_outp D=n_det C=n_crs B=n_bp1", "d ODCORBOCDO d"),
     ("P=n_posn O=n_outn B=n_bp2", "d OPOBOPO d"),
     ("R=n_neg_c O=n_outp_c D=n_det_c C=n_crs_c P=n_posn_c Q=n_outn_c N=n_nb", "d OQDPQOCRNCOQPDQO d"),
+    ("O=n_mute_on F=n_mute_off", "OF"),
 ]
 COPY_PMOS = [
     ("R=p_pos O=p_outp D=p_det C=p_crs B=p_bn1", "d ODCORBOCDO d"),
@@ -56,6 +59,7 @@ COPY_PMOS = [
     ("C=p_crs_c", "CCCC"),
     ("N=p_negp_c", "NNNN"),
     ("O=p_outn_c", "OOOOOOOO"),
+    ("O=p_mute_on F=p_mute_off", "OF"),
 ]
 COPY_RES = [
     ("A=rp_pos B=rn_neg E=rn_nb F=rp_pb", "ABEF"),
@@ -492,6 +496,31 @@ for number, row in enumerate(ROW_CELLS):
     for (side, net), (x0, x1) in spans.items():
         track_y = edge[side] + sign[side] * channels[number, side][0][net]
         tracks.setdefault(net, []).append((track_y, x0, x1))
+
+# The tracks of the first column run right to their gap spines and those of
+# the second run left, so a net whose track in the first column shares its
+# height with another net's track in the second must have its spine further
+# left. The gap's slots are handed out in that order, else by name.
+def clash(first, second):
+    return any(abs(y0 - y1) < (track_width(first) + track_width(second)) / 2 + TRACK_SPACE
+               for y0, x0, _ in tracks[first] if x0 < column_x[1]
+               for y1, x1, _ in tracks[second] if x1 >= column_x[1])
+
+
+movable = [net for net in gap_nets if net not in FIELD]
+free = sorted(spine_x[net] for net in movable)
+order = []
+while len(order) < len(movable):
+    ready = [net for net in movable if net not in order
+             and not any(clash(other, net) for other in movable if other not in order and other != net)]
+    if not ready:
+        fail("no order of the gap spines keeps their tracks apart")
+    order.append(ready[0])
+spine_x.update(zip(order, free))
+for first in gap_nets:
+    for second in gap_nets:
+        if first != second and clash(first, second) and spine_x[first] > spine_x[second]:
+            fail(f"the tracks of {first} and {second} cross in the gap")
 
 # local spines on a grid, each in the free slot nearest its terminals' median
 SPINE_PITCH = 0.64
