@@ -41,8 +41,9 @@ Rs0       s0     scale0 1k
 * Block and loads
 * ============================================================================
 
-Xdut      vdd_dut 0 iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget iota
-+ vcm vbnc vbpc hold shaqo_bias
+* power-down and hold request idle, as at every non-zero code with headroom
+Xdut      vdd_dut 0 iref scale3 scale2 scale1 scale0 0 0 ib1 ib2 ib3 itarget
++ iota iint ihr vcm vbnc vbpc hold shaqo_bias
 
 * gates of the three hold switches
 Chold     hold   0      40f
@@ -53,11 +54,15 @@ Vm2       l2     ib2    0
 Vm3       l3     ib3    0
 Vmt       lt     itarget 0
 Vmo       lo     iota   0
+Vmi       li     iint   0
+Vmh       lh     ihr    0
 XL1       l1     l1     vdd    vdd  sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL2       l2     l2     vdd    vdd  sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XL3       l3     l3     vdd    vdd  sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XLt       lt     lt     vdd    vdd  sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XLo       lo     lo     vdd    vdd  sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLi       li     li     vdd    vdd  sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLh       lh     lh     vdd    vdd  sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * gate loads
 Cvcm      vcm    0      40f
@@ -65,6 +70,7 @@ Cvbnc     vbnc   0      40f
 Cvbpc     vbpc   0      40f
 
 .save v(iref) v(vcm) v(vbnc) v(vbpc) v(vdd) i(Vm1) i(Vm2) i(Vm3) i(Vmt) i(Vmo)
++ i(Vmi) i(Vmh)
 + i(Vdd_dut) i(Vramp)
 
 .control
@@ -74,7 +80,7 @@ tran 2n 19u
 * Settling at N = 6
 * ----------------------------------------------------------------------------
 
-let n_out = 8
+let n_out = 10
 let settle = 0
 let settled = 1
 let k = 0
@@ -102,6 +108,12 @@ while k < n_out
   end
   if k = 7
     let x = v(vbpc)
+  end
+  if k = 8
+    let x = i(Vmi)
+  end
+  if k = 9
+    let x = i(Vmh)
   end
   let fin = -1e30
   meas tran fin find x at=5.95u

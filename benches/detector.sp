@@ -29,13 +29,15 @@ Idq       0      idet_q SIN(0 20u 10MEG 1.5u 0 -90)
 * it runs to its high clamp.
 Itg       itarget 0     PWL(0 0 1u 3u 8u 3u 8.001u 13u 16u 13u 16.001u 25u)
 Iot       iota   0      PWL(0 0 1u 10u)
+Iin       iint   0      PWL(0 0 1u 1.67u)
 
 * ib3 net: gm2's PMOS diode with the fixed part that shaqo_bias sinks
 Vm3       ib3add ib3n   0
 XL3       ib3n   ib3n   vdd    vdd  sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Ifix      ib3n   0      PWL(0 0 1u 14.7u)
 
-Xdut      vdd 0 idet_i idet_q itarget iota ib3add vcm vbnc vbpc hold shaqo_agc
+Xdut      vdd 0 idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc hold
++ shaqo_agc
 
 .save v(idet_i) v(idet_q) v(xdut.vd) v(xdut.vt) v(xdut.vint) i(Vm3) i(Vramp)
 + @n.xdut.xds.nsg13_hv_pmos[ids] @n.xdut.xpp.nsg13_hv_pmos[ids]

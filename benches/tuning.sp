@@ -6,7 +6,7 @@
 Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
 .control
-save i(vmip) i(vmqp)
+save i(vmip) i(vmin) i(vmqp) i(vmqn)
 set wr_singlescale
 set wr_vecnames
 
@@ -21,8 +21,10 @@ alterparam b0 = 1
 reset
 tran 2n 16u 0 2n
 let i_p = i(vmip)
+let i_n = i(vmin)
 let q_p = i(vmqp)
-wrdata tuning1.dat i_p q_p
+let q_n = i(vmqn)
+wrdata tuning1.dat i_p i_n q_p q_n
 
 * ----------------------------------------------------------------------------
 * Code 6
@@ -35,8 +37,10 @@ alterparam b0 = 0
 reset
 tran 1n 12u 0 1n
 let i_p = i(vmip)
+let i_n = i(vmin)
 let q_p = i(vmqp)
-wrdata tuning6.dat i_p q_p
+let q_n = i(vmqn)
+wrdata tuning6.dat i_p i_n q_p q_n
 
 * ----------------------------------------------------------------------------
 * Code 15
@@ -49,7 +53,9 @@ alterparam b0 = 1
 reset
 tran 0.5n 12u 0 0.5n
 let i_p = i(vmip)
+let i_n = i(vmin)
 let q_p = i(vmqp)
-wrdata tuning15.dat i_p q_p
+let q_n = i(vmqn)
+wrdata tuning15.dat i_p i_n q_p q_n
 .endc
 .end

@@ -2,7 +2,8 @@
 * agc.sp  amplitude detector, integrator and proportional copy
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_agc vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc hold
+.subckt shaqo_agc vdd vss idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc
++ hold
 
 * ============================================================================
 * Scaled bias from iota
@@ -11,18 +12,27 @@
 * receiving diode, 20 fingers of 0.5 uA
 XPi       iota    iota    vdd     vdd     sg13_hv_pmos w=40u l=2u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
-* rectifier replica, OTA tails and converter reference, 2, 2, 2 and 1 fingers
+* rectifier replica and converter reference, 2 and 1 fingers
 XPq       rq      iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
-+ ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XPot1     so1     iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
-+ ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XPot2     so2     iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
 + ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XPvc      vc      iota    vdd     vdd     sg13_hv_pmos w=2u l=2u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * converter tail, 21 fingers, sets the integrator range to 1.05 iota
 XPct      ct      iota    vdd     vdd     sg13_hv_pmos w=42u l=2u ng=21
 + ad=8.28p as=8.28p pd=52.28u ps=52.28u
+
+* ============================================================================
+* Integrator tails
+* ============================================================================
+
+* iint is one reference unit at every code (1.67 uA) into five fingers,
+* three fingers a tail, 1 uA each
+XPii      iint    iint    vdd     vdd     sg13_hv_pmos w=10u l=2u ng=5
++ ad=1.9p as=2.5p pd=11.9u ps=14.5u
+XPot1     so1     iint    vdd     vdd     sg13_hv_pmos w=6u l=2u ng=3
++ ad=1.14p as=1.74p pd=7.14u ps=9.74u
+XPot2     so2     iint    vdd     vdd     sg13_hv_pmos w=6u l=2u ng=3
++ ad=1.14p as=1.74p pd=7.14u ps=9.74u
 
 * ============================================================================
 * Rectifier
@@ -144,10 +154,11 @@ XMl2      vint    no1     vss     vss     sg13_hv_nmos w=2u l=2u ng=1
 * The OTA output swings only from 0 V to the pair's source, near 1.4 V, so
 * the state cannot wind up far beyond either end of the converter range.
 XCint     vint    vss     cap_cmim w=56u l=56u
-* The state is held at 0 V, the least loop current, while the signal nodes
-* are held, so the loop starts from below the condition's excess and the
-* amplitude approaches its target from underneath.
-XSint     vint    hold    vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
+* The state is held at vc, the middle of the converter's span and about
+* where it settles, while the signal nodes are held. The loop so starts with
+* no wind-up, and the excess that starts the oscillator is the proportional
+* term alone.
+XSint     vint    hold    vc      vss     sg13_hv_nmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ============================================================================
@@ -202,6 +213,7 @@ Xcw_vtc    vtc     vss     cparasitic c=1f
 Xcw_vt     vt      vss     cparasitic c=2f
 Xcw_no1    no1     vss     cparasitic c=1f
 Xcw_vint   vint    vss     cparasitic c=3f
+Xcw_iint   iint    vss     cparasitic c=2f
 Xcw_cd     cd      vss     cparasitic c=2f
 Xcw_ncd    ncd     vss     cparasitic c=1f
 Xcw_nco    nco     vss     cparasitic c=1f

@@ -2,8 +2,8 @@
 * bias.sp  reference input, scale DAC and bias outputs
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_bias vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3
-+ itarget iota vcm vbnc vbpc hold
+.subckt shaqo_bias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2
++ ib3 itarget iota iint ihr vcm vbnc vbpc hold
 
 * ============================================================================
 * Reference input
@@ -73,6 +73,9 @@ XMswd     vg_f    sw_n    vg_f    vss     sg13_hv_nmos w=1u l=0.5u ng=1
 XPtm      tm      vgp_r   vdd     vdd     sg13_hv_pmos w=2u l=4u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCtm      tm      vss     cap_cmim w=17u l=17u
+* arm empties the timer, so the hold starts again from zero each time
+XTrst     tm      arm     vss     vss     sg13_hv_nmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * first inverter, strong NMOS puts the threshold near 0.8 V
 XPi1      tm_n    tm      vdd     vdd     sg13_hv_pmos w=0.5u l=2u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -286,6 +289,19 @@ XO4       o4      nmt     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
 XO4c      iota    vbnc    o4      vss     sg13_hv_nmos w=40u l=1u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
 
+* integrator tails of the loop, one reference unit at every code, so that
+* the integrator slews the same at every code
+XNi       ni      vg_f    vss     vss     sg13_hv_nmos w=6u l=3u ng=1
++ ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XNic      iint    vcas    ni      vss     sg13_hv_nmos w=6u l=1u ng=1
++ ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* headroom replicas, 4 fingers
+XO5       o5      nmt     vss     vss     sg13_hv_nmos w=8u l=2u ng=4
++ ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XO5c      ihr     vbnc    o5      vss     sg13_hv_nmos w=8u l=1u ng=4
++ ad=1.52p as=2.12p pd=9.52u ps=14.12u
+
 * ============================================================================
 * Amplitude target with low-code clamp
 * ============================================================================
@@ -315,6 +331,25 @@ XNto      nto     tz      vss     vss     sg13_hv_nmos w=36u l=3u ng=6
 + ad=6.84p as=8.64p pd=38.28u ps=50.88u
 XNtoc     itarget vcas    nto     vss     sg13_hv_nmos w=36u l=1u ng=6
 + ad=6.84p as=8.64p pd=38.28u ps=50.88u
+
+* ============================================================================
+* Power-down
+* ============================================================================
+
+* At code 0 the reference input and both reference gates are held at vss, so
+* every copy and the DAC's dump carry no current, while the switch on the pin
+* still sinks iref at a few tens of mV. vcm is taken to vss, so a restart
+* begins from the same state as power-up.
+XPdi      iref    pd      vss     vss     sg13_hv_nmos w=4u l=0.5u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPdg      vg_in   pd      vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPda      vg_a    pd      vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPdf      vg_f    pd      vss     vss     sg13_hv_nmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPdc      vcm     pd      vss     vss     sg13_hv_nmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ============================================================================
 * Wire loads
@@ -364,6 +399,8 @@ Xcw_o1     o1      vss     cparasitic c=1f
 Xcw_o2     o2      vss     cparasitic c=1f
 Xcw_o3     o3      vss     cparasitic c=1f
 Xcw_o4     o4      vss     cparasitic c=1f
+Xcw_o5     o5      vss     cparasitic c=1f
+Xcw_ni     ni      vss     cparasitic c=1f
 Xcw_ty     ty      vss     cparasitic c=2f
 Xcw_tz     tz      vss     cparasitic c=2f
 Xcw_ntd    ntd     vss     cparasitic c=1f

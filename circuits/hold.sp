@@ -30,25 +30,31 @@ XSn3      n3      gate    vcm     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 * Mute of the output copy stages
 * ----------------------------------------------------------------------------
 
-* Two inverters from the slow switch gate, so that the mute ends as the
-* nodes are let go
-XPm1      mute_n  gate    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
+* The mute lines move slowly, so that the P and N halves of every output come
+* back together. A fast edge lets one half turn on a few ns before the other,
+* and the pin then carries the whole 65 uA of that half.
+XPm1      run_f   hold    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNm1      mute_n  gate    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
+XNm1      run_f   hold    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPm2      mute    mute_n  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
+XPm2      hold_f  run_f   vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNm2      mute    mute_n  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
+XNm2      hold_f  run_f   vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 100 kohm into 0.3 pF each, about 30 ns
+XRm       hold_f  mute    vss     rppd w=0.5u l=190u
+XCm       mute    vss     cap_cmim w=12u l=12u
+XRmn      run_f   mute_n  vss     rppd w=0.5u l=190u
+XCmn      mute_n  vss     cap_cmim w=12u l=12u
 
 * ----------------------------------------------------------------------------
 * ready pin
 * ----------------------------------------------------------------------------
 
 * high once the mute has ended; drives a few hundred fF with edges of a few ns
-XPr1      rdy_n   mute_n  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
+XPr1      rdy_n   run_f   vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNr1      rdy_n   mute_n  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
+XNr1      rdy_n   run_f   vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPr2      ready   rdy_n   vdd     vdd     sg13_hv_pmos w=8u l=0.5u ng=2
 + ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -60,7 +66,8 @@ XNr2      ready   rdy_n   vss     vss     sg13_hv_nmos w=4u l=0.5u ng=1
 * ----------------------------------------------------------------------------
 
 Xcw_gate   gate    vss     cparasitic c=2f
-Xcw_mute_n mute_n  vss     cparasitic c=2f
+Xcw_run_f   run_f   vss    cparasitic c=1f
+Xcw_hold_f  hold_f  vss  cparasitic c=1f
 Xcw_rdy_n  rdy_n   vss     cparasitic c=1f
 
 .ends shaqo_hold

@@ -6,11 +6,17 @@
 .include bias.sp
 .include agc.sp
 .include hold.sp
+.include mode.sp
+.include headroom.sp
 
 .subckt shaqo vdd vss iref scale3 scale2 scale1 scale0 i_p i_n q_p q_n ready
 
-Xbias vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget iota vcm
-+ vbnc vbpc hold shaqo_bias
+Xmode vdd vss scale3 scale2 scale1 scale0 ok pd pd_n arm shaqo_mode
+
+Xbias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3 itarget iota
++ iint ihr vcm vbnc vbpc hold shaqo_bias
+
+Xhead vdd vss ihr vcm ok shaqo_headroom
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
 + idet_q mute mute_n shaqo_core
@@ -18,7 +24,7 @@ Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
 Xhold vdd vss n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 
 * The loop's share of Ib3 is sunk from the same net as the fixed part.
-Xagc vdd vss idet_i idet_q itarget iota ib3 vcm vbnc vbpc hold shaqo_agc
+Xagc vdd vss idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold shaqo_agc
 
 * ----------------------------------------------------------------------------
 * Wire loads

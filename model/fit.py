@@ -146,8 +146,9 @@ Cref    vdd     iref    0
 * Blocks, with an ammeter on every bias net
 * ----------------------------------------------------------------------------
 
-Xbias   vdd 0 iref scale3 scale2 scale1 scale0 ib1b ib2b ib3b itb iotab vcm vbnc
-+ vbpc holdb shaqo_bias
+Xbias   vdd 0 iref scale3 scale2 scale1 scale0 0 0 ib1b ib2b ib3b itb iotab iint
++ ihr vcm vbnc vbpc holdb shaqo_bias
+Xihr    ihr     ihr     vdd     vdd     sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vm1     ib1     ib1b    0
 Vm2     ib2     ib2b    0
 Vm3     ib3     ib3b    0
@@ -162,7 +163,7 @@ Vmdq    idq     idqa    0
 
 * The loop's hold pin is driven apart from the node switches, so that the
 * integrator sits at either end of its range while the switches stay open.
-Xagc    vdd 0 idia idqa ita iotaa ib3a vcm vbnc vbpc lhold shaqo_agc
+Xagc    vdd 0 idia idqa ita iotaa iint ib3a vcm vbnc vbpc lhold shaqo_agc
 Vlhold  lhold   0       0
 Xhold   vdd 0 n1 n2 n3 vcm nhold nmute nmute_n nready shaqo_hold
 Vnhold  nhold   0       0
