@@ -19,7 +19,7 @@ JOBS     ?= 8
 CORNERS  := tt,ss_cold,ff_hot
 CODES    := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: layout netlist rules pex corners mc test blocks codes crossings model sweeps datasheet
+.PHONY: typ layout netlist rules pex corners mc test blocks codes crossings model sweeps datasheet
 
 # Drawn core, from the kit's PCells. The kit's PCell library writes its
 # preprocessed code into the temporary folder under a fixed name, so each
@@ -37,6 +37,12 @@ netlist: layout
 # The project's own check of LU.b and the wide-metal space rules
 rules: layout
 	python3 layout/rules.py $(CORE)
+
+# The whole oscillator at tt on the extracted core, with its main figures
+typ: netlist
+	rm -rf build/typ
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at temp=27 --out build/typ > build/typ.log
+	@grep -hE "^(code|fo_mhz|i1_amp_ua|i2_amp_ua|phase_error_deg|thd_pct) =" build/typ/spec/osc/*/run.log build/typ/spec/osc/*/post.log
 
 # The oscillator on the extracted core at tt, one run
 pex: netlist

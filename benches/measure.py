@@ -222,6 +222,7 @@ def oscillation(waves):
     figures = {
         "fo_mhz": freq / 1e6,
         "i1_amp_ua": abs(i1) * 1e6,
+        "i2_amp_ua": abs(i2) * 1e6,
         "i2_i1_ratio": abs(i2) / abs(i1),
         "thd_pct": thd_pct(i_p),
         "phase_error_deg": abs(worst),

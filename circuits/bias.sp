@@ -156,13 +156,14 @@ XCcm      vcm     vss     cap_cmim w=37u l=37u
 * Unscaled part of ib3
 * ============================================================================
 
-* Three target units, about 5 uA, cancel most of the proportional term
-* at the target amplitude. They copy the clamped target, so the cancellation
-* shrinks with it at low codes. The parallel switches turn it off at N = 0.
-XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=18u l=3u ng=3
-+ ad=4.32p as=4.32p pd=25.44u ps=25.44u
-XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=18u l=1u ng=3
-+ ad=4.32p as=4.32p pd=25.44u ps=25.44u
+* Half a target unit, about 0.9 uA, cancels part of the proportional term at
+* the target amplitude, so the integrator settles near mid-span. It copies
+* the clamped target, so the cancellation shrinks with it at low codes. The
+* parallel switches turn it off at N = 0.
+XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=3u l=3u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=3u l=1u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XS3u3     ib3     scale3  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XS3u2     ib3     scale2  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1

@@ -130,9 +130,9 @@ XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 * the detector copy and the cascode stacks keep running, so the outputs come
 * back at their quiescent currents when the mute falls.
 Xp_mute_on   pbo        mute       pb         vdd        sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xp_mute_off  pbo        mute_n     vdd        vdd        sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_mute_off  pbo        mute_n     vdd        vdd        sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xn_mute_on   nbo        mute_n     nb         vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xn_mute_off  nbo        mute       vss        vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xn_mute_off  nbo        mute       vss        vss        sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends shaqo_copy
 

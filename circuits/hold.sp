@@ -42,10 +42,10 @@ XPm2      hold_f  run_f   vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 XNm2      hold_f  run_f   vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * 100 kohm into 0.3 pF each, about 30 ns
-XRm       hold_f  mute    vss     rppd w=0.5u l=190u
-XCm       mute    vss     cap_cmim w=12u l=12u
-XRmn      run_f   mute_n  vss     rppd w=0.5u l=190u
-XCmn      mute_n  vss     cap_cmim w=12u l=12u
+XRm       hold_f  mute    vss     rppd w=0.5u l=950u
+XCm       mute    vss     cap_cmim w=16u l=16u
+XRmn      run_f   mute_n  vss     rppd w=0.5u l=950u
+XCmn      mute_n  vss     cap_cmim w=16u l=16u
 
 * ----------------------------------------------------------------------------
 * ready pin
