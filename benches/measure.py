@@ -94,27 +94,31 @@ def fourier(t, x, freq, stop, periods, harmonics=1):
     return np.array(found)
 
 
-def envelope(t, x, freq, start):
-    """Fundamental amplitude over each whole period from start on."""
+def envelope(t, x, freq, start, stop=None):
+    """Fundamental amplitude over each whole period from start to stop."""
     period = 1.0 / freq
-    count = int((t[-1] - start) / period)
+    stop = t[-1] if stop is None else stop
+    count = int((stop - start) / period)
     middles, amplitudes = [], []
     for index in range(count):
-        stop = start + (index + 1) * period
-        middles.append(stop - period / 2)
-        amplitudes.append(abs(fourier(t, x, freq, stop, 1)[0]))
+        end = start + (index + 1) * period
+        middles.append(end - period / 2)
+        amplitudes.append(abs(fourier(t, x, freq, end, 1)[0]))
     return np.array(middles), np.array(amplitudes)
 
 
 def settle_time(times, values, final, tolerance):
-    """End of the last period whose value lies outside final * (1 +- tolerance);
-    None where the last one does, since the signal never settled."""
+    """End of the last period whose value lies outside final * (1 +- tolerance),
+    or of the first period where none does; None where the last one does,
+    since the signal never settled."""
+    if len(times) < 2:
+        return None
+    step = times[1] - times[0]
     outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
     if len(outside) == 0:
-        return times[0] if len(times) else None
+        return times[0] + step / 2
     if outside[-1] == len(values) - 1:
         return None
-    step = times[1] - times[0] if len(times) > 1 else 0.0
     return times[outside[-1]] + step / 2
 
 
@@ -127,6 +131,24 @@ def lag_deg(lead, lag):
 def time_mean(t, x):
     """Mean over time of a waveform sampled at uneven steps."""
     return np.trapezoid(x, t) / (t[-1] - t[0])
+
+
+def window_mean(t, x, start, stop):
+    """Time mean of x over exactly [start, stop]."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start * 1e6:g} us to {stop * 1e6:g} us runs outside the waveform")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    xx = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    return time_mean(tt, xx)
+
+
+def samples(t, x, start, stop):
+    """Samples of x within [start, stop]; a window with none fails."""
+    keep = (t >= start) & (t <= stop)
+    if not np.any(keep):
+        raise MeasureError(f"no sample from {start * 1e6:g} us to {stop * 1e6:g} us")
+    return x[keep]
 
 
 def thd_pct(harmonics):
@@ -209,15 +231,10 @@ def oscillation(waves):
     worst = max(departures, key=abs)
     inversion = max(abs(pins["i_n"] + i1) / abs(i1), abs(pins["q_n"] + i2) / abs(i2))
 
-    middles, amplitudes = envelope(t, column(waves, "i_p"), freq, t[0])
-    settled = settle_time(middles, amplitudes, abs(i1), 0.05)
+    settled, peak_ratio = startup(waves, freq, periods)
 
     supply = column(waves, "i_vdd")
     power = time_mean(t[window], column(waves, "v_vdd")[window] * supply[window])
-
-    # largest excursion of any pin over the whole run against its final amplitude
-    amplitudes = {"i_p": abs(i1), **{name: abs(value) for name, value in pins.items()}}
-    peak_ratio = max(startup_peak(t, column(waves, name), window, amplitudes[name]) for name in PINS)
 
     figures = {
         "fo_mhz": freq / 1e6,
@@ -242,6 +259,20 @@ def oscillation(waves):
         start = release(t, column(waves, "hold")) if "hold" in names else RAMP
         figures["seed_mv"] = abs(fourier(t, column(waves, "v1"), freq, start + 1 / freq, 1)[0]) * 1e3
     return figures
+
+
+def startup(waves, freq, periods):
+    """Start-up time of I1 from the first sample (None where it never settles)
+    and the largest excursion of any pin over its final amplitude, both against
+    whole periods at the end of the run."""
+    t = waves["time"]
+    stop = t[-1]
+    window = t >= stop - periods / freq
+    finals = {name: abs(fourier(t, column(waves, name), freq, stop, periods, 1)[0]) for name in PINS}
+    middles, amplitudes = envelope(t, column(waves, "i_p"), freq, t[0])
+    settled = settle_time(middles, amplitudes, finals["i_p"], 0.05)
+    ratio = max(startup_peak(t, column(waves, name), window, finals[name]) for name in PINS)
+    return settled, ratio
 
 
 def startup_peak(t, x, window, amplitude):
@@ -310,20 +341,26 @@ def supply_spur(waves, tone=1e6, span=8e-6):
 
 
 def tuning(waves_by_code):
-    """fo and I2/I1 at each code; ratio shifts are taken against code 6."""
-    found = {}
+    """fo and I2/I1 at each code, and start-up at the ends of the range; ratio
+    shifts are taken against code 6."""
+    names = {1: "low", 15: "high", 6: "mid"}
+    found, figures = {}, {}
     for code, waves in waves_by_code.items():
         freq, i_p = steady(waves, "i_p")
         if freq is None or abs(i_p[0]) * 1e6 < LEAST_UA:
             continue
         t = waves["time"]
-        q_p = fourier(t, column(waves, "q_p"), freq, t[-1], int(WINDOW * freq), 1)[0]
+        periods = int(WINDOW * freq)
+        q_p = fourier(t, column(waves, "q_p"), freq, t[-1], periods, 1)[0]
         found[code] = (freq, abs(q_p) / abs(i_p[0]))
-    figures = {}
-    names = {1: "low", 15: "high", 6: "mid"}
-    for code, (freq, ratio) in found.items():
-        figures[f"fo_{names.get(code, code)}_mhz"] = freq / 1e6
-        figures[f"i2_i1_{names.get(code, code)}"] = ratio
+        name = names.get(code, code)
+        figures[f"fo_{name}_mhz"] = freq / 1e6
+        figures[f"i2_i1_{name}"] = found[code][1]
+        if code in (1, 15):
+            settled, peak_ratio = startup(waves, freq, periods)
+            if settled is not None:
+                figures[f"startup_{name}_us"] = settled * 1e6
+            figures[f"peak_ratio_{name}"] = peak_ratio
     if 6 in found and 1 in found and 15 in found:
         figures["i2_i1_shift_pct"] = 100 * max(abs(found[code][1] / found[6][1] - 1) for code in (1, 15))
     return figures
@@ -339,17 +376,113 @@ def forced_codes(waves_by_code):
 
 
 # ----------------------------------------------------------------------------
+# Sequence of modes
+# ----------------------------------------------------------------------------
+
+# Events of the sequence bench. A segment ends where the next one starts, the
+# last at the end of the run. The peak of code 1 is taken from the power-down
+# on, so that it covers the restart from code 0.
+SEQUENCE = (
+    # segment  start    restart figure       peak from
+    ("ramp",   0.0,     None,                None),
+    ("code0",  9e-6,    None,                None),
+    ("code1",  13e-6,   "restart_code0_us",  "code0"),
+    ("droop",  23e-6,   "restart_droop_us",  "droop"),
+    ("dip",    31e-6,   "restart_dip_us",    "dip"),
+    ("step",   39e-6,   "restart_step_us",   "step"),
+)
+FREQ_WINDOW  = 2e-6     # fo of a segment, at its end
+FINAL_WINDOW = 1e-6     # final mean, amplitude and idle current of a segment
+BAND         = 0.05     # restart band around the final I1
+
+
+def near(t, start, stop):
+    """Index range of the samples that bracket [start, stop]."""
+    return slice(max(np.searchsorted(t, start) - 1, 0), np.searchsorted(t, stop, "right") + 1)
+
+
+def segment(waves, start, stop, peak_from):
+    """fo, the final I1, the end of its last period outside the band and the
+    worst peak ratio of the pins from peak_from to stop, or None where the
+    segment ends without a steady oscillation."""
+    part = near(waves["time"], peak_from, stop)
+    t = waves["time"][part]
+    pins = {name: column(waves, name)[part] for name in PINS}
+
+    freq = frequency(t, pins["i_p"], stop - FREQ_WINDOW, stop)
+    if freq is None:
+        return None
+    periods = int(FINAL_WINDOW * freq)
+    finals = {name: (window_mean(t, x, stop - periods / freq, stop),
+                     abs(fourier(t, x, freq, stop, periods, 1)[0])) for name, x in pins.items()}
+    i1 = finals["i_p"][1]
+    if i1 * 1e6 < LEAST_UA:
+        return None
+
+    middles, amplitudes = envelope(t, pins["i_p"], freq, start, stop)
+    settled = settle_time(middles, amplitudes, i1, BAND)
+    if settled is None:
+        return None
+
+    ratio = max(float(np.max(np.abs(samples(t, pins[name], peak_from, stop) - mean))) / amplitude
+                for name, (mean, amplitude) in finals.items())
+    return freq, i1, settled, ratio
+
+
+def sequence(waves):
+    """Idle current at code 0, restart times, peak ratio and the ready pin
+    over the events of the sequence bench."""
+    t = waves["time"]
+    starts = {name: start for name, start, _, _ in SEQUENCE}
+    stops = dict(zip(starts, list(starts.values())[1:] + [t[-1]]))
+    last = SEQUENCE[-1][0]
+    if t[0] > 0 or t[-1] < starts[last] + FREQ_WINDOW:
+        raise MeasureError(f"the run from {t[0] * 1e6:g} us to {t[-1] * 1e6:g} us misses part of the sequence")
+    margin = column(waves, "ready") - 0.5 * column(waves, "v_vdd")
+    figures = {}
+
+    # power-down
+    idle = (stops["code0"] - FINAL_WINDOW, stops["code0"])
+    figures["pd_idd_ua"] = window_mean(t, column(waves, "i_vdd"), *idle) * 1e6
+    figures["ready_low_at_code0"] = int(np.all(samples(t, margin, *idle) < 0))
+
+    # restarts
+    ratios = []
+    for name, start, restart, peak_from in SEQUENCE:
+        if restart is None:
+            continue
+        found = segment(waves, start, stops[name], starts[peak_from])
+        if found is None:
+            continue
+        freq, i1, settled, ratio = found
+        figures[restart] = (settled - start) * 1e6
+        figures[f"i1_{name}_ua"] = i1 * 1e6
+        figures[f"fo_{name}_mhz"] = freq / 1e6
+        ratios.append(ratio)
+    if len(ratios) == sum(1 for row in SEQUENCE if row[2] is not None):
+        figures["sequence_peak_ratio"] = max(ratios)
+
+    # ready on the code step
+    figures["ready_fell_on_step"] = int(np.any(samples(t, margin, starts[last], t[-1]) < 0))
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def show(figures):
+    broken = [name for name, value in figures.items() if not math.isfinite(value)]
+    if broken:
+        raise MeasureError(f"not finite: {', '.join(broken)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("osc", "agc", "supply", "tuning", "codes"):
-        print("usage: measure.py osc|agc|supply|tuning|codes (reads $SIGNOFF_DIR)", file=sys.stderr)
+    benches = ("osc", "agc", "supply", "tuning", "codes", "sequence")
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: measure.py {'|'.join(benches)} (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     bench = argv[1]
@@ -360,14 +493,14 @@ def main(argv):
             figures = forced_codes({code: read_waves(os.path.join(folder, f"codes{code}.dat")) for code in (5, 8)})
         else:
             waves = read_waves(os.path.join(folder, f"{bench}.dat"))
-            figures = {"osc": oscillation, "agc": loop_step, "supply": supply_spur}[bench](waves)
+            figures = {"osc": oscillation, "agc": loop_step, "supply": supply_spur, "sequence": sequence}[bench](waves)
+        if not figures:
+            print(f"{bench}: no steady oscillation or no settled step, so no figure")
+            return 0
+        show(figures)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1
-    if not figures:
-        print(f"{bench}: no steady oscillation or no settled step, so no figure")
-        return 0
-    show(figures)
     return 0
 
 
