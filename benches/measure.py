@@ -383,15 +383,19 @@ def forced_codes(waves_by_code):
 # Events of the sequence bench. A segment ends where the next one starts, the
 # last at the end of the run. The peak of code 1 is taken from the power-down
 # on, so that it covers the restart from code 0.
+# The restart's peaks are read from 1 us after code 0, once the outputs are
+# muted and code 15's oscillation has stopped, so that they count against
+# code 1's amplitude alone.
 SEQUENCE = (
-    # segment  start    restart figure       peak from
+    # segment  start    restart figure       peaks from
     ("ramp",   0.0,     None,                None),
     ("code0",  9e-6,    None,                None),
-    ("code1",  13e-6,   "restart_code0_us",  "code0"),
-    ("droop",  23e-6,   "restart_droop_us",  "droop"),
-    ("dip",    31e-6,   "restart_dip_us",    "dip"),
-    ("step",   39e-6,   "restart_step_us",   "step"),
+    ("code1",  13e-6,   "restart_code0_us",  10e-6),
+    ("droop",  23e-6,   "restart_droop_us",  23e-6),
+    ("dip",    31e-6,   "restart_dip_us",    31e-6),
+    ("step",   39e-6,   "restart_step_us",   39e-6),
 )
+
 FREQ_WINDOW  = 2e-6     # fo of a segment, at its end
 FINAL_WINDOW = 1e-6     # final mean, amplitude and idle current of a segment
 BAND         = 0.05     # restart band around the final I1
@@ -452,7 +456,7 @@ def sequence(waves):
     for name, start, restart, peak_from in SEQUENCE:
         if restart is None:
             continue
-        found = segment(waves, start, stops[name], starts[peak_from])
+        found = segment(waves, start, stops[name], peak_from)
         if found is None:
             continue
         freq, i1, settled, ratio = found
