@@ -110,11 +110,9 @@ XC2       vdd     f2      cap_cmim w=26u l=26u
 * Proportional term
 * ============================================================================
 
-* detector / 16 pushed into the ib3 net, about 0.18 of Ib3c at the target at
-* code 6. This is also the excess of Ib3 when the hold ends with the
-* integrator at mid-span and no swing yet, so it bounds how fast the
-* envelope grows past the detector's lag.
-XPp       ib3add  f2      vdd     vdd     sg13_hv_pmos w=2.5u l=2u ng=1
+* detector / 16 pushed into the ib3 net from the first filter pole, about
+* 0.18 of Ib3c at the target at code 6, for the loop's damping
+XPp       ib3add  f1      vdd     vdd     sg13_hv_pmos w=2.5u l=2u ng=1
 + ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * ============================================================================

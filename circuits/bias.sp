@@ -153,27 +153,6 @@ XNcf      vcm     vg_f    vss     vss     sg13_hv_nmos w=18u l=3u ng=3
 XCcm      vcm     vss     cap_cmim w=37u l=37u
 
 * ============================================================================
-* Unscaled part of ib3
-* ============================================================================
-
-* Half a target unit, about 0.9 uA, cancels part of the proportional term at
-* the target amplitude, so the integrator settles near mid-span. It copies
-* the clamped target, so the cancellation shrinks with it at low codes. The
-* parallel switches turn it off at N = 0.
-XN3u      n3u     tz      vss     vss     sg13_hv_nmos w=3u l=3u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XN3uc     n3uc    vcas    n3u     vss     sg13_hv_nmos w=3u l=1u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XS3u3     ib3     scale3  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS3u2     ib3     scale2  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS3u1     ib3     scale1  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS3u0     ib3     scale0  n3uc    vss     sg13_hv_nmos w=2u l=0.5u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* ============================================================================
 * Master DAC
 * ============================================================================
 
@@ -278,12 +257,14 @@ XO2       o2      nmt     vss     vss     sg13_hv_nmos w=52u l=2u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
 XO2c      ib2     vbnc    o2      vss     sg13_hv_nmos w=52u l=1u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
-* scaled part of ib3, 9 fingers, so that with the target cancellation Ib3
-* starts near 1.05 times the condition current
-XO3       o3      nmt     vss     vss     sg13_hv_nmos w=18u l=2u ng=9
-+ ad=3.75p as=3.75p pd=23.75u ps=23.75u
-XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=18u l=1u ng=9
-+ ad=3.75p as=3.75p pd=23.75u ps=23.75u
+* fixed part of ib3, 8 fingers. With the loop's integrator at mid-span and
+* no proportional term yet, Ib3 is then a few percent above the condition when
+* the hold ends, which bounds how fast the envelope grows past the
+* detector's lag.
+XO3       o3      nmt     vss     vss     sg13_hv_nmos w=16u l=2u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=22.64u
+XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=16u l=1u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=22.64u
 * iota, 20 fingers
 XO4       o4      nmt     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
@@ -378,8 +359,6 @@ Xcw_vref   vref    vss     cparasitic c=3f
 Xcw_pv     pv      vss     cparasitic c=3f
 Xcw_vgate  vgate   vss     cparasitic c=2f
 Xcw_vr     vr      vss     cparasitic c=2f
-Xcw_n3u    n3u     vss     cparasitic c=1f
-Xcw_n3uc   n3uc    vss     cparasitic c=2f
 Xcw_d0     d0      vss     cparasitic c=1f
 Xcw_d0c    d0c     vss     cparasitic c=1f
 Xcw_d1     d1      vss     cparasitic c=1f

@@ -35,13 +35,13 @@ XRp_outpb    vdd        outp_ps    vss        rppd w=2u l=54.2u
 XRp_outpc    vdd        outp_ps    vss        rppd w=2u l=54.2u
 XRp_outpd    vdd        outp_ps    vss        rppd w=2u l=54.2u
 Xp_outp      outp_px    pos_p      outp_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xp_outp_c    out_p      pbo        outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xp_outp_c    outp_i     pb         outp_px    outp_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outpa    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpb    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpc    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpd    outp_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xn_outp_c    out_p      nbo        outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xn_outp_c    outp_i     nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * det, two units each side
 XRp_deta     vdd        det_ps     vss        rppd w=2u l=54.2u
@@ -84,13 +84,13 @@ XRp_outnb    vdd        outn_ps    vss        rppd w=2u l=54.2u
 XRp_outnc    vdd        outn_ps    vss        rppd w=2u l=54.2u
 XRp_outnd    vdd        outn_ps    vss        rppd w=2u l=54.2u
 Xp_outn      outn_px    neg_p      outn_ps    vdd        sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-Xp_outn_c    out_n      pbo        outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xp_outn_c    outn_i     pb         outn_px    outn_px    sg13_hv_pmos w=32u l=0.4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XRn_outna    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnb    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnc    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnd    outn_ns    vss        vss        rppd w=2u l=54.2u
 Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xn_outn_c    out_n      nbo        outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+Xn_outn_c    outn_i     nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * ----------------------------------------------------------------------------
 * Cascode biases
@@ -125,14 +125,18 @@ XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 * Output mute
 * ----------------------------------------------------------------------------
 
-* While mute is high the cascodes of out_p and out_n have their gates at the
-* rails, so the pins carry no current while the biases come up. The mirrors,
-* the detector copy and the cascode stacks keep running, so the outputs come
-* back at their quiescent currents when the mute falls.
-Xp_mute_on   pbo        mute       pb         vdd        sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xp_mute_off  pbo        mute_n     vdd        vdd        sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xn_mute_on   nbo        mute_n     nb         vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xn_mute_off  nbo        mute       vss        vss        sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* While mute is high each output leaves its pin and runs into det, which the
+* loop's rectifier holds near the pins' level, so the pins carry nothing while
+* the biases come up. The halves of each output never stop, so the pin gets
+* back only their difference when the mute ends, whichever gate moves first.
+Xn_outp_on   outp_i     mute_n     out_p      vss        sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_outp_on   outp_i     mute       out_p      vdd        sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_outp_off  outp_i     mute       det        vss        sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xp_outp_off  outp_i     mute_n     det        vdd        sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_outn_on   outn_i     mute_n     out_n      vss        sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_outn_on   outn_i     mute       out_n      vdd        sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_outn_off  outn_i     mute       det        vss        sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xp_outn_off  outn_i     mute_n     det        vdd        sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .ends shaqo_copy
 

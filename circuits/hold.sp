@@ -30,9 +30,9 @@ XSn3      n3      gate    vcm     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 * Mute of the output copy stages
 * ----------------------------------------------------------------------------
 
-* The mute lines move slowly, so that the P and N halves of every output come
-* back together. A fast edge lets one half turn on a few ns before the other,
-* and the pin then carries the whole 65 uA of that half.
+* The mute lines follow the hold through 100 kohm and the switch gates of
+* both copy stages, about 70 ns, so that the pins see little of the switches'
+* channel charge.
 XPm1      run_f   hold    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNm1      run_f   hold    vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -41,11 +41,10 @@ XPm2      hold_f  run_f   vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNm2      hold_f  run_f   vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 100 kohm into 0.3 pF each, about 30 ns
-XRm       hold_f  mute    vss     rppd w=0.5u l=950u
-XCm       mute    vss     cap_cmim w=16u l=16u
-XRmn      run_f   mute_n  vss     rppd w=0.5u l=950u
-XCmn      mute_n  vss     cap_cmim w=16u l=16u
+XRm       hold_f  mute    vss     rppd w=0.5u l=190u
+XCm       mute    vss     cap_cmim w=12u l=12u
+XRmn      run_f   mute_n  vss     rppd w=0.5u l=190u
+XCmn      mute_n  vss     cap_cmim w=12u l=12u
 
 * ----------------------------------------------------------------------------
 * ready pin
