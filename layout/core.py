@@ -37,29 +37,35 @@ LAYER = {
 # dummy. Each pattern is written out so that the matched devices of a group
 # share its centroid, with a dummy at either end. Substrate and well ties are
 # added in every group at most TAP_PITCH apart. A resistor row may be
-# flipped, so that each resistor's inner node faces the row it serves. The
-# mute switches of a copy stage close its MOS rows, beside the output
-# cascodes whose gates they drive.
+# flipped, so that each resistor's inner node faces the row it serves.
+#
+# In a copy stage the PMOS cascodes of out_p and out_n are placed side by
+# side, and the two switches of each output sit on the outer side of its
+# cascodes, those of out_p to the left and those of out_n to the right in
+# both MOS rows. outp_i, outn_i and the pin wires of the two outputs then
+# come out about equally long.
 
 TAP_PITCH = 12.0
 
 COPY_NMOS = [
     ("R=n_neg O=n_outp D=n_det C=n_crs B=n_bp1", "d ODCORBOCDO d"),
     ("P=n_posn O=n_outn B=n_bp2", "d OPOBOPO d"),
+    ("O=n_outp_on F=n_outp_off", "FO"),
     ("R=n_neg_c O=n_outp_c D=n_det_c C=n_crs_c P=n_posn_c Q=n_outn_c N=n_nb", "d OQDPQOCRNCOQPDQO d"),
-    ("O=n_mute_on F=n_mute_off", "OF"),
+    ("O=n_outn_on F=n_outn_off", "OF"),
 ]
 COPY_PMOS = [
     ("R=p_pos O=p_outp D=p_det C=p_crs B=p_bn1", "d ODCORBOCDO d"),
     ("P=p_negp O=p_outn B=p_bn2", "d OPOBOPO d"),
     ("P=p_pb", "P"),
     ("R=p_pos_c", "RR"),
+    ("O=p_outp_on F=p_outp_off", "FOO"),
     ("O=p_outp_c", "OOOOOOOO"),
+    ("O=p_outn_c", "OOOOOOOO"),
+    ("O=p_outn_on F=p_outn_off", "OOF"),
     ("D=p_det_c", "DDDD"),
     ("C=p_crs_c", "CCCC"),
     ("N=p_negp_c", "NNNN"),
-    ("O=p_outn_c", "OOOOOOOO"),
-    ("O=p_mute_on F=p_mute_off", "OF"),
 ]
 COPY_RES = [
     ("A=rp_pos B=rn_neg E=rn_nb F=rp_pb", "ABEF"),
@@ -619,6 +625,7 @@ for net, y, x0 in straps:
 # ----------------------------------------------------------------------------
 
 spine_nets = local + gap_nets
+drawn = {}               # net -> [(x0, y0, x1, y1)] of its Metal3 tracks
 for net, runs in tracks.items():
     width = track_width(net)
     for y, x0, x1 in runs:
@@ -627,11 +634,23 @@ for net, runs in tracks.items():
         end = CUT / 2 + 0.05 + (0.3 if width > 0.5 else 0.0)
         if x1 - x0 < 0.5:
             x0, x1 = (x0 + x1) / 2 - 0.25, (x0 + x1) / 2 + 0.25
-        box(top, "Metal3", x0 - end, y - width / 2, x1 + end, y + width / 2)
+        drawn.setdefault(net, []).append((x0 - end, y - width / 2, x1 + end, y + width / 2))
+        box(top, "Metal3", *drawn[net][-1])
         if net in spine_x:
             for step in ((-0.3, 0.3) if width > 0.5 else (0.0,)):
                 for rise in ((-0.25, 0.25) if width > 0.5 else (0.0,)):
                     via(top, "Via3", spine_x[net] + step, y + rise, CUT)
+
+# Tracks of one net from the two columns can meet at a gap spine closer than
+# the Metal3 space, which the kit's deck flags (M3.b). Such a gap is filled
+# over the width that both tracks cover.
+for net, shapes in drawn.items():
+    for lower in shapes:
+        for upper in shapes:
+            left, right = max(lower[0], upper[0]), min(lower[2], upper[2])
+            if right > left and 0 < upper[1] - lower[3] < TRACK_SPACE:
+                box(top, "Metal3", left, lower[3], right, upper[1])
+
 for net in spine_nets:
     ys = [y for y, x0, x1 in tracks[net]] + reach.get(net, [])
     width = track_width(net)
