@@ -7,7 +7,7 @@
 * Core, bias and loop joined as in the top level
 * ----------------------------------------------------------------------------
 
-Xmode vdd 0 s3 s2 s1 s0 ok pd pd_n arm shaqo_mode
+Xmode vdd 0 s3 s2 s1 s0 ok pd arm shaqo_mode
 Xbias vdd 0 iref s3 s2 s1 s0 pd arm ib1 ib2 ib3 itarget_bias iota iint ihr vcm
 + vbnc vbpc hold shaqo_bias
 Xhead vdd 0 ihr vcm ok shaqo_headroom

@@ -12,11 +12,14 @@ save i(vmip)
 * Code 6, then the code that the square-root law puts nearest 10 MHz
 * ----------------------------------------------------------------------------
 
-tran 1n 7u 0 1n
+* Each trial reads ten periods from 2.8 us, while the envelope still grows
+* after the hold ends near 2 us. fo moves with the amplitude by far less than
+* the 8 % between neighbouring codes.
+tran 1n 4.4u 0 1n
 let ta = 0
 let tb = 0
-meas tran ta when i(vmip)=0 rise=1 td=5u
-meas tran tb when i(vmip)=0 rise=11 td=5u
+meas tran ta when i(vmip)=0 rise=1 td=2.8u
+meas tran tb when i(vmip)=0 rise=11 td=2.8u
 set best = 6
 set best_fo = 1e12
 set code = 6
@@ -67,11 +70,11 @@ while 1
   if $done eq 1
     break
   end
-  tran 1n 7u 0 1n
+  tran 1n 4.4u 0 1n
   let ta = 0
   let tb = 0
-  meas tran ta when i(vmip)=0 rise=1 td=5u
-  meas tran tb when i(vmip)=0 rise=11 td=5u
+  meas tran ta when i(vmip)=0 rise=1 td=2.8u
+  meas tran tb when i(vmip)=0 rise=11 td=2.8u
   set done = 1
   if tb gt ta
     let fo_trial = 10/(tb - ta)

@@ -13,18 +13,17 @@ save v(xdut.hold)
 
 * Ib3 is read from the devices of the bias and the loop that sink and source
 * the ib3 net, because the core is drawn and its devices are renumbered. The
-* fixed part, the target cancellation and the loop output sink, and the
-* proportional term sources.
-save @n.xdut.xbias.xo3c.nsg13_hv_nmos[ids] @n.xdut.xbias.xn3uc.nsg13_hv_nmos[ids]
+* fixed part and the loop output sink, and the proportional term sources.
+save @n.xdut.xbias.xo3c.nsg13_hv_nmos[ids]
 save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xpp.nsg13_hv_pmos[ids]
 
 * ----------------------------------------------------------------------------
 * Final run
 * ----------------------------------------------------------------------------
 
-* 14 us leaves at least 7 us of steady oscillation after the slowest start-up
-* (6.6 us at ss_cold), and the figures are read over the last 4 us.
-tran 1n 14u 0 1n
+* 10 us leaves at least 5 us of steady oscillation after the slowest start-up,
+* and the figures are read over the last 4 us.
+tran 1n 10u 0 1n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)
@@ -35,7 +34,7 @@ let v1 = v(xdut.n1) - v(xdut.vcm)
 let hold = v(xdut.hold)
 let i_loop = abs(@n.xdut.xagc.xnoc.nsg13_hv_nmos[ids])
 let i_prop = abs(@n.xdut.xagc.xpp.nsg13_hv_pmos[ids])
-let i_fixed = abs(@n.xdut.xbias.xo3c.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xn3uc.nsg13_hv_nmos[ids])
+let i_fixed = abs(@n.xdut.xbias.xo3c.nsg13_hv_nmos[ids])
 let i_ib3 = i_fixed + i_loop - i_prop
 set wr_singlescale
 set wr_vecnames

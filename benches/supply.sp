@@ -18,7 +18,7 @@ reset
 * Final run
 * ----------------------------------------------------------------------------
 
-tran 0.5n 20u 0 0.5n
+tran 1n 14u 0 1n
 let i_p = i(vmip)
 set wr_singlescale
 set wr_vecnames

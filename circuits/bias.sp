@@ -247,13 +247,22 @@ XNm       nm      nmt     vss     vss     sg13_hv_nmos w=20u l=2u ng=10
 + ad=3.8p as=4.4p pd=23.8u ps=28.4u
 XCnm      nmt     vss     cap_cmim w=10u l=10u
 
+* The output fingers take their gates through 300 kohm, which with their own
+* 2 pF makes a code step a ramp of about 0.6 us. The core's halves then move
+* together, where a fast step lets one half of every output copy lead the
+* other by tens of ns and the pins spike by the whole change of quiescent
+* current. The switch shorts the resistor during start-up and every hold.
+XRnm      nmt     nmf     vss     rppd w=0.5u l=577u
+XSnm      nmt     sw      nmf     vss     sg13_hv_nmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * ib1, 17 fingers
-XO1       o1      nmt     vss     vss     sg13_hv_nmos w=34u l=2u ng=17
+XO1       o1      nmf     vss     vss     sg13_hv_nmos w=34u l=2u ng=17
 + ad=6.76p as=6.76p pd=42.76u ps=42.76u
 XO1c      ib1     vbnc    o1      vss     sg13_hv_nmos w=34u l=1u ng=17
 + ad=6.76p as=6.76p pd=42.76u ps=42.76u
 * ib2, 26 fingers
-XO2       o2      nmt     vss     vss     sg13_hv_nmos w=52u l=2u ng=26
+XO2       o2      nmf     vss     vss     sg13_hv_nmos w=52u l=2u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
 XO2c      ib2     vbnc    o2      vss     sg13_hv_nmos w=52u l=1u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
@@ -261,12 +270,12 @@ XO2c      ib2     vbnc    o2      vss     sg13_hv_nmos w=52u l=1u ng=26
 * no proportional term yet, Ib3 is then a few percent above the condition when
 * the hold ends, which bounds how fast the envelope grows past the
 * detector's lag.
-XO3       o3      nmt     vss     vss     sg13_hv_nmos w=16u l=2u ng=8
+XO3       o3      nmf     vss     vss     sg13_hv_nmos w=16u l=2u ng=8
 + ad=3.04p as=3.64p pd=19.04u ps=22.64u
 XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=16u l=1u ng=8
 + ad=3.04p as=3.64p pd=19.04u ps=22.64u
 * iota, 20 fingers
-XO4       o4      nmt     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
+XO4       o4      nmf     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
 XO4c      iota    vbnc    o4      vss     sg13_hv_nmos w=40u l=1u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u
@@ -279,7 +288,7 @@ XNic      iint    vcas    ni      vss     sg13_hv_nmos w=6u l=1u ng=1
 + ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * headroom replicas, 4 fingers
-XO5       o5      nmt     vss     vss     sg13_hv_nmos w=8u l=2u ng=4
+XO5       o5      nmf     vss     vss     sg13_hv_nmos w=8u l=2u ng=4
 + ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XO5c      ihr     vbnc    o5      vss     sg13_hv_nmos w=8u l=1u ng=4
 + ad=1.52p as=2.12p pd=9.52u ps=14.12u
@@ -333,6 +342,34 @@ XPdf      vg_f    pd      vss     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 XPdc      vcm     pd      vss     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* Every PMOS diode, here and in the blocks that take a bias current, is
+* pulled to vdd. Left floating, each would discharge its gate load through
+* its own subthreshold current for microseconds, a few uA at ff_hot.
+XPdi_p    pd_n    pd      vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPdi_n    pd_n    pd      vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPu_ib1   ib1     pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_ib2   ib2     pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_ib3   ib3     pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_itarget itarget pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_iota  iota    pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_iint  iint    pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_ihr   ihr     pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_sm    sm      pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_vgp_r vgp_r   pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPu_pv    pv      pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * ============================================================================
 * Wire loads
 * ============================================================================
@@ -375,6 +412,8 @@ Xcw_sm     sm      vss     cparasitic c=6f
 Xcw_nbp    nbp     vss     cparasitic c=1f
 Xcw_nmt    nmt     vss     cparasitic c=8f
 Xcw_nm     nm      vss     cparasitic c=2f
+Xcw_nmf    nmf     vss     cparasitic c=8f
+Xcw_pd_n   pd_n    vss     cparasitic c=3f
 Xcw_o1     o1      vss     cparasitic c=1f
 Xcw_o2     o2      vss     cparasitic c=1f
 Xcw_o3     o3      vss     cparasitic c=1f

@@ -2,7 +2,7 @@
 * mode.sp  code-0 power-down and hold request
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_mode vdd vss scale3 scale2 scale1 scale0 ok pd pd_n arm
+.subckt shaqo_mode vdd vss scale3 scale2 scale1 scale0 ok pd arm
 
 * ============================================================================
 * Code 0
@@ -46,10 +46,14 @@ XNs2      pd_n    zf      sn      vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 XNs3      sn      pd_n    vdd     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* pd drives the power-down switches of the bias block
-XPd       pd      pd_n    vdd     vdd     sg13_hv_pmos w=2u l=0.5u ng=1
+* The bias powers down about 250 ns after the hold request, once the outputs
+* are muted, because a bias that collapses first drives every output copy out
+* of balance and the pins carry spikes of its full quiescent current.
+XRd       pd_n    pdd     vss     rppd w=0.5u l=962u
+XCd       pdd     vss     cap_cmim w=16u l=16u
+XPd       pd      pdd     vdd     vdd     sg13_hv_pmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNd       pd      pd_n    vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
+XNd       pd      pdd     vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ============================================================================
@@ -78,6 +82,7 @@ Xcw_zf     zf      vss     cparasitic c=2f
 Xcw_sp     sp      vss     cparasitic c=1f
 Xcw_sn     sn      vss     cparasitic c=1f
 Xcw_pd_n   pd_n    vss     cparasitic c=2f
+Xcw_pdd    pdd     vss     cparasitic c=2f
 Xcw_na     na      vss     cparasitic c=1f
 
 .ends shaqo_mode

@@ -11,7 +11,7 @@
 
 .subckt shaqo vdd vss iref scale3 scale2 scale1 scale0 i_p i_n q_p q_n ready
 
-Xmode vdd vss scale3 scale2 scale1 scale0 ok pd pd_n arm shaqo_mode
+Xmode vdd vss scale3 scale2 scale1 scale0 ok pd arm shaqo_mode
 
 Xbias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3 itarget iota
 + iint ihr vcm vbnc vbpc hold shaqo_bias
