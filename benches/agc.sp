@@ -24,9 +24,9 @@ Xtarget_load itarget_bias itarget_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 * Target from the bench
 * ----------------------------------------------------------------------------
 
-* 10 uA, then +10 % at 12 us and -10 % of that at 19 us, through 10 Mohm
+* 10 uA, then +10 % at 9 us and -10 % of that at 14 us, through 10 Mohm
 Vmt     itarget  itsrc  0
-Itarget itsrc    0      PWL(0 0 {trise} 10u 12u 10u 12.001u 11u 19u 11u 19.001u 9.9u)
+Itarget itsrc    0      PWL(0 0 {trise} 10u 9u 10u 9.001u 11u 14u 11u 14.001u 9.9u)
 Rtarget itsrc    0      10meg
 
 .include benches/nearest.sp
@@ -38,7 +38,7 @@ save i(vmip) i(vmt)
 * Final run
 * ----------------------------------------------------------------------------
 
-tran 1n 26u 0 1n
+tran 1n 19u 0 1n
 let i_p = i(vmip)
 let target = i(vmt)
 set wr_singlescale

@@ -35,7 +35,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 0
 reset
-tran 1n 12u 0 1n
+tran 1n 10u 0 1n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)
@@ -51,7 +51,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-tran 0.5n 12u 0 0.5n
+tran 1n 12u 0 1n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)
