@@ -61,7 +61,7 @@ model: netlist
 
 # Block benches at the typical corner
 blocks: netlist
-	@for bench in copies pairs large detector; do \
+	@for bench in copies pairs large detector headroom; do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
