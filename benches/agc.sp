@@ -38,7 +38,7 @@ save i(vmip) i(vmt)
 * Final run
 * ----------------------------------------------------------------------------
 
-tran 1n 19u 0 1n
+tran 2n 19u 0 2n
 let i_p = i(vmip)
 let target = i(vmt)
 set wr_singlescale

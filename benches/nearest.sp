@@ -13,9 +13,10 @@ save i(vmip)
 * ----------------------------------------------------------------------------
 
 * Each trial reads ten periods from 2.8 us, while the envelope still grows
-* after the hold ends near 2 us. fo moves with the amplitude by far less than
-* the 8 % between neighbouring codes.
-tran 1n 4.4u 0 1n
+* after the hold ends near 2 us, with steps of up to 2 ns. fo moves with the
+* amplitude and the step by well under 1 %, against the 8 % between
+* neighbouring codes.
+tran 2n 4.4u 0 2n
 let ta = 0
 let tb = 0
 meas tran ta when i(vmip)=0 rise=1 td=2.8u
@@ -70,7 +71,7 @@ while 1
   if $done eq 1
     break
   end
-  tran 1n 4.4u 0 1n
+  tran 2n 4.4u 0 2n
   let ta = 0
   let tb = 0
   meas tran ta when i(vmip)=0 rise=1 td=2.8u

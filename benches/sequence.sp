@@ -50,7 +50,7 @@ Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
 .control
 save i(vmip) i(vmin) i(vmqp) i(vmqn) i(vmdd) v(vdd) v(ready)
-tran 1n 47u 0 1n
+tran 2n 47u 0 2n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)

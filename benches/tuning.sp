@@ -35,7 +35,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 0
 reset
-tran 1n 10u 0 1n
+tran 2n 10u 0 2n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)
