@@ -36,11 +36,13 @@ Vm3       ib3add ib3n   0
 XL3       ib3n   ib3n   vdd    vdd  sg13_hv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Ifix      ib3n   0      PWL(0 0 1u 14.7u)
 
+* scale pins at code 6, as the 10 uA of iota
 Xdut      vdd 0 idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc hold
-+ shaqo_agc
++ 0 vdd vdd 0 shaqo_agc
 
 .save v(idet_i) v(idet_q) v(xdut.vd) v(xdut.vt) v(xdut.vint) i(Vm3) i(Vramp)
-+ @n.xdut.xds.nsg13_hv_pmos[ids] @n.xdut.xpp.nsg13_hv_pmos[ids]
++ @n.xdut.xds.nsg13_hv_pmos[ids] @n.xdut.xsp1.nsg13_hv_pmos[ids]
++ @n.xdut.xsp2.nsg13_hv_pmos[ids]
 
 .control
 tran 1n 24u
@@ -54,9 +56,12 @@ tran 1n 24u
 let p_low = 0
 meas tran p_low avg i(Vm3) from=7u to=8u
 let sum_q = 0
-let prop = 0
+let prop1 = 0
+let prop2 = 0
 meas tran sum_q avg @n.xdut.xds.nsg13_hv_pmos[ids] from=7u to=8u
-meas tran prop avg @n.xdut.xpp.nsg13_hv_pmos[ids] from=7u to=8u
+meas tran prop1 avg @n.xdut.xsp1.nsg13_hv_pmos[ids] from=7u to=8u
+meas tran prop2 avg @n.xdut.xsp2.nsg13_hv_pmos[ids] from=7u to=8u
+let prop = prop1 + prop2
 if sum_q > 0
   let rect_avg_ua = 4 * sum_q * 1e6
   print rect_avg_ua

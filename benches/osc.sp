@@ -13,9 +13,12 @@ save v(xdut.hold)
 
 * Ib3 is read from the devices of the bias and the loop that sink and source
 * the ib3 net, because the core is drawn and its devices are renumbered. The
-* fixed part and the loop output sink, and the proportional term sources.
+* fixed part and the loop output sink, and the proportional term sources
+* through its code switches.
 save @n.xdut.xbias.xo3c.nsg13_hv_nmos[ids]
-save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xpp.nsg13_hv_pmos[ids]
+save @n.xdut.xagc.xnoc.nsg13_hv_nmos[ids] @n.xdut.xagc.xsp0.nsg13_hv_pmos[ids]
+save @n.xdut.xagc.xsp1.nsg13_hv_pmos[ids] @n.xdut.xagc.xsp2.nsg13_hv_pmos[ids]
+save @n.xdut.xagc.xsp3.nsg13_hv_pmos[ids]
 
 * ----------------------------------------------------------------------------
 * Final run
@@ -33,7 +36,8 @@ let v_vdd = v(vdd)
 let v1 = v(xdut.n1) - v(xdut.vcm)
 let hold = v(xdut.hold)
 let i_loop = abs(@n.xdut.xagc.xnoc.nsg13_hv_nmos[ids])
-let i_prop = abs(@n.xdut.xagc.xpp.nsg13_hv_pmos[ids])
+let i_prop = abs(@n.xdut.xagc.xsp0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xagc.xsp1.nsg13_hv_pmos[ids])
+let i_prop = i_prop + abs(@n.xdut.xagc.xsp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xagc.xsp3.nsg13_hv_pmos[ids])
 let i_fixed = abs(@n.xdut.xbias.xo3c.nsg13_hv_nmos[ids])
 let i_ib3 = i_fixed + i_loop - i_prop
 set wr_singlescale

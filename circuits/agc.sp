@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_agc vdd vss idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc
-+ hold
++ hold scale3 scale2 scale1 scale0
 
 * ============================================================================
 * Scaled bias from iota
@@ -110,10 +110,44 @@ XC2       vdd     f2      cap_cmim w=26u l=26u
 * Proportional term
 * ============================================================================
 
-* detector / 16 pushed into the ib3 net from the first filter pole, about
-* 0.18 of Ib3c at the target at code 6, for the loop's damping
-XPp       ib3add  f1      vdd     vdd     sg13_hv_pmos w=2.5u l=2u ng=1
-+ ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* detector x N / 96 pushed into the ib3 net from the first filter pole, a
+* binary copy switched by the scale code, so that the term keeps about 0.17
+* of Ib3 at the target at every code. A fixed copy would leave the loop
+* ringing at code 15 and creeping at code 1.
+XPp0      pp0     f1      vdd     vdd     sg13_hv_pmos w=0.42u l=2u ng=1
++ ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XPp1      pp1     f1      vdd     vdd     sg13_hv_pmos w=0.84u l=2u ng=1
++ ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XPp2      pp2     f1      vdd     vdd     sg13_hv_pmos w=1.68u l=2u ng=1
++ ad=0.571p as=0.571p pd=4.04u ps=4.04u
+XPp3      pp3     f1      vdd     vdd     sg13_hv_pmos w=3.36u l=2u ng=1
++ ad=1.142p as=1.142p pd=7.4u ps=7.4u
+XSp0      ib3add  sn0     pp0     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSp1      ib3add  sn1     pp1     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSp2      ib3add  sn2     pp2     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSp3      ib3add  sn3     pp3     vdd     sg13_hv_pmos w=2u l=0.5u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* code inverters
+XIp0      sn0     scale0  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIn0      sn0     scale0  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIp1      sn1     scale1  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIn1      sn1     scale1  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIp2      sn2     scale2  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIn2      sn2     scale2  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIp3      sn3     scale3  vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIn3      sn3     scale3  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ============================================================================
 * Error voltages
@@ -217,6 +251,10 @@ Xcw_ds     ds      vss     cparasitic c=3f
 Xcw_f1     f1      vss     cparasitic c=2f
 Xcw_f2     f2      vss     cparasitic c=4f
 Xcw_vdc    vdc     vss     cparasitic c=1f
+Xcw_pp0    pp0     vss     cparasitic c=1f
+Xcw_pp1    pp1     vss     cparasitic c=1f
+Xcw_pp2    pp2     vss     cparasitic c=1f
+Xcw_pp3    pp3     vss     cparasitic c=1f
 Xcw_vd     vd      vss     cparasitic c=2f
 Xcw_vtc    vtc     vss     cparasitic c=1f
 Xcw_vt     vt      vss     cparasitic c=2f

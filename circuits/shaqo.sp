@@ -24,7 +24,8 @@ Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
 Xhold vdd vss n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 
 * The loop's share of Ib3 is sunk from the same net as the fixed part.
-Xagc vdd vss idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold shaqo_agc
+Xagc vdd vss idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold scale3
++ scale2 scale1 scale0 shaqo_agc
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -31,25 +31,30 @@ The leaf blocks and the signals they exchange are listed below.
 +----------------+------------------------------------------------------------------+
 | Subcircuit     | Ports                                                            |
 +================+==================================================================+
-| shaqo_follower | vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc              |
+| shaqo_follower | vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc mute mute_n  |
 +----------------+------------------------------------------------------------------+
-| shaqo_copy_q   | vdd vss pos_p neg_n out_p out_n det vbnc vbpc                    |
+| shaqo_copy_q   | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n        |
 +----------------+------------------------------------------------------------------+
-| shaqo_copy     | vdd vss pos_p neg_n out_p out_n det vbnc vbpc                    |
+| shaqo_copy     | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n        |
 +----------------+------------------------------------------------------------------+
-| shaqo_gm1      | vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc               |
+| shaqo_gm1      | vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc mute mute_n   |
 +----------------+------------------------------------------------------------------+
 | shaqo_gm2      | vdd vss inp inn xp ib3 vbnc vbpc                                 |
 +----------------+------------------------------------------------------------------+
 | shaqo_core     | vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n       |
-|                | idet_i idet_q                                                    |
+|                | idet_i idet_q mute mute_n                                        |
 +----------------+------------------------------------------------------------------+
-| shaqo_bias     | vdd vss iref scale3 scale2 scale1 scale0 ib1 ib2 ib3 itarget     |
-|                | iota vcm vbnc vbpc hold                                          |
+| shaqo_bias     | vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3      |
+|                | itarget iota iint ihr vcm vbnc vbpc hold                         |
 +----------------+------------------------------------------------------------------+
-| shaqo_agc      | vdd vss idet_i idet_q itarget iota ib3add vcm vbnc vbpc hold     |
+| shaqo_agc      | vdd vss idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc     |
+|                | hold                                                             |
 +----------------+------------------------------------------------------------------+
-| shaqo_hold     | vss n1 n2 n3 vcm hold                                            |
+| shaqo_hold     | vdd vss n1 n2 n3 vcm hold mute mute_n ready                      |
++----------------+------------------------------------------------------------------+
+| shaqo_mode     | vdd vss scale3 scale2 scale1 scale0 ok pd arm                    |
++----------------+------------------------------------------------------------------+
+| shaqo_headroom | vdd vss ihr vcm ok                                               |
 +----------------+------------------------------------------------------------------+
 
 The core joins its blocks as follows.
@@ -74,11 +79,29 @@ The core joins its blocks as follows.
 | hold n1, n2, n3      | each node shorted to vcm while hold is high        |
 +----------------------+----------------------------------------------------+
 
-The hold output of shaqo_bias is high from the supply ramp until a second
-stage of the bias timer fires, about 0.4 us after the filter bypass opens
-(near 2 us at tt). While it is high, shaqo_hold keeps the signal nodes at vcm
-and shaqo_agc keeps its integrator at 0 V, the state that asks for no loop
-current.
+The hold output of shaqo_bias is high while the bias timer runs. The timer
+starts from zero whenever arm is high, so the hold lasts from power-up, from
+code 0 and from any loss of headroom until about 1.6 us after the request ends.
+While hold is high, shaqo_hold keeps the signal nodes at vcm and mutes both
+output copy stages, and shaqo_agc keeps its integrator at vc, the middle of the
+converter's span. The pin ready is the inverse of hold.
+
++----------------------+-----------------------------------------------------+
+| Signal               | Function                                            |
++======================+=====================================================+
+| ok (shaqo_headroom)  | high while replicas of the follower's feed and of   |
+|                      | gm1's tail keep their headroom; low with no ihr     |
++----------------------+-----------------------------------------------------+
+| arm (shaqo_mode)     | high at code 0 or while ok is low; empties the      |
+|                      | hold timer                                          |
++----------------------+-----------------------------------------------------+
+| pd (shaqo_mode)      | high about 350 ns after the scale pins read 0000,   |
+|                      | so that a code change through 0000 for a few ns     |
+|                      | does nothing; powers every bias down                |
++----------------------+-----------------------------------------------------+
+| mute, mute_n         | follow hold through about 70 ns; each output of a   |
+|                      | copy stage leaves its pin for the detector line     |
++----------------------+-----------------------------------------------------+
 
 3 Signals and levels
 ====================
@@ -106,7 +129,12 @@ The design values of the interface are these.
 +--------------------+-----------------------------+----------------------------------+
 | itarget pin        | 10 uA, not scaled           | clamped at low codes             |
 +--------------------+-----------------------------+----------------------------------+
-| iota pin           | 10 uA x N / 6               | loop amplifier tail              |
+| iota pin           | 10 uA x N / 6               | loop converter range             |
++--------------------+-----------------------------+----------------------------------+
+| iint pin           | 1.67 uA, not scaled         | integrator tails and the         |
+|                    |                             | converter reference              |
++--------------------+-----------------------------+----------------------------------+
+| ihr pin            | 2 uA x N / 6                | headroom replicas                |
 +--------------------+-----------------------------+----------------------------------+
 | gm1, gmf, gm2      | about 0.21, 0.20, 0.21 mS   | gm2 at the condition             |
 +--------------------+-----------------------------+----------------------------------+

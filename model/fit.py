@@ -163,7 +163,8 @@ Vmdq    idq     idqa    0
 
 * The loop's hold pin is driven apart from the node switches, so that the
 * integrator sits at either end of its range while the switches stay open.
-Xagc    vdd 0 idia idqa ita iotaa iint ib3a vcm vbnc vbpc lhold shaqo_agc
+Xagc    vdd 0 idia idqa ita iotaa iint ib3a vcm vbnc vbpc lhold scale3 scale2
++ scale1 scale0 shaqo_agc
 Vlhold  lhold   0       0
 Xhold   vdd 0 n1 n2 n3 vcm nhold nmute nmute_n nready shaqo_hold
 Vnhold  nhold   0       0

@@ -62,9 +62,10 @@ The top-level pins are listed below.
 |---|---|---|
 | vdd, vss | supply | 3.0 V to 3.6 V |
 | iref | input | 10 uA into the pin, which is held near 0.33 V (bias bench, tt, schematic) |
-| scale3..scale0 | input | Scale code N, CMOS at vdd. N = 0 turns the biases off, N = 1 to 15 scale them by N/6 |
+| scale3..scale0 | input | Scale code N, CMOS at vdd. N = 0 powers the IP down after about 100 ns, N = 1 to 15 scale the biases by N/6 |
 | i_p, i_n | output | +I1 and -I1, 40 uA peak, positive out of the pin |
 | q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
+| ready | output | High once the hold has ended and the outputs carry the oscillation, CMOS at vdd. Low at power-up, at code 0 and while the circuit lacks headroom |
 
 The core (shaqo_core) is drawn and extracted. The bias, the loop and the
 hold switches stay schematic blocks with estimated wire loads, and the
