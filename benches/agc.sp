@@ -10,7 +10,7 @@
 Xmode vdd 0 s3 s2 s1 s0 ok pd arm shaqo_mode
 Xbias vdd 0 iref s3 s2 s1 s0 pd arm ib1 ib2 ib3 itarget_bias iota iint ihr vcm
 + vbnc vbpc hold shaqo_bias
-Xhead vdd 0 ihr vcm ok shaqo_headroom
+Xhead vdd 0 ihr vcm pd ok shaqo_headroom
 Xcore vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i idet_q
 + mute mute_n shaqo_core
 Xagc vdd 0 idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold s3 s2 s1 s0

@@ -38,7 +38,7 @@ Iihr      ihr    0      PWL(0 0 1u 0 1.5u {2u * code / 6})
 Bvcm      vcm_src 0     V = 1.39198 - 1.46266e-3 * temper + 3.4466e-6 * temper * temper
 Vmvcm     vcm_src vcm   0
 
-Xdut      vdd    0      ihr    vcm    ok     shaqo_headroom
+Xdut      vdd    0      ihr    vcm    0      ok     shaqo_headroom
 Cok       ok     0      20f
 
 .save v(vdd) v(ok) i(Vmdd) i(Vmvcm)

@@ -24,9 +24,9 @@ save @n.xdut.xagc.xsp3.nsg13_hv_pmos[ids]
 * Final run
 * ----------------------------------------------------------------------------
 
-* 10 us leaves at least 5 us of steady oscillation after the slowest start-up,
+* 13 us leaves at least 4 us of steady oscillation after the slowest start-up,
 * and the figures are read over the last 4 us.
-tran 1n 10u 0 1n
+tran 1n 13u 0 1n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)

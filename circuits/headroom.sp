@@ -2,7 +2,7 @@
 * headroom.sp  supply headroom detector for the hold
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_headroom vdd vss ihr vcm ok
+.subckt shaqo_headroom vdd vss ihr vcm pd ok
 
 * ============================================================================
 * Bias
@@ -144,6 +144,14 @@ XNclampf  feed_out     unbiased     vss          vss          sg13_hv_nmos w=0.5
 XNclampt  tail_out     unbiased     vss          vss          sg13_hv_nmos w=0.5u l=0.5u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPclamp   fail         biased       vdd          vdd          sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* At power-down the sink line is taken to vss and the tail unit's diode to
+* vdd. Left floating, each decays through its own subthreshold current for
+* microseconds, and the presence node hangs between the rails, so the block
+* drew 0.76 uA 3 us after code 0 at ff_hot.
+XPtgate   tail_gate    biased       vdd          vdd          sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNpdsink  sink_gate    pd           vss          vss          sg13_hv_nmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ============================================================================

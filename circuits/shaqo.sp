@@ -16,7 +16,7 @@ Xmode vdd vss scale3 scale2 scale1 scale0 ok pd arm shaqo_mode
 Xbias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3 itarget iota
 + iint ihr vcm vbnc vbpc hold shaqo_bias
 
-Xhead vdd vss ihr vcm ok shaqo_headroom
+Xhead vdd vss ihr vcm pd ok shaqo_headroom
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
 + idet_q mute mute_n shaqo_core
