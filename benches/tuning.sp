@@ -19,7 +19,7 @@ alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 1
 reset
-tran 2n 16u 0 2n
+tran 2n 20u 0 2n
 let i_p = i(vmip)
 let i_n = i(vmin)
 let q_p = i(vmqp)

@@ -247,13 +247,14 @@ XNm       nm      nmt     vss     vss     sg13_hv_nmos w=20u l=2u ng=10
 + ad=3.8p as=4.4p pd=23.8u ps=28.4u
 XCnm      nmt     vss     cap_cmim w=10u l=10u
 
-* The output fingers take their gates through 300 kohm, which with their own
-* 2 pF makes a code step a ramp of about 0.6 us. The core's halves then move
+* The output fingers take their gates through 150 kohm, which with their own
+* 2 pF makes a code step a ramp of about 0.3 us. The core's halves then move
 * together, where a fast step lets one half of every output copy lead the
 * other by tens of ns and the pins spike by the whole change of quiescent
-* current. The switch shorts the resistor during start-up and every hold.
-XRnm      nmt     nmf     vss     rppd w=0.5u l=577u
-XSnm      nmt     sw      nmf     vss     sg13_hv_nmos w=2u l=0.5u ng=1
+* current. The switch shorts the resistor while the hold lasts, so the
+* outputs settle with the reference at every start.
+XRnm      nmt     nmf     vss     rppd w=0.5u l=288u
+XSnm      nmt     hold    nmf     vss     sg13_hv_nmos w=2u l=0.5u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ib1, 17 fingers
@@ -266,14 +267,14 @@ XO2       o2      nmf     vss     vss     sg13_hv_nmos w=52u l=2u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
 XO2c      ib2     vbnc    o2      vss     sg13_hv_nmos w=52u l=1u ng=26
 + ad=9.88p as=10.48p pd=61.88u ps=66.48u
-* fixed part of ib3, 8 fingers. With the loop's integrator at mid-span and
+* fixed part of ib3, one finger. With the loop's integrator at mid-span and
 * no proportional term yet, Ib3 is then a few percent above the condition when
 * the hold ends, which bounds how fast the envelope grows past the
 * detector's lag.
-XO3       o3      nmf     vss     vss     sg13_hv_nmos w=16u l=2u ng=8
-+ ad=3.04p as=3.64p pd=19.04u ps=22.64u
-XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=16u l=1u ng=8
-+ ad=3.04p as=3.64p pd=19.04u ps=22.64u
+XO3       o3      nmf     vss     vss     sg13_hv_nmos w=2u l=2u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XO3c      ib3     vbnc    o3      vss     sg13_hv_nmos w=2u l=1u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * iota, 20 fingers
 XO4       o4      nmf     vss     vss     sg13_hv_nmos w=40u l=2u ng=20
 + ad=7.6p as=8.2p pd=47.6u ps=52.2u

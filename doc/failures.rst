@@ -270,6 +270,55 @@ The cause and the fix are given for each.
        KLayout at the same time, so one build deleted the other's file.
      - make layout gives KLayout a temporary folder of its own under
        build/tmp, so each copy of the project keeps its own.
+   * - output mute
+     - The first mute took the gates of each copy stage's output cascodes
+       to the rails. When it ended, one half of every output turned on
+       about 20 ns before the other, and the pins carried 85 uA to 127 uA
+       spikes (startup_peak_ratio 3.35, osc bench, tt, schematic). Slower
+       mute lines and weak pull-offs still left 2.59.
+     - Each output reaches its pin through a transmission gate and the
+       detector line through a second one, so both halves run through the
+       hold and the pin gets only their difference back. The release leaves
+       no spike (osc bench, tt, schematic).
+   * - amplitude loop
+     - With the integrator reset to vc, the loop current fell from 5.4 uA to
+       0.9 uA within 0.1 us of the release (osc bench, tt, schematic). vc's
+       diode carried 0.5 uA and could not charge the integrator capacitor
+       in the hold, and the OTA drove vc through the reset switch.
+     - The OTA's inputs are shorted during the hold, vc is a 4 uA diode fed
+       from the unscaled iint, and the integrator capacitor is half as
+       large with twice the degeneration, twice again.
+   * - amplitude loop
+     - With the integrator released at mid-span, the envelope rose to 1.74
+       times its final value at tt (osc bench, schematic). The proportional
+       term was 71 % of Ib3 at the target and is zero when the hold ends, so
+       Ib3 started 63 % above the condition, and the envelope grew past the
+       detector's lag of about 0.2 us.
+     - The proportional term is a quarter of its old gain and is taken
+       after the first filter pole, the target cancellation of Ib3 is
+       removed and the fixed part is eight fingers. Ib3 starts a few percent
+       above the condition, and startup_peak_ratio is 1.02 at tt and 1.06 at
+       ff_hot (osc bench, schematic).
+   * - power-down
+     - At code 0 the pins carried spikes of 120 uA (sequence bench, tt,
+       schematic). The bias collapsed as soon as the code was read, before
+       the mute had taken the outputs off their pins.
+     - The power-down reaches the bias about 250 ns after the hold request.
+   * - power-down
+     - With every bias off, the vdd pin still drew 2.6 uA 3 us to 4 us after
+       code 0 at ff_hot (power-down deck, one block a supply), 3.0 uA of it
+       in the core. The PMOS diodes of the core's bias inputs, the loop and
+       the bias's own lines floated, and each discharged its gate load
+       through its own subthreshold current.
+     - Every PMOS diode that takes a bias current is pulled to vdd at code
+       0. The same deck gives 0.43 uA.
+   * - code steps
+     - A step from code 1 to code 7 gave 137 uA spikes on every pin (sequence
+       bench, tt, schematic). The DAC steps every bias in a few ns, and one
+       half of each output copy follows tens of ns before the other.
+     - The output fingers of the bias take their gates through 300 kohm,
+       shorted during the start and every hold, so a code step ramps over
+       about 0.6 us.
 
 2 Limits not met
 ================

@@ -14,9 +14,17 @@ follower's input resistance. C2 is four times C1 and C3, which halves the
 phase error that a zc gain error leaves, so the internal I2 is half of I1 and
 the Q copies carry twice the gain of the I copies. A 4-bit scale code moves
 every bias together, so fo goes as the square root of the code while the
-condition and I2/I1 hold. An amplitude loop holds I1 at 40 uA peak. Until the
-biases have settled, the signal nodes are held at vcm and the loop's
-integrator at its least loop current, so the oscillator starts from rest.
+condition and I2/I1 hold. An amplitude loop holds I1 at 40 uA peak.
+
+One hold state covers every start. At power-up, at code 0 and whenever the
+circuit lacks headroom, the signal nodes are held at vcm, the loop's
+integrator at the middle of its span and both output copy stages are muted,
+so that each pin carries no current. The hold ends about 1.6 us after the
+last request, its timer restarting from zero at each one, and the pin ready
+shows its end. Code 0, read through a 100 ns deglitch, powers every bias,
+vcm and the loop down, and iref still flows into its pin. A headroom
+detector holds the IP when replicas of the follower's feed and of gm1's tail
+run out of room on a falling supply.
 
 ## 1 Block diagram
 
@@ -54,7 +62,9 @@ Their ports, signs and levels are given in doc/interfaces.rst.
 | circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
 | circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
 | circuits/agc.sp | shaqo_agc | Rectifier, filter, integrating OTA and proportional copy |
-| circuits/hold.sp | shaqo_hold | Start-up switches that hold n1, n2 and n3 at vcm |
+| circuits/hold.sp | shaqo_hold | Switches that hold n1, n2 and n3 at vcm, the mute lines and the ready pin |
+| circuits/mode.sp | shaqo_mode | Code-0 detector with its deglitch, the power-down and the hold request |
+| circuits/headroom.sp | shaqo_headroom | Replicas of the follower's feed and gm1's tail that judge the supply's headroom |
 
 The top-level pins are listed below.
 
@@ -202,6 +212,7 @@ every failing item is on the pending list. `make datasheet` also needs
 matplotlib (`python3 -m pip install matplotlib`), which CI does not install,
 because `make test` draws no plot.
 
+    make typ       # the whole oscillator at tt on the extracted core: fo, I1 and I2, phase error, THD
     make layout    # the core's GDS, build/layout/shaqo_core.gds
     make netlist   # its extraction, matched to the schematic and lightened
     make pex       # the whole oscillator at tt on the extracted core
@@ -279,9 +290,18 @@ and loads each output with 1 kohm and 2 pF to vdd/2 through a 10 ohm source.
 No bench sets an initial condition, so oscillation starts from the ramp alone.
 The benches that judge rows at the setting nearest 10 MHz (osc, supply and
 agc) share one search, benches/nearest.sp: it runs code 6 first, predicts the
-nearest code from fo going as the square root of the code, runs 7 us at that
+nearest code from fo going as the square root of the code, runs 4.4 us at that
 code and at its neighbour towards 10 MHz, and keeps the code whose fo is
-nearest 10 MHz, where the bench makes its own run.
+nearest 10 MHz, where the bench makes its own run. Each trial reads ten periods
+from 2.8 us, while the envelope still grows, at steps of up to 2 ns.
+
+The sequence bench (benches/sequence.sp) drives its own supply and scale pins
+in one 47 us transient at each corner: a start at code 15, code 0 at 9 us,
+code 1 at 13 us, a droop of 0.3 V below the corner's supply for 2 us at 23 us,
+a dip to 2.0 V for 2 us at 31 us, and at 39 us a step to the code that the osc
+bench finds nearest 10 MHz (7 at tt and ss_cold, 8 at ff_hot). On the step to
+8 the falling bit leads the rising one by 3 ns, so the pins pass through 0000.
+The IP's vdd pin is read through its own ammeter.
 
 The copies, pairs and large benches drive the core's blocks as schematics.
 These carry no wire loads since the core was drawn, because the core's
@@ -291,7 +311,9 @@ wiring out.
 | Bench | Figures |
 |---|---|
 | osc | fo_mhz, startup_us, i1_amp_ua, i2_i1_ratio, thd_pct, phase_error_deg, power_mw, startup_peak_ratio, and for the record the code, seed_mv, loop_share_pct, prop_share_pct, phase_departure_deg and inversion_error_pct |
-| tuning | fo and I2/I1 at codes 1, 6 and 15 |
+| tuning | fo and I2/I1 at codes 1, 6 and 15, and at codes 1 and 15 the start-up time and the largest pin excursion over the final amplitude |
+| sequence | pd_idd_ua over the last microsecond at code 0, restart_code0_us, restart_droop_us, restart_dip_us and restart_step_us (each to I1 within 5 % of that segment's final amplitude), sequence_peak_ratio and ready_fell_on_step |
+| headroom | the detector alone: trip and release voltages at codes 1, 7 and 15, whether it holds through the supply tone, and its idle current |
 | supply | spur_rejection_db with 20 mVpp at 1 MHz on vdd |
 | agc | overshoot_pct, the worse of a +10 % and a -10 % step of the loop's target alone |
 | bias | settle_us and the iref pin voltage |
