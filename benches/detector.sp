@@ -128,10 +128,14 @@ end
 
 * integral rate in the linear range, normalised to Ib3c = 13 uA and to the
 * relative error at the OTA input
+* levels 1 uA and 3 uA below the low clamp's, whatever the proportional
+* term puts there
 let t_a = 0
 let t_b = 0
-meas tran t_a when i(Vm3)=5u fall=1 from=8u to=16u
-meas tran t_b when i(Vm3)=3u fall=1 from=8u to=16u
+let level_a = p_low - 1u
+let level_b = p_low - 3u
+meas tran t_a when i(Vm3)=$&level_a fall=1 from=8u to=16u
+meas tran t_b when i(Vm3)=$&level_b fall=1 from=8u to=16u
 if t_b > t_a
   let vt_hi = 0
   meas tran vt_hi avg v(xdut.vt) from=15u to=16u

@@ -252,10 +252,14 @@ XCnm      nmt     vss     cap_cmim w=10u l=10u
 * together, where a fast step lets one half of every output copy lead the
 * other by tens of ns and the pins spike by the whole change of quiescent
 * current. The switch shorts the resistor while the hold lasts, so the
-* outputs settle with the reference at every start.
+* outputs settle with the reference at every start. A half-size dummy on
+* the inverted phase takes back the charge that the switch leaves on the gate
+* line as it opens, which alone moved every output by 2 %.
 XRnm      nmt     nmf     vss     rppd w=0.5u l=288u
-XSnm      nmt     hold    nmf     vss     sg13_hv_nmos w=2u l=0.5u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSnm      nmt     sw      nmf     vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSnmd     nmf     sw_n    nmf     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ib1, 17 fingers
 XO1       o1      nmf     vss     vss     sg13_hv_nmos w=34u l=2u ng=17

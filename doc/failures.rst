@@ -323,11 +323,37 @@ The cause and the fix are given for each.
 2 Limits not met
 ================
 
-The limits below are missed in the CI runs of 25 December 2026 on clean
-clones of commits 76c5ee4 and 971b22d (extracted core with the schematic
-bias and loop, identical figures), as they were in that of 2a8f716.
-Each stays in signoff/pending with its reason until it is met. An attempt is
-a design change aimed at the limit, with the run that judged it.
+The limits below are missed in the CI run of @RUN@ on a clean clone
+(extracted core with the schematic bias, loop, hold, mode logic and headroom
+detector). Each stays in signoff/pending with its reason until it is met. An
+attempt is a design change aimed at the limit, with the run that judged it.
+The amplitude loop was tried in five forms on the way, each judged by the osc
+bench at tt (nominal and samples 1 to 4) and the tuning bench at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Loop
+     - Figures (extracted core)
+   * - proportional term 0.18 of Ib3, integrator a fifth of the first
+       release's rate, eight fixed fingers
+     - tt 1.02 start-up peak, 4.7 us; samples: 6 of 20 never settled in
+       13 us, I1 27 uA to 54 uA (CI run of a4b0882); code 1 12.8 us, code 15
+       peak 1.05
+   * - the same with the integrator at half and at 0.7 of the first rate
+     - tt peaks 1.46 and 1.79, start-up 8.6 us and 12.4 us (samples 1 to 4)
+   * - proportional term 0.35, integrator at the first rate, span 1.6 iota,
+       three fixed fingers
+     - tt 1.20, 4.5 us; samples I1 37.1 uA to 43.0 uA, peaks up to 2.22;
+       code 1 rings and never settles, peak 1.94, I2/I1 shift 6.4 %
+   * - the same with the integrator at half rate
+     - tt 1.01, 5.8 us; samples I1 34.4 uA to 39.7 uA, peaks up to 1.90;
+       code 1 never settles, peak 1.48
+   * - proportional term 0.55, integrator at the first rate, span 1.6 iota,
+       one fixed finger (this design)
+     - tt 1.01, 4.7 us; samples I1 37.5 uA to 42.6 uA, peaks up to 1.75;
+       code 1 never settles in 16 us, peak 1.58
 
 .. list-table::
    :header-rows: 1
@@ -336,34 +362,7 @@ a design change aimed at the limit, with the run that judged it.
    * - Row
      - Best figure
      - Attempts
-   * - startup_peak_ratio (own row)
-     - 2.37 at ff_hot, 2.87 at ss_cold and 3.53 at tt (osc bench), from
-       2.38 to 4.71 on the schematic (commit 384e1f9)
-     - The five attempts of section 1 (bias and loop, and the merge) removed
-       the oscillation burst: on the merged core, the pins stay below their
-       final amplitude once the hold opens at tt, ss_cold and ff_hot
-       (oscdbg deck, before the last two trims). The peaks left are spikes
-       of 10 ns to 30 ns while the biases switch on and the nodes are still
-       held. The follower's NMOS half turns on about 36 ns before its PMOS
-       half, whose feed passes through one more mirror with 4 um fingers, and
-       gm1's feeds do the same about 20 ns later, so the copies of four and
-       7.3 units carry the imbalance to the pins (glitch deck, tt). A 200
-       kohm filter on the bias output gates halved the spikes but slowed bias
-       settling to 2.48 us at ss_cold. A sink mirror of 2 um fingers turned the
-       PMOS half on 23 ns earlier and cut the Q spike from 144 uA to 120 uA,
-       which is not enough, so both were undone.
-   * - crossing_ff_cold_i2_i1 (own row)
-     - 1.064 at ff_hot run at -40 C, code 5, 10.12 MHz (osc bench), 1.052
-       on the schematic (commit 384e1f9)
-     - From 1.090 before this work. The attempts are those of the gm1 and
-       follower entry of section 1 (M4 at the pair's density, M3 at its
-       gm/Id, accurate feeds, pins at four units), the Q taps of 1.41 and
-       0.41 units instead of 1.44 and 0.44 (schematic), and on the drawn core
-       the taps of 1.383 and 0.383 units, which brought I2/I1 at tt from
-       1.036 to 1.013 but leave this crossing above 1.05.
-       The large-signal bench still gives sqrt(gmf/gm1) 3 % to 7 % above its
-       code-6 value at codes 1 to 3 with ff MOS, because M3's source sits
-       1.5 V above the substrate and its drain up to 0.5 V from M1's.
+@ROWS@
 
 Rows met in the same run that stood here before: i2_to_i1_mismatch (0.972
 to 1.045 over the 20 samples, sigma 1.8 %, against 0.927 to 1.068 and sigma
