@@ -12,15 +12,15 @@ save i(vmip)
 * Code 6, then the code that the square-root law puts nearest 10 MHz
 * ----------------------------------------------------------------------------
 
-* Each trial reads ten periods from 2.8 us, while the envelope still grows
-* after the hold ends near 2 us, with steps of up to 2 ns. fo moves with the
-* amplitude and the step by well under 1 %, against the 8 % between
+* Each trial reads ten periods from 3.8 us, while the envelope still grows
+* after the hold ends near 2 us to 3 us, with steps of up to 2 ns. fo moves
+* with the amplitude and the step by well under 1 %, against the 8 % between
 * neighbouring codes.
-tran 2n 4.4u 0 2n
+tran 2n 5.4u 0 2n
 let ta = 0
 let tb = 0
-meas tran ta when i(vmip)=0 rise=1 td=2.8u
-meas tran tb when i(vmip)=0 rise=11 td=2.8u
+meas tran ta when i(vmip)=0 rise=1 td=3.8u
+meas tran tb when i(vmip)=0 rise=11 td=3.8u
 set best = 6
 set best_fo = 1e12
 set code = 6
@@ -71,11 +71,11 @@ while 1
   if $done eq 1
     break
   end
-  tran 2n 4.4u 0 2n
+  tran 2n 5.4u 0 2n
   let ta = 0
   let tb = 0
-  meas tran ta when i(vmip)=0 rise=1 td=2.8u
-  meas tran tb when i(vmip)=0 rise=11 td=2.8u
+  meas tran ta when i(vmip)=0 rise=1 td=3.8u
+  meas tran tb when i(vmip)=0 rise=11 td=3.8u
   set done = 1
   if tb gt ta
     let fo_trial = 10/(tb - ta)

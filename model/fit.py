@@ -362,12 +362,19 @@ DETECTOR_NAMES = ("rect_avg_ua", "p_term_ua", "ota_in_ripple_pct", "ota_in_v",
 # Transistor oscillator at the same code
 # ----------------------------------------------------------------------------
 
+def harness():
+    """The benches' harness, with its own include made absolute, because
+    ngspice reads a nested include from the run folder."""
+    with open(os.path.join(ROOT, "benches", "harness.sp")) as handle:
+        text = handle.read()
+    return text.replace(".include benches/", f".include {ROOT}/benches/")
+
+
 def osc_deck(env, code):
     bits = "\n".join(f"alterparam b{bit} = {level}" for bit, level in zip((3, 2, 1, 0), code_bits(code)))
     return f"""osc: the oscillator at code {code}, for the model's comparison
 {includes(env)}.include {ROOT}/circuits/shaqo.sp
-.include {ROOT}/benches/harness.sp
-
+{harness()}
 Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
 .control

@@ -77,20 +77,22 @@ The top-level pins are listed below.
 | q_p, q_n | output | +I2 and -I2, 40 uA peak. q_p lags i_p by 90 deg |
 | ready | output | High once the hold has ended and the outputs carry the oscillation, CMOS at vdd. Low at power-up, at code 0 and while the circuit lacks headroom |
 
-The core (shaqo_core) is drawn and extracted. The bias, the loop and the
-hold switches stay schematic blocks with estimated wire loads, and the
-benches simulate the core from its extracted netlist.
+The core (shaqo_core) is drawn and extracted. The bias, the loop, the hold
+switches, the mode logic and the headroom detector stay schematic blocks with
+estimated wire loads, and the benches simulate the core from its extracted
+netlist.
 
 The core's layout is written by layout/core.py, a klayout.db script that
 places the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1) one at
 a time and wires them by one Metal3 track a net in the channel over and
 under each row, with one Metal4 spine a net. The capacitor array lies at the
 left, gm1 with its copy stage fills the first column of rows, and the
-follower with its copy stage and gm2 the second. The core measures
-630.9 um by 262.0 um, an area of 0.165 mm2 (shaqo_core.area_um2 =
-1.6527e+05 um2 from `signoff run signoff/core.toml` in the CI run of
-76c5ee4), and doc/core_layout.png
-shows it (scripts/layout_png.py).
+follower with its copy stage and gm2 the second. Each copy stage's output
+switches sit beside its output cascodes, with the I and Q outputs' switches
+drawn alike. The core measures 632.1 um by 266.8 um, an area of 0.169 mm2
+(shaqo_core.area_um2 = 1.6864e+05 um2 from `signoff run signoff/core.toml`
+in the CI run of 5bf1e4d), and doc/core_layout.png shows it
+(scripts/layout_png.py).
 
 The matching is written out in the script, as follows.
 
@@ -184,9 +186,13 @@ In the same run the core's layout gave DRC pass (no violation) and LVS pass
 
 <!-- end results -->
 
-startup_peak_ratio is set by spikes of 10 ns to 30 ns on the pins while the
-biases switch on, before the hold on the signal nodes opens, and
-doc/failures.rst gives the attempts at it.
+The mute removed the spikes that set startup_peak_ratio before, and the row
+is met at every corner on the nominal part. Under mismatch the signal nodes'
+offsets seed the oscillator with up to 50 mV when the hold ends, and the own
+row over the 20 samples stays open. The starts at code 1, the dip of the
+sequence bench at code 1 and the I and Q rows under mismatch stay open too.
+signoff/pending gives each with its figure, and doc/failures.rst the
+attempts.
 
 Own rows crossing_ff_cold_* and crossing_ss_hot_* run the osc bench at the
 crossings of the code range: ff_hot's fast MOS and small capacitors at -40 C,
@@ -290,10 +296,10 @@ and loads each output with 1 kohm and 2 pF to vdd/2 through a 10 ohm source.
 No bench sets an initial condition, so oscillation starts from the ramp alone.
 The benches that judge rows at the setting nearest 10 MHz (osc, supply and
 agc) share one search, benches/nearest.sp: it runs code 6 first, predicts the
-nearest code from fo going as the square root of the code, runs 4.4 us at that
+nearest code from fo going as the square root of the code, runs 5.4 us at that
 code and at its neighbour towards 10 MHz, and keeps the code whose fo is
 nearest 10 MHz, where the bench makes its own run. Each trial reads ten periods
-from 2.8 us, while the envelope still grows, at steps of up to 2 ns.
+from 3.8 us, while the envelope still grows, at steps of up to 2 ns.
 
 The sequence bench (benches/sequence.sp) drives its own supply and scale pins
 in one 47 us transient at each corner: a start at code 15, code 0 at 9 us,
