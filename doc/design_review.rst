@@ -297,3 +297,106 @@ overshoot is 0.08 % to 0.14 %, and its spectrum is cleaner, with THD of
 0.82 % and 44.7 dB to 46.3 dB. At codes 1 and 2 its I1 stays at 9 uA to 12 uA
 and 28 uA to 31 uA, below the target. None of these was traced to a cause.
 Two fits failed at ss_cold, at codes 1 and 15, and are listed there.
+
+4 Review of the first release's starts and modes
+================================================
+
+The release of 6e5a845 was read as a chip would use it, through every start,
+code and supply event, and its waveforms were read from a clean clone's
+sign-off run. The faults below (E1, E2 and E4 of the circuit, W1, W3 and W5
+of the plan for the hold) are mended here. "Before" figures are those of the
+review of 6e5a845. "After" figures come from the CI run of 7e6feea on a clean
+clone, extracted core with the schematic bias, loop, hold, mode logic and
+headroom detector, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figures before and after
+   * - E1
+     - The loop wound up after the hold opened. At tt, code 7, over 20
+       samples the envelope fell to 1 % to 38 % of final and 3 samples
+       overshot past 1.5 times; at code 15, ss_cold, it burst to 144 uA.
+     - serious
+     - The integrator is held at the middle of its span by a 4 uA reference
+       with the OTA's inputs shorted, its tails come from the unscaled iint,
+       the proportional term is a binary copy switched by the code, so that
+       it keeps the same share of Ib3 at every code, and the fixed part of
+       Ib3 is one finger, so Ib3 starts a few percent above the condition.
+     - startup_peak_ratio 1.01, 1.12 and 1.00 at tt, ss_cold and ff_hot
+       (osc bench, code 7, 7 and 8), start-up 4.7, 5.7 and 4.3 us. Over the
+       20 samples at most 1.62, 4 samples above 1.5, own row
+       startup_peak_ratio_mismatch (open). Code 15 at ss_cold: the pins peak
+       at 1.36 times their final amplitude (tuning bench, 144 uA or 3.6
+       times before) and I1 is within 5 % after 7.4 us. Code 1 stays open:
+       the loop rings there (start_low, start_peak_low).
+   * - E2
+     - Spikes of up to 148 uA (3.5 times) on the pins while the biases
+       switched on, before the hold opened.
+     - moderate
+     - Each output reaches its pin through a transmission gate and the
+       detector line through a second one while the hold lasts, so the pins
+       carry nothing and both halves of every output keep running.
+     - The pins carry at most 1.0 uA during the first hold at tt, 0.2 uA at
+       ss_cold and 0.4 uA at ff_hot (sequence bench, from 0 us to 1.5 us,
+       CI run of 8cc0c1b), and no spike at the end of the hold.
+       startup_peak_ratio is met at every corner (3.53, 2.87 and 2.37
+       before).
+   * - E4
+     - Code 0 was no power-down (about 65 uA besides iref) and nothing
+       re-armed the hold.
+     - serious
+     - One hold state: nodes at vcm, integrator at mid-span, outputs muted,
+       its timer emptied by every request. Code 0 pulls the reference, both
+       reference gates and vcm to vss and every PMOS diode to vdd, 250 ns
+       after the hold request; iref is sunk by a switch at about 5 mV.
+       ready is the inverse of the hold.
+     - pd_idd_ua 0.31, 0.24 and 0.50 uA at tt, ss_cold and ff_hot, limit 1 uA
+       (about 65 uA before); ready is low over the last microsecond at code
+       0 at every corner; restart_code0_us 9.3, 9.5 and 8.8 us to I1
+       within 5 % at code 1 (sequence bench).
+   * - W1
+     - A code change through 0000 for a few ns would power the IP down.
+     - serious
+     - The NOR of the scale pins passes 200 kohm and 0.5 pF into a Schmitt
+       trigger before it requests the hold, and the power-down follows
+       250 ns later.
+     - ready_fell_on_step is 0 at every corner, at ff_hot with the pins at
+       0000 for 3 ns on the step from code 1 to 8; restart_step_us 2.1, 3.0
+       and 1.8 us (sequence bench).
+   * - W3
+     - A fixed 2.6 V supply threshold sits about 0.3 V below where the
+       circuit stops at ss_cold.
+     - serious
+     - shaqo_headroom compares replicas of the follower's feed and of gm1's
+       tail, biased from the code-scaled ihr, with about 30 mV of
+       hysteresis.
+     - On a falling supply the detector trips at 2.80 V at ss_cold and code 7
+       (2.60 V at tt, 2.41 V at ff_hot) and at 2.94 V at ss_cold and code
+       15, with 30 mV to 45 mV of hysteresis, and holds through the 20 mVpp
+       tone at 3.0 V at every code (headroom bench, commit 3fd3e44). The
+       plan's 2.93 V at code 7 would put the trip at code 15 above 3.0 V, so
+       the replicas are set for code 15. At code 1 the sequence bench's
+       droop rides through without a hold (restart_droop_us 6.7, 6.9 and
+       7.1 us), and its dip to 2.0 V is missed at tt and ff_hot because vcm
+       sags with the supply (restart_dip and sequence_peak_ratio open).
+   * - W5
+     - Sign-off time of about 20,000 core-seconds on one machine.
+     - moderate
+     - Trial runs of 5.4 us at steps of up to 2 ns, final runs of 13 us
+       (osc), 14 us (supply, steps of 1 ns instead of 0.5 ns) and 19 us
+       (agc, steps of 2 ns), tuning runs of 20, 10 and 12 us, and the
+       sequence bench at steps of 2 ns.
+     - The CI run of 7e6feea on a clean clone took 2316 s on 8 cores and 11,424
+       core-seconds (user and system time of the whole run, with nothing
+       else on the machine), against the aim of 30 minutes and 6,000
+       core-seconds, so W5 stays open. The CI of 6e5a845 with the lock
+       copied again took 1847 s and 9330 core-seconds on the same machine,
+       but with design simulations beside it, so its figure is high by an
+       unknown share. The sequence bench, the 20 us code-1 tuning run and the
+       13 us osc runs took back more than the shorter searches saved.

@@ -285,9 +285,8 @@ The cause and the fix are given for each.
        0.9 uA within 0.1 us of the release (osc bench, tt, schematic). vc's
        diode carried 0.5 uA and could not charge the integrator capacitor
        in the hold, and the OTA drove vc through the reset switch.
-     - The OTA's inputs are shorted during the hold, vc is a 4 uA diode fed
-       from the unscaled iint, and the integrator capacitor is half as
-       large with twice the degeneration, twice again.
+     - The OTA's inputs are shorted during the hold, and vc is a 4 uA
+       diode fed from the unscaled iint.
    * - amplitude loop
      - With the integrator released at mid-span, the envelope rose to 1.74
        times its final value at tt (osc bench, schematic). The proportional
@@ -298,7 +297,9 @@ The cause and the fix are given for each.
        after the first filter pole, the target cancellation of Ib3 is
        removed and the fixed part is eight fingers. Ib3 starts a few percent
        above the condition, and startup_peak_ratio is 1.02 at tt and 1.06 at
-       ff_hot (osc bench, schematic).
+       ff_hot (osc bench, schematic). Under mismatch this loop left 6 of 20
+       samples unsettled after 13 us, so the loop of this release is the
+       last one of the table in section 2.
    * - power-down
      - At code 0 the pins carried spikes of 120 uA (sequence bench, tt,
        schematic). The bias collapsed as soon as the code was read, before
@@ -323,7 +324,7 @@ The cause and the fix are given for each.
 2 Limits not met
 ================
 
-The limits below are missed in the CI run of @RUN@ on a clean clone
+The limits below are missed in the CI run of 7e6feea on a clean clone
 (extracted core with the schematic bias, loop, hold, mode logic and headroom
 detector). Each stays in signoff/pending with its reason until it is met. An
 attempt is a design change aimed at the limit, with the run that judged it.
@@ -362,15 +363,52 @@ bench at tt (nominal and samples 1 to 4) and the tuning bench at tt:
    * - Row
      - Best figure
      - Attempts
-@ROWS@
+   * - startup_peak_ratio_mismatch (own row)
+     - 1.62, 4 of 20 above 1.5, over the 20 samples at tt; 1.01 on the nominal part
+     - The five loops of the table above, of which this design gives the
+       lowest peaks over samples 1 to 4 (1.75, against 2.9, 2.2 and 1.9).
+       The peaks follow the seed: the signal nodes' DC offsets under
+       mismatch move each node by up to 50 mV when the hold ends (seed_mv
+       of the osc bench), against about 18 mV on the nominal part, and the
+       envelope starts near or above its target. A slower release of the
+       hold switches (1 Mohm instead of 100 kohm on their gates, tuning
+       bench at tt) did not lower the seed and raised the code-1 peak to 9.
+   * - start_low (own row)
+     - 10.2 us at ff_hot and 16.8 us at tt, and no settled start within 20 us at ss_cold (tuning bench, code 1)
+     - The five loops of the table above. The amplitude target is clamped
+       at code 1 to about a third, so the error at the OTA's input, and with
+       it the loop's gain, is a third of that at code 6. The slow loops creep
+       to the target, the fast ones ring at about 170 kHz.
+   * - start_peak_low (own row)
+     - 2.44 at ss_cold, 1.61 at tt and 1.20 at ff_hot (tuning bench, code 1)
+     - As for start_low. A binary copy of the proportional term switched by
+       the code brought the code-1 peak at tt from 7.9 to 1.38, and the
+       faster integrator of this design, needed for the samples, raised it
+       again.
+   * - restart_dip and sequence_peak_ratio (own rows)
+     - restart_dip: I1 not settled within 8 us at tt and ff_hot, 7.3 us at ss_cold; sequence_peak_ratio: 9.3 at ss_cold, no figure at tt and ff_hot
+     - The headroom detector judges the follower's feed and gm1's tail
+       against vcm, which sags with the supply below about 2.4 V, so at code
+       1 the dip to 2.0 V is missed at tt and ff_hot and seen for part of it
+       at ss_cold. The pins then carry the bias's step when the supply comes
+       back, and at code 1 the loop takes longer than the segment to settle.
+       One attempt: the detector's floating lines are pulled to the rails at
+       power-down, which mended its idle current but not the dip.
+   * - i2_to_i1_mismatch and i1_amplitude_mismatch
+     - I2/I1 0.945 to 1.066 (2 of 20 outside), I1 35.7 uA to 48.3 uA (1 of 20 outside); phase_error_mismatch is met at 1.50 deg
+     - No attempt in this work. The core and the bias gained devices, so
+       the fixed-seed samples are other parts than before (one draw of this
+       work gave I2/I1 0.934 to 1.062 and a phase error of 2.05 deg). The
+       detector regulates the sum of I and Q, so the spread of I2/I1 moves
+       I1. The I and Q balance loop of the plan's next part aims at both
+       rows.
+   * - crossing_ss_hot_i2_i1 (own row)
+     - 0.944 at code 12 (osc bench, ss_cold at 125 C)
+     - No attempt in this work; it moved from 0.960 with the output mute
+       and the new loop. The I and Q balance loop of the plan's next part
+       aims at it.
 
-Rows met in the same run that stood here before: i2_to_i1_mismatch (0.972
-to 1.045 over the 20 samples, sigma 1.8 %, against 0.927 to 1.068 and sigma
-3.1 % on the schematic of 384e1f9), phase_error_mismatch (worst of 20
-samples 1.98 deg, 1.21 deg on the schematic, 4.78 deg before this work),
-tuning_ratio (at most 2.78 %, from 80 % to 100 % before) and
-crossing_ss_hot_i2_i1 (0.960, from 0.887 before). The fixed-seed samples of
-the extracted netlist are drawn for its own devices, so they are other parts
-than the schematic's 20, and the smaller I2/I1 spread was not traced to a
-cause. The three attempts at i2_to_i1_mismatch on the schematic stand in the
-history of this file.
+Rows met in the same run that stood here before: startup_peak_ratio (1.01,
+1.12 and 1.00 at tt, ss_cold and ff_hot, from 3.53, 2.87 and 2.37), whose
+earlier attempts are in the history of this file, and crossing_ff_cold_i2_i1
+(1.049 at code 5, from 1.064).
