@@ -195,8 +195,8 @@ XMl2      vint    no1     vss     vss     sg13_hv_nmos w=2u l=2u ng=1
 XCint     vint    vss     cap_cmim w=56u l=56u
 * The state is held at vc, the middle of the converter's span and about
 * where it settles, while the signal nodes are held. The loop so starts with
-* no wind-up, and the excess that starts the oscillator is the proportional
-* term alone.
+* no wind-up, and Ib3 starts above the condition by the proportional term
+* less the loop's own travel to its settled state.
 XSint     vint    hold    vc      vss     sg13_hv_nmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * The OTA's inputs are shorted while held, so it does not drive vc through

@@ -251,8 +251,8 @@ XCnm      nmt     vss     cap_cmim w=10u l=10u
 * 2 pF makes a code step a ramp of about 0.3 us. The core's halves then move
 * together, where a fast step lets one half of every output copy lead the
 * other by tens of ns and the pins spike by the whole change of quiescent
-* current. The switch shorts the resistor while the hold lasts, so the
-* outputs settle with the reference at every start. A half-size dummy on
+* current. The filter's bypass signal shorts the resistor at every start
+* and every hold request, so the outputs settle with the reference. A half-size dummy on
 * the inverted phase takes back the charge that the switch leaves on the gate
 * line as it opens, which alone moved every output by 2 %.
 XRnm      nmt     nmf     vss     rppd w=0.5u l=288u
@@ -334,7 +334,7 @@ XNtoc     itarget vcas    nto     vss     sg13_hv_nmos w=36u l=1u ng=6
 
 * At code 0 the reference input and both reference gates are held at vss, so
 * every copy and the DAC's dump carry no current, while the switch on the pin
-* still sinks iref at a few tens of mV. vcm is taken to vss, so a restart
+* still sinks iref at a few mV. vcm is taken to vss, so a restart
 * begins from the same state as power-up.
 XPdi      iref    pd      vss     vss     sg13_hv_nmos w=4u l=0.5u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -144,10 +144,11 @@ Xp_outn_off  outn_i     mute_n     det        vdd        sg13_hv_pmos w=4u l=0.5
 * Q-side copy stage, for the follower
 * ----------------------------------------------------------------------------
 
-* The same stage. In the drawn core the I path lags its node by 1.3 deg to
-* 2.0 deg more than the Q path (core_ac bench, extracted core, three
-* corners), and the loop leaves a phase error of 0.2 deg to 0.96 deg with
-* no trim on either side (osc bench), so neither takes one.
+* The same stage. In the drawn core the I path lags its node by 1.2 deg to
+* 1.9 deg more than the Q path (core_ac bench, extracted core of cc5d3be,
+* three corners), and the loop leaves a phase error of 0.39 deg to 0.83 deg
+* with no trim on either side (osc bench, CI run of 7e6feea), so neither
+* takes one.
 .subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
 Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n shaqo_copy
 .ends shaqo_copy_q

@@ -32,7 +32,7 @@ XNz0      zero    scale0  vss     vss     sg13_hv_nmos w=0.5u l=0.5u ng=1
 XRz       zero    zf      vss     rppd w=0.5u l=385u
 XCz       zf      vss     cap_cmim w=16u l=16u
 
-* Schmitt trigger, thresholds near a third and two thirds of vdd
+* Schmitt trigger
 XPs1      sp      zf      vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPs2      pd_n    zf      sp      vdd     sg13_hv_pmos w=1u l=0.5u ng=1

@@ -344,7 +344,7 @@ headroom detector, unless the row names another run.
        carry nothing and both halves of every output keep running.
      - The pins carry at most 1.0 uA during the first hold at tt, 0.2 uA at
        ss_cold and 0.4 uA at ff_hot (sequence bench, from 0 us to 1.5 us,
-       CI run of 8cc0c1b), and no spike at the end of the hold.
+       CI run of 8cc0c1b, stopped during its faults), and no spike at the end of the hold.
        startup_peak_ratio is met at every corner (3.53, 2.87 and 2.37
        before).
    * - E4

@@ -7,7 +7,9 @@ Shaqo design failures
 
 Each failure below was met in simulation while the blocks were first drawn
 up, on the schematic or, in the rows marked layout, on the extracted core.
-The cause and the fix are given for each.
+The cause and the fix are given for each. The rows from the output mute on
+were met in December 2026 in runs of uncommitted trees, outside CI, and
+name their bench and corner.
 
 .. list-table::
    :header-rows: 1
