@@ -236,6 +236,9 @@ def oscillation(waves):
     supply = column(waves, "i_vdd")
     power = time_mean(t[window], column(waves, "v_vdd")[window] * supply[window])
 
+    # largest mean current of a pin over the same whole periods
+    pin_dc = max(abs(time_mean(t[window], column(waves, name)[window])) for name in PINS)
+
     figures = {
         "fo_mhz": freq / 1e6,
         "i1_amp_ua": abs(i1) * 1e6,
@@ -246,6 +249,7 @@ def oscillation(waves):
         "phase_departure_deg": worst,
         "inversion_error_pct": 100 * inversion,
         "power_mw": abs(power) * 1e3,
+        "pin_dc_ua": pin_dc * 1e6,
         "startup_peak_ratio": peak_ratio,
     }
     if settled is not None:

@@ -81,6 +81,14 @@ def test_oscillation_figures_of_a_clean_pair():
     assert figures["phase_error_deg"] < 0.05
     assert figures["inversion_error_pct"] < 0.2
     assert figures["power_mw"] == pytest.approx(2.31, rel=1e-3)
+    assert figures["pin_dc_ua"] < 0.05
+
+
+@pytest.mark.parametrize("pin", ["i_p", "i_n", "q_p", "q_n"])
+def test_pin_dc_reads_the_offset_pin(pin):
+    waves = oscillator_waves()
+    waves[pin] = waves[pin] - 3e-6
+    assert measure.oscillation(waves)["pin_dc_ua"] == pytest.approx(3.0, abs=0.02)
 
 
 def test_ratio_catches_a_factor_of_two():
