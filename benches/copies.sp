@@ -30,7 +30,12 @@ Vload   vload   0       {vdd/2}
 * ----------------------------------------------------------------------------
 
 Vf      f       0       dc {vcm_level} ac 1
-Xdut    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd shaqo_follower
+Xdut    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd vbal vbref
++ shaqo_follower
+
+* balance steering at the middle of its span
+Vbref   vbref   0       1.1
+Vbal    vbal    vbref   0
 
 * z pins held at vcm, read through their sources
 Vz1     z1      0       {vcm_level}

@@ -38,7 +38,7 @@ Ifix      ib3n   0      PWL(0 0 1u 14.7u)
 
 * scale pins at code 6, as the 10 uA of iota
 Xdut      vdd 0 idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc hold
-+ 0 vdd vdd 0 shaqo_agc
++ 0 vdd vdd 0 vbal vbref shaqo_agc
 
 .save v(idet_i) v(idet_q) v(xdut.vd) v(xdut.vt) v(xdut.vint) i(Vm3) i(Vramp)
 + @n.xdut.xds.nsg13_hv_pmos[ids] @n.xdut.xsp1.nsg13_hv_pmos[ids]

@@ -47,7 +47,12 @@ Cin     load_in vload   2p
 * ----------------------------------------------------------------------------
 
 Vf      f       0       dc {vcm_level} ac 1 sin({vcm_level} 10m 10meg)
-Xfol    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd shaqo_follower
+Xfol    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd vbal vbref
++ shaqo_follower
+
+* balance steering at the middle of its span
+Vbref   vbref   0       1.1
+Vbal    vbal    vbref   0
 
 Vz1     z1      0       1.5
 Vz2     z2      0       1.5

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_agc vdd vss idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc
-+ hold scale3 scale2 scale1 scale0
++ hold scale3 scale2 scale1 scale0 vbal vbref
 
 * ============================================================================
 * Scaled bias from iota
@@ -20,6 +20,10 @@ XPq       rq      iota    vdd     vdd     sg13_hv_pmos w=4u l=2u ng=2
 * share of Ib3 in hand
 XPct      ct      iota    vdd     vdd     sg13_hv_pmos w=64u l=2u ng=32
 + ad=12.16p as=12.76p pd=76.76u ps=79.36u
+
+* balance reference, 20 fingers
+XPbr      vbref   iota    vdd     vdd     sg13_hv_pmos w=40u l=2u ng=20
++ ad=7.6p as=8.2p pd=47.6u ps=52.2u
 
 * ============================================================================
 * Integrator tails
@@ -55,36 +59,56 @@ XCrq      rq      vss     cap_cmim w=13u l=13u
 XCrb      vbp_r   vss     cap_cmim w=13u l=13u
 
 * Class-AB common-gate pairs, PMOS in own wells to match the replica.
-* Current out of a pin comes through the NMOS from dp, current into a pin
-* leaves through the PMOS into dn. Wide devices keep the pin within about
-* 0.15 V of its rest point at 20 uA.
-XKni      dp      rq      idet_i  vss     sg13_hv_nmos w=20u l=0.5u ng=4
+* Current out of a pin comes through the NMOS from its dp diode, current into
+* a pin leaves through the PMOS into its dn diode. Wide devices keep the pin
+* within about 0.15 V of its rest point at 20 uA.
+XKni      dp_i    rq      idet_i  vss     sg13_hv_nmos w=20u l=0.5u ng=4
 + ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XKpi      dn      vbp_r   idet_i  idet_i  sg13_hv_pmos w=40u l=0.5u ng=8
+XKpi      dn_i    vbp_r   idet_i  idet_i  sg13_hv_pmos w=40u l=0.5u ng=8
 + ad=7.6p as=9.1p pd=43.04u ps=53.64u
-XKnq      dp      rq      idet_q  vss     sg13_hv_nmos w=20u l=0.5u ng=4
+XKnq      dp_q    rq      idet_q  vss     sg13_hv_nmos w=20u l=0.5u ng=4
 + ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XKpq      dn      vbp_r   idet_q  idet_q  sg13_hv_pmos w=40u l=0.5u ng=8
+XKpq      dn_q    vbp_r   idet_q  idet_q  sg13_hv_pmos w=40u l=0.5u ng=8
 + ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* ============================================================================
+* Half-wave mirrors
+* ============================================================================
+
+* One diode for each half of each pin, so that the I and Q currents stay
+* apart. Every diode has two one-finger copies, one into the sum and one into
+* the balance integrator.
+XDni      dn_i    dn_i    vss     vss     sg13_hv_nmos w=20u l=2u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XDnq      dn_q    dn_q    vss     vss     sg13_hv_nmos w=20u l=2u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XDpi      dp_i    dp_i    vdd     vdd     sg13_hv_pmos w=40u l=2u ng=4
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XDpq      dp_q    dp_q    vdd     vdd     sg13_hv_pmos w=40u l=2u ng=4
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * ============================================================================
 * Full-wave sum
 * ============================================================================
 
-* positive halves, diode of four fingers, one-finger cascoded copy
-XDn       dn      dn      vss     vss     sg13_hv_nmos w=20u l=2u ng=4
-+ ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XDno      dno     dn      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
+* positive halves, cascoded quarter copies
+XDnoi     dnoi    dn_i    vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XDnoc     ds      vbnc    dno     vss     sg13_hv_nmos w=5u l=0.5u ng=1
+XDnoci    ds      vbnc    dnoi    vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XDnoq     dnoq    dn_q    vss     vss     sg13_hv_nmos w=5u l=2u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XDnocq    ds      vbnc    dnoq    vss     sg13_hv_nmos w=5u l=0.5u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* negative halves, PMOS diode of four fingers, folded back through d3
-XDp       dp      dp      vdd     vdd     sg13_hv_pmos w=40u l=2u ng=4
-+ ad=7.6p as=10.6p pd=41.52u ps=62.12u
-XDpo      dpo     dp      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
+* negative halves, PMOS quarter copies folded back through d3
+XDpoi     dpoi    dp_i    vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
 + ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XDpoc     d3      vbpc    dpo     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
+XDpoci    d3      vbpc    dpoi    vdd     sg13_hv_pmos w=10u l=0.5u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDpoq     dpoq    dp_q    vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XDpocq    d3      vbpc    dpoq    vdd     sg13_hv_pmos w=10u l=0.5u ng=1
 + ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XD3       d3      d3      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -231,6 +255,73 @@ XNoc      ib3add  vbnc    nco     vss     sg13_hv_nmos w=10u l=1u ng=2
 + ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * ============================================================================
+* Balance integrator
+* ============================================================================
+
+* |I| / 4 is sourced into vbint and |Q| / 4 sunk from it. Each side has one
+* direct copy and one folded copy, so the two paths hold the same devices and
+* their systematic errors cancel.
+
+* I negative halves, direct
+XBpi      bpi     dp_i    vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XBpic     vbint   vbpc    bpi     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* I positive halves, folded through bi
+XBni      bni     dn_i    vss     vss     sg13_hv_nmos w=5u l=2u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XBnic     bi      vbnc    bni     vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XBi       bi      bi      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XBio      bio     bi      vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XBioc     vbint   vbpc    bio     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* Q positive halves, direct
+XBnq      bnq     dn_q    vss     vss     sg13_hv_nmos w=5u l=2u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XBnqc     vbint   vbnc    bnq     vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* Q negative halves, folded through bq
+XBpq      bpq     dp_q    vdd     vdd     sg13_hv_pmos w=10u l=2u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XBpqc     bq      vbpc    bpq     vdd     sg13_hv_pmos w=10u l=0.5u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XBq       bq      bq      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XBqo      bqo     bq      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XBqoc     vbint   vbnc    bqo     vss     sg13_hv_nmos w=5u l=0.5u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* 11 pF sets the balance loop's time constant near 4 us, five times the
+* amplitude loop's. It returns to vbref, so the state is vbint - vbref alone
+* and needs no charge while vbref comes up.
+XCbal1    vbint   vbref   cap_cmim w=61u l=61u
+XCbal2    vbint   vbref   cap_cmim w=61u l=61u
+
+* The state is held at vbref, the middle of the steering span, while the
+* signal nodes are held.
+XSbal     vbint   hold    vbref   vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* The 2 fo ripple of |I| - |Q| would modulate the Q copy's gain, so it is
+* filtered by a pole near 0.8 MHz before the steering pairs.
+XRbal     vbint   vbal    vss     rppd w=0.5u l=384u
+XCbalf    vbal    vbref   cap_cmim w=26u l=26u
+
+* Long diode holds vbref near 1.1 V, ten times the rectifier's bias diode.
+* The 2 pF keeps the 2 fo current that the integrator returns to vbref below
+* about 20 mV.
+XRbr      vbref   vbref   vss     vss     sg13_hv_nmos w=5u l=6u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XCbr      vbref   vss     cap_cmim w=36u l=36u
+
+* ============================================================================
 * Wire loads
 * ============================================================================
 
@@ -241,10 +332,14 @@ Xcw_so1    so1     vss     cparasitic c=1f
 Xcw_so2    so2     vss     cparasitic c=1f
 Xcw_vc     vc      vss     cparasitic c=2f
 Xcw_ct     ct      vss     cparasitic c=2f
-Xcw_dn     dn      vss     cparasitic c=4f
-Xcw_dp     dp      vss     cparasitic c=4f
-Xcw_dno    dno     vss     cparasitic c=1f
-Xcw_dpo    dpo     vss     cparasitic c=1f
+Xcw_dn_i   dn_i    vss     cparasitic c=4f
+Xcw_dn_q   dn_q    vss     cparasitic c=4f
+Xcw_dp_i   dp_i    vss     cparasitic c=4f
+Xcw_dp_q   dp_q    vss     cparasitic c=4f
+Xcw_dnoi   dnoi    vss     cparasitic c=1f
+Xcw_dnoq   dnoq    vss     cparasitic c=1f
+Xcw_dpoi   dpoi    vss     cparasitic c=1f
+Xcw_dpoq   dpoq    vss     cparasitic c=1f
 Xcw_d3     d3      vss     cparasitic c=2f
 Xcw_d3o    d3o     vss     cparasitic c=1f
 Xcw_ds     ds      vss     cparasitic c=3f
@@ -264,5 +359,16 @@ Xcw_iint   iint    vss     cparasitic c=2f
 Xcw_cd     cd      vss     cparasitic c=2f
 Xcw_ncd    ncd     vss     cparasitic c=1f
 Xcw_nco    nco     vss     cparasitic c=1f
+Xcw_bpi    bpi     vss     cparasitic c=1f
+Xcw_bni    bni     vss     cparasitic c=1f
+Xcw_bi     bi      vss     cparasitic c=2f
+Xcw_bio    bio     vss     cparasitic c=1f
+Xcw_bnq    bnq     vss     cparasitic c=1f
+Xcw_bpq    bpq     vss     cparasitic c=1f
+Xcw_bq     bq      vss     cparasitic c=2f
+Xcw_bqo    bqo     vss     cparasitic c=1f
+Xcw_vbint  vbint   vss     cparasitic c=4f
+Xcw_vbal   vbal    vss     cparasitic c=2f
+Xcw_vbref  vbref   vss     cparasitic c=2f
 
 .ends shaqo_agc

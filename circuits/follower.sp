@@ -3,16 +3,18 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
-+ mute mute_n
++ mute mute_n vbal vbref
 
 * I3 (M3) and I4 (M4) are copied by a first mirror stage at top and bot. Those
 * nodes are the drains of M3 and M4 and leave no room for degeneration, so
 * its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, at the Vgs
 * that still leaves M3 and M4 their headroom at ss_cold. zc and z2 take a
 * cross stage after it, degenerated with 8 kohm per unit. The Q copy stage
-* takes 1.383 I4 - 0.383 I3 and 1.383 I3 - 0.383 I4, so that its inputs sit
-* at Iq and carry 1.77 If between them, and its pins 7.06 If, as the
-* C2 = 4 C1 core needs (I2 = I1 / 2 inside, each pin 40 uA peak).
+* takes 1.258 I4 - 0.258 I3 and 1.258 I3 - 0.258 I4, and a steered tap of
+* 0.5 I3 - 0.5 I4 into qneg, half of it at the middle of the balance span,
+* so that its inputs sit at Iq and carry 1.77 If between them, and its pins
+* 7.06 If, as the C2 = 4 C1 core needs (I2 = I1 / 2 inside, each pin 40 uA
+* peak).
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -62,25 +64,47 @@ Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng
 Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* top copies: cross, z1, and 1.383 and 0.383 units for the Q copy stage
+* top copies: cross, z1, and 1.258 and 0.258 units for the Q copy stage
 Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=6.915u l=0.5u ng=3 ad=1.6596p as=1.6596p pd=10.66u ps=10.66u
-Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=11.5u l=0.4u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=1.915u l=0.5u ng=1 ad=0.6511p as=0.6511p pd=4.51u ps=4.51u
-Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.5u l=0.4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=6.29u l=0.5u ng=3 ad=1.5096p as=1.5096p pd=9.7u ps=9.7u
+Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=10.46u l=0.4u ng=3 ad=2.5104p as=2.5104p pd=15.26u ps=15.26u
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=1.29u l=0.5u ng=1 ad=0.4386p as=0.4386p pd=3.26u ps=3.26u
+Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=2.36u l=0.4u ng=1 ad=0.8024p as=0.8024p pd=5.4u ps=5.4u
 
-* bot copies: cross, z1, and 1.383 and 0.383 units for the Q copy stage
+* bot copies: cross, z1, and 1.258 and 0.258 units for the Q copy stage
 Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=6.915u l=0.75u ng=3 ad=1.6596p as=1.6596p pd=10.66u ps=10.66u
-Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.5u l=0.9u ng=3 ad=2.76p as=2.76p pd=16.7733u ps=16.7733u
-Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=1.915u l=0.75u ng=1 ad=0.6511p as=0.6511p pd=4.51u ps=4.51u
-Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=3.5u l=0.9u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=6.29u l=0.75u ng=3 ad=1.5096p as=1.5096p pd=9.7u ps=9.7u
+Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=10.46u l=0.9u ng=3 ad=2.5104p as=2.5104p pd=15.26u ps=15.26u
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=1.29u l=0.75u ng=1 ad=0.4386p as=0.4386p pd=3.26u ps=3.26u
+Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=2.36u l=0.9u ng=1 ad=0.8024p as=0.8024p pd=5.4u ps=5.4u
+
+* ----------------------------------------------------------------------------
+* Balance steering
+* ----------------------------------------------------------------------------
+
+* One finger of I3 and one of I4 (half a unit each) are split between qneg
+* and a dump by pairs in weak inversion, whose current ratio follows
+* vbal - vbref alone. The NMOS and PMOS pairs divide alike, so qneg gains
+* signal and no DC as vbal moves. Each dump drain sits near qneg (an NMOS
+* diode, a cascode), because the DIBL of drains 1 V to 2 V apart would shift
+* the ratio. The NMOS tap takes no cascode, since its pair's source sits near
+* bot_x.
+Xp_top_bal   top_bal_x  top    vdd        vdd        sg13_hv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xp_top_bal_c bal_p      vbpc   top_bal_x  top_bal_x  sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_bal_in    qneg       vbref  bal_p      bal_p      sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_bal_out   bal_pd     vbal   bal_p      bal_p      sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_bal_pd    bal_pd     bal_pd vss        vss        sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+Xn_bot_bal   bal_n      bot    vss        vss        sg13_hv_nmos w=2.5u l=0.75u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xn_bal_in    qneg       vbal   bal_n      vss        sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_bal_out   bal_nd     vbref  bal_n      vss        sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_bal_nd    vdd        vbnc   bal_nd     vss        sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Cross stage for zc and z2 (I3 at cross_n, I4 at cross_p)
@@ -133,9 +157,10 @@ XRp_pbcb     pbc_m      pbc_s      vss        rppd w=1u l=58u
 * Q and detector outputs
 * ----------------------------------------------------------------------------
 
-* qpos carries 1.383 I4 - 0.383 I3 out of the stage's PMOS diode and qneg
-* 1.383 I3 - 0.383 I4 into its NMOS diode: Iq each, and 1.77 If between
-* them, so the Q pins carry 7.06 If. I2/I1 goes as the root of C1/C2 with
+* qpos carries 1.258 I4 - 0.258 I3 out of the stage's PMOS diode and qneg
+* the mirror image, with the steered tap, into its NMOS diode: Iq each, and
+* 1.52 If to 2.02 If between them, so the Q pins carry 7.06 If at the middle
+* of the span. I2/I1 goes as the root of C1/C2 with
 * their nodes' loads, and n1 holds about 0.2 pF of pair gates and drains and
 * 0.28 pF of wiring (extracted core) against the small C1. With 1.82 If the
 * drawn core gave I2/I1 of 1.036 at tt and 1.048 at ff_hot (osc bench).

@@ -19,13 +19,13 @@ Xbias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3 itarget iota
 Xhead vdd vss ihr vcm pd ok shaqo_headroom
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
-+ idet_q mute mute_n shaqo_core
++ idet_q mute mute_n vbal vbref shaqo_core
 
 Xhold vdd vss n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 
 * The loop's share of Ib3 is sunk from the same net as the fixed part.
 Xagc vdd vss idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold scale3
-+ scale2 scale1 scale0 shaqo_agc
++ scale2 scale1 scale0 vbal vbref shaqo_agc
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -42,5 +42,7 @@ Xcw_vbpc    vbpc    vss cparasitic c=20f
 Xcw_hold    hold    vss cparasitic c=15f
 Xcw_idet_i  idet_i  vss cparasitic c=10f
 Xcw_idet_q  idet_q  vss cparasitic c=10f
+Xcw_vbal    vbal    vss cparasitic c=10f
+Xcw_vbref   vbref   vss cparasitic c=10f
 
 .ends shaqo

@@ -56,12 +56,12 @@ Their ports, signs and levels are given in doc/interfaces.rst.
 |---|---|---|
 | circuits/shaqo.sp | shaqo | Top level |
 | circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (1.51, 6.02 and 1.51 pF) |
-| circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies |
+| circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies, and the balance steering of the Q copy |
 | circuits/copy.sp | shaqo_copy, shaqo_copy_q | Output copy stage of the I pins, and the same stage for the Q pins |
 | circuits/gm1.sp | shaqo_gm1 | PMOS pair with x1+, x1-, the I pins and the detector copy |
 | circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
 | circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
-| circuits/agc.sp | shaqo_agc | Rectifier, filter, integrating OTA and proportional copy |
+| circuits/agc.sp | shaqo_agc | Split rectifier, filter, integrating OTA, proportional copy and the I and Q balance integrator |
 | circuits/hold.sp | shaqo_hold | Switches that hold n1, n2 and n3 at vcm, the mute lines and the ready pin |
 | circuits/mode.sp | shaqo_mode | Code-0 detector with its deglitch, the power-down and the hold request |
 | circuits/headroom.sp | shaqo_headroom | Replicas of the follower's feed and gm1's tail that judge the supply's headroom |
