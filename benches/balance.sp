@@ -25,7 +25,7 @@ Xagc vdd_ip 0 idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold s3 s2 s1
 * ----------------------------------------------------------------------------
 
 * 150 fF (10 % of C1) is switched onto n1 at 12 us, which raises I2/I1 by
-* about 5 % until the balance loop takes it back. The capacitor rests at vcm
+* about 11 % until the balance loop takes it back. The capacitor rests at vcm
 * while it is off, so the switch adds little charge to n1.
 Vstep   step    0       PWL(0 0 12u 0 12.01u 1)
 Sstep   n1      cstep   step    0       swstep
