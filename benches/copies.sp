@@ -211,7 +211,9 @@ end
 * The rest of the f current charges the pin capacitance, which adds to C2 in
 * the core. The Q pins carry 7.52 If and idet_q 3.76 If (q_p_gain, q_n_gain
 * and idet_q_gain are those factors); a lone copy stage's pins
-* carry 4 S and its det 2 S. q_first_lag_deg is the Q path's lag before its
+* carry 4 S and its det 2 S. The copy gains are read at 10 MHz, because each
+* copy stage's servo takes the pins' signal away below about 0.2 MHz.
+* q_first_lag_deg is the Q path's lag before its
 * copy stage (the follower's first stage), cs_trim_lag_deg what the trim
 * capacitors add to gm1's stage. The I and Q pins lag alike when
 * q_p_lag_over_cs_deg equals gm1's lag from xp to its feeds, which is
@@ -238,9 +240,9 @@ let pdet = cph(rdet)
 let zc_gain = real(rzc[0])
 let z1_gain = -real(rz1[0])
 let z2_gain = real(rz2[0])
-let q_p_gain = 8 * real(rqp[0])
-let q_n_gain = -8 * real(rqn[0])
-let idet_q_gain = 4 * real(rdet[0])
+let q_p_gain = 8 * mag(rqp[2])
+let q_n_gain = 8 * mag(rqn[2])
+let idet_q_gain = 4 * mag(rdet[2])
 let zc_lag_deg = -pzc[2] * 180 / pi
 let z1_lag_deg = -pz1[2] * 180 / pi
 let z2_lag_deg = -pz2[2] * 180 / pi
@@ -252,14 +254,14 @@ let zc_gain_10mhz = mzc[2]
 let rcp = i(vcop)
 let rcn = -i(vcon)
 let rcd = i(vcdet)
-let cs_out_p_gain = real(rcp[0])
-let cs_out_n_gain = -real(rcn[0])
-let cs_det_gain = real(rcd[0])
+let cs_out_p_gain = mag(rcp[2])
+let cs_out_n_gain = mag(rcn[2])
+let cs_det_gain = mag(rcd[2])
 let cs_out_p_lag_deg = -cph(rcp[2]) * 180 / pi
 let cs_out_n_lag_deg = -cph(rcn[2]) * 180 / pi
 let cs_det_lag_deg = -cph(rcd[2]) * 180 / pi
 let rqop = i(vqop)
-let csq_out_p_gain = real(rqop[0])
+let csq_out_p_gain = mag(rqop[2])
 let csq_out_p_lag_deg = -cph(rqop[2]) * 180 / pi
 let cs_trim_lag_deg = cs_out_p_lag_deg - csq_out_p_lag_deg
 let q_first_lag_deg = q_p_lag_deg - csq_out_p_lag_deg

@@ -122,6 +122,75 @@ Xp_pb        pb         pb         pb_s       vdd        sg13_hv_pmos w=1.5u l=1
 XRp_pb       vdd        pb_s       vss        rppd w=1u l=54.2u
 
 * ----------------------------------------------------------------------------
+* DC servo
+* ----------------------------------------------------------------------------
+
+* The pins' DC is mostly the feed imbalance, which goes out on out_p and out_n
+* with opposite signs. Each side is read as the difference of its groups'
+* resistor drops, the top groups on an NMOS pair and the bottom groups on a
+* PMOS pair, summed in one folded cascode into sv_out and
+* integrated there. A pair steers between pos_p and vdd against a fixed
+* source into pos_p, so at balance the trim adds nothing to the feed.
+
+* sense filters, 2 x 200 kohm x 0.8 pF, about 0.5 MHz differential
+XRs_tp       outp_ps    sv_tp      vss        rppd w=0.5u l=380u
+XRs_tn       outn_ps    sv_tn      vss        rppd w=0.5u l=380u
+XCs_t        sv_tp      sv_tn      cap_cmim w=23u l=23u
+XRs_bp       outp_ns    sv_bp      vss        rppd w=0.5u l=380u
+XRs_bn       outn_ns    sv_bn      vss        rppd w=0.5u l=380u
+XCs_b        sv_bp      sv_bn      cap_cmim w=23u l=23u
+
+* sense pairs, 0.5 uA a side in weak inversion, 100 um2 each for their offset
+Xn_sv_ta     sv_fa      sv_tp      sv_ts      vss        sg13_hv_nmos w=20u l=5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+Xn_sv_tb     sv_fb      sv_tn      sv_ts      vss        sg13_hv_nmos w=20u l=5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+Xn_sv_tt     sv_ts      sv_n       vss        vss        sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_sv_ba     sv_ga      sv_bp      sv_bs      sv_bs      sg13_hv_pmos w=20u l=5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+Xp_sv_bb     sv_gb      sv_bn      sv_bs      sv_bs      sg13_hv_pmos w=20u l=5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+Xp_sv_bt     sv_bs      sv_p       vdd        vdd        sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* folded cascode, 1 uA fold sources and mirror, long for their match
+Xp_sv_fa     sv_fa      sv_p       vdd        vdd        sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xp_sv_fb     sv_fb      sv_p       vdd        vdd        sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xp_sv_ca     sv_xa      vbpc       sv_fa      sv_fa      sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_sv_cb     sv_out     vbpc       sv_fb      sv_fb      sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_sv_ca     sv_xa      vbnc       sv_ga      vss        sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_sv_cb     sv_out     vbnc       sv_gb      vss        sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_sv_ma     sv_ga      sv_xa      vss        vss        sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xn_sv_mb     sv_gb      sv_xa      vss        vss        sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* The integrator is held at vbnc, the trim's balance, while mute is high,
+* because the feeds are not valid yet and a servo wound up to its limit takes
+* about 2 us to slew back.
+XCs_int      sv_out     vss        cap_cmim w=36u l=36u
+Xn_sv_hold   sv_out     mute       vbnc       vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* trim, up to 8 uA either way at pos_p (32 uA at the pins), 90 kohm between
+* the sources for a trim gain near 10 uS. The tails and the fixed source are
+* copies of one diode, so that they track.
+* The fixed source is cascoded, because ngspice finds no operating point with
+* its drain on pos_p.
+Xn_sv_ra     pos_p      sv_out     sv_ra      vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xn_sv_rb     vdd        vbnc       sv_rb      vss        sg13_hv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XRs_r        sv_ra      sv_rb      vss        rppd w=0.5u l=170u
+Xn_sv_ka     sv_ra      sv_n       vss        vss        sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xn_sv_kb     sv_rb      sv_n       vss        vss        sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xn_sv_q      sv_q       sv_n       vss        vss        sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xp_sv_q      sv_q       sv_q       vdd        vdd        sg13_hv_pmos w=12u l=4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+Xp_sv_k      sv_k_d     sv_q       vdd        vdd        sg13_hv_pmos w=12u l=4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+Xp_sv_kc     pos_p      vbpc       sv_k_d     sv_k_d     sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* servo bias, a pb copy of Iq/2 into an NMOS diode, 1/8 of it to the sense.
+* pb carries a little of the signal, which the trim would pass into pos_p,
+* so the copy's gate is filtered.
+XRs_pf       pb         sv_pf      vss        rppd w=0.5u l=380u
+XCs_pf       vdd        sv_pf      cap_cmim w=36u l=36u
+Xp_sv_ref    sv_n       sv_pf      sv_ref_s   vdd        sg13_hv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XRs_ref      vdd        sv_ref_s   vss        rppd w=1u l=54.2u
+Xn_sv_n      sv_n       sv_n       vss        vss        sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xn_sv_p      sv_p       sv_n       vss        vss        sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_sv_p      sv_p       sv_p       vdd        vdd        sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* ----------------------------------------------------------------------------
 * Output mute
 * ----------------------------------------------------------------------------
 
