@@ -2,6 +2,8 @@
 * copy.sp  class-A output copies of a split signal current
 * ----------------------------------------------------------------------------
 
+.include servo.sp
+
 .subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
 
 * out_p = +4 S, out_n = -4 S and det = +2 S for a signal S split into pos_p
@@ -40,7 +42,7 @@ XRn_outpa    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpb    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpc    outp_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outpd    outp_ns    vss        vss        rppd w=2u l=54.2u
-Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xn_outp      outp_nx    neg_n      outp_ns    vss        sg13_hv_nmos w=7.4u l=0.45u ng=4 ad=1.406p as=1.961p pd=8.92u ps=13.22u
 Xn_outp_c    outp_i     nb         outp_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * det, two units each side
@@ -50,7 +52,7 @@ Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4
 Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XRn_deta     det_ns     vss        vss        rppd w=2u l=54.2u
 XRn_detb     det_ns     vss        vss        rppd w=2u l=54.2u
-Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=3.7u l=0.45u ng=2 ad=0.703p as=1.258p pd=4.46u ps=8.76u
 Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------
@@ -89,7 +91,7 @@ XRn_outna    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnb    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnc    outn_ns    vss        vss        rppd w=2u l=54.2u
 XRn_outnd    outn_ns    vss        vss        rppd w=2u l=54.2u
-Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xn_outn      outn_nx    pos_n      outn_ns    vss        sg13_hv_nmos w=7.4u l=0.45u ng=4 ad=1.406p as=1.961p pd=8.92u ps=13.22u
 Xn_outn_c    outn_i     nb         outn_nx    vss        sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * ----------------------------------------------------------------------------
@@ -189,6 +191,24 @@ XRs_ref      vdd        sv_ref_s   vss        rppd w=1u l=54.2u
 Xn_sv_n      sv_n       sv_n       vss        vss        sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Xn_sv_p      sv_p       sv_n       vss        vss        sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xp_sv_p      sv_p       sv_p       vdd        vdd        sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Common-mode servo
+* ----------------------------------------------------------------------------
+
+* The N groups are drawn 7.5 % short and a trim device in each makes up the
+* rest, so the servo can move both pins either way by about 5 uA. The trim's
+* gate is held at the level of a replica trim while the outputs are muted,
+* because the servo would otherwise wind up while the biases come up.
+Xn_outp_t    outp_nx    trim       outp_ns    vss        sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_outn_t    outn_nx    trim       outn_ns    vss        sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_trim_rst  trim       mute       trim_r     vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* replica, a pb copy of about 5 uA into a trim device over 21 kohm, whose
+* source then sits where a group's does
+XRp_trim_r   vdd        trim_ps    vss        rppd w=1u l=81.3u
+Xp_trim_r    trim_r     pb         trim_ps    vdd        sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xn_trim_r    trim_r     trim_r     trim_ns    vss        sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRn_trim_r   trim_ns    vss        vss        rppd w=1u l=81.3u
+Xservo       vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc shaqo_servo_cm
 
 * ----------------------------------------------------------------------------
 * Output mute
