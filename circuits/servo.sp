@@ -16,29 +16,69 @@
 * Dividers
 * ----------------------------------------------------------------------------
 
-* 200 um2 each for about 0.3 mV, near 4 uA, so that both middles settle
+* 100 um2 each for about 0.45 mV, near 2 uA, so that both middles settle
 * within 0.2 us of the bias steps. Both are four devices, so the steps reach
 * them alike.
-Xp_mta       mid        mid        vdd        vdd        sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_mtb       mid        mid        vdd        vdd        sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_mba       vss        vss        mid        mid        sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_mbb       vss        vss        mid        mid        sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_pt        sense      sense      outp_ps    outp_ps    sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_nt        sense      sense      outn_ps    outn_ps    sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_pb        outp_ns    outp_ns    sense      sense      sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xp_nb        outn_ns    outn_ns    sense      sense      sg13_hv_pmos w=8u l=25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xp_mta       mid        mid        vdd        vdd        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_mtb       mid        mid        vdd        vdd        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_mba       vss        vss        mid        mid        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_mbb       vss        vss        mid        mid        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pt        sense      sense      outp_ps    outp_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_nt        sense      sense      outn_ps    outn_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pb        outp_ns    outp_ns    sense      sense      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_nb        outn_ns    outn_ns    sense      sense      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Integrator
 * ----------------------------------------------------------------------------
 
-* weak-inversion inputs of 320 um2 for gm and match, short loads so that
+* weak-inversion inputs of 160 um2 for gm and match, short loads so that
 * the mirror settles within the hold
 Xp_tail      tail       vbpc       vdd        vdd        sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xp_in        trim       sense      tail       tail       sg13_hv_pmos w=40u l=8u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Xp_ref       load       mid        tail       tail       sg13_hv_pmos w=40u l=8u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xp_in        trim       sense      tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
+Xp_ref       load       mid        tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
 Xn_load      load       load       vss        vss        sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn_out       trim       load       vss        vss        sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCint        trim       vss        cap_cmim w=10u l=10u
 
 .ends shaqo_servo_cm
+
+* ----------------------------------------------------------------------------
+* Differential-mode servo
+* ----------------------------------------------------------------------------
+
+.subckt shaqo_servo_dm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc
+
+* Each pin's two degeneration nodes are split by a pair of matched diodes, so
+* that the two middles differ by the difference of the pins' DC. The middles
+* follow the pins' signal, about 35 mV each in opposite phase, through the
+* diodes' own capacitance, so each is filtered by a long PMOS in triode
+* (about 1.2 Mohm) into 0.3 pF, a pole near 0.4 MHz, before the pair.
+
+* ----------------------------------------------------------------------------
+* Dividers and filters
+* ----------------------------------------------------------------------------
+
+* 100 um2 each for about 0.45 mV, near 2 uA
+Xp_pt        xp         xp         outp_ps    outp_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pb        outp_ns    outp_ns    xp         xp         sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_nt        xn         xn         outn_ps    outn_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_nb        outn_ns    outn_ns    xn         xn         sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_fp        xp         vss        fp         vdd        sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xp_fn        xn         vss        fn         vdd        sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCfp         fp         vss        cap_cmim w=14u l=14u
+XCfn         fn         vss        cap_cmim w=14u l=14u
+
+* ----------------------------------------------------------------------------
+* Integrator
+* ----------------------------------------------------------------------------
+
+* trim falls while xp sits below xn, so while out_p carries more than out_n
+Xp_tail      tail       vbpc       vdd        vdd        sg13_hv_pmos w=1u l=14u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xp_in        trim       fn         tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
+Xp_ref       load       fp         tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
+Xn_load      load       load       vss        vss        sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_out       trim       load       vss        vss        sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCint        trim       vss        cap_cmim w=20u l=20u
+
+.ends shaqo_servo_dm

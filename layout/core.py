@@ -76,6 +76,37 @@ COPY_RES = [
     ("A=rp_bn1a B=rp_bn1b C=rp_bn2a D=rp_bn2b E=rn_bp1a F=rn_bp1b G=rn_bp2a H=rn_bp2b", "ABCDEFGH"),
 ]
 
+# The servos of a copy stage take rows of their own beside the stage's rows.
+# Each divider's diodes sit in the well of their source, so the pairs of the
+# four sense nodes, of the middle of vdd and of the two integrators are
+# groups apart.
+SERVO_NMOS = [
+    ("A=n_outp_t R=n_trim_r B=n_outn_t", "d ARB d"),
+    ("F=n_feed_t G=n_feed_r", "d FG d"),
+    ("S=n_trim_rst T=n_feed_rst", "ST"),
+    ("L=servo_cm.n_load O=servo_cm.n_out", "LO"),
+    ("L=servo_dm.n_load O=servo_dm.n_out", "LO"),
+]
+SERVO_PMOS_SUPPLY = [
+    ("T=p_trim_r F=p_feed G=p_feed_r C=servo_cm.p_tail D=servo_dm.p_tail", "d TFGCD d"),
+    ("A=servo_cm.p_mta B=servo_cm.p_mtb P=servo_dm.p_fp N=servo_dm.p_fn", "PABN"),
+    ("A=servo_cm.p_mba B=servo_cm.p_mbb", "AB"),
+]
+SERVO_PMOS_SENSE = [
+    ("C=servo_cm.p_pt D=servo_dm.p_pt", "CD"),
+    ("C=servo_cm.p_nt D=servo_dm.p_nt", "CD"),
+    ("P=servo_cm.p_pb N=servo_cm.p_nb", "PN"),
+    ("P=servo_dm.p_pb", "P"),
+    ("N=servo_dm.p_nb", "N"),
+]
+SERVO_PMOS_PAIRS = [
+    ("I=servo_cm.p_in R=servo_cm.p_ref", "d IRRIIRRIIR d"),
+    ("I=servo_dm.p_in R=servo_dm.p_ref", "d IRRIIRRIIR d"),
+]
+SERVO_RES = [
+    ("A=rp_trima B=rp_trimb C=rn_trima D=rn_trimb E=rn_feeda F=rn_feedb G=rn_feedra H=rn_feedrb", "ABCDEFGH"),
+]
+
 
 def copy_groups(prefix, groups):
     return [(prefix, legend, pattern) for legend, pattern in groups]
@@ -98,23 +129,33 @@ COLUMNS = [
             ("gm1.", "R=pref T=ptail P=psrcp N=psrcn A=pspos B=psneg", "d " + IB2 + " BA " + IB2[::-1] + " d"),
         ]),
         ("pmos", copy_groups("gm1.copy.", COPY_PMOS)),
-        ("res flipped", copy_groups("gm1.copy.", COPY_RES)),
+        ("res flipped", copy_groups("gm1.copy.", COPY_RES + SERVO_RES)),
         ("nmos", copy_groups("gm1.copy.", COPY_NMOS)),
+        ("nmos", copy_groups("gm1.copy.", SERVO_NMOS)),
+        ("pmos", copy_groups("gm1.copy.", SERVO_PMOS_SUPPLY)),
+        ("pmos", copy_groups("gm1.copy.", SERVO_PMOS_SENSE)),
+        ("pmos", copy_groups("gm1.copy.", SERVO_PMOS_PAIRS)),
     ],
     [
         ("nmos", copy_groups("fol.copy.stage.", COPY_NMOS)),
-        ("res", copy_groups("fol.copy.stage.", COPY_RES) + [
+        ("res", copy_groups("fol.copy.stage.", COPY_RES + SERVO_RES) + [
             ("fol.", "C=rn_crn Z=rn_zcn Y=rn_z2n P=rp_crp Q=rp_zcp X=rp_z2p", "ZCYQPX"),
             ("fol.", "A=rn_nbca B=rn_nbcb C=rn_cbsa D=rn_cbsb E=rp_pbca F=rp_pbcb", "ABCDEF"),
         ]),
         ("pmos", copy_groups("fol.copy.stage.", COPY_PMOS)),
+        ("nmos", copy_groups("fol.copy.stage.", SERVO_NMOS)),
+        ("pmos", copy_groups("fol.copy.stage.", SERVO_PMOS_SUPPLY)),
+        ("pmos", copy_groups("fol.copy.stage.", SERVO_PMOS_SENSE)),
+        ("pmos", copy_groups("fol.copy.stage.", SERVO_PMOS_PAIRS)),
         ("pmos", [
-            ("fol.", "R=p_top_ref C=p_top_cr Z=p_top_z1 A=p_top_qa B=p_top_qb", "d ACZRABRZCA d"),
+            ("fol.", "R=p_top_ref C=p_top_cr Z=p_top_z1 A=p_top_qa B=p_top_qb X=p_top_bal", "d ACZRABXRZCA d"),
             ("fol.", "R=p_top_rcas", "RR"),
             ("fol.", "C=p_top_cr_c", "CC"),
             ("fol.", "Z=p_top_z1_c", "ZZ"),
             ("fol.", "A=p_top_qa_c", "AAA"),
             ("fol.", "B=p_top_qb_c", "B"),
+            ("fol.", "X=p_top_bal_c", "X"),
+            ("fol.", "I=p_bal_in O=p_bal_out", "IOOI"),
             ("fol.", "C=p_crp Z=p_zcp Y=p_z2p", "d ZYCCYZ d"),
             ("fol.", "C=p_crp_c", "C"),
             ("fol.", "Z=p_zcp_c", "Z"),
@@ -125,7 +166,8 @@ COLUMNS = [
         ]),
         ("nmos", [
             ("fol.", "A=n_m1 T=n_m3", "d TAAT d"),
-            ("fol.", "R=n_bot_ref C=n_bot_cr Z=n_bot_z1 A=n_bot_qa B=n_bot_qb", "d ACZRABRZCA d"),
+            ("fol.", "R=n_bot_ref C=n_bot_cr Z=n_bot_z1 A=n_bot_qa B=n_bot_qb X=n_bot_bal", "d ACZRABXRZCA d"),
+            ("fol.", "I=n_bal_in O=n_bal_out N=n_bal_nd P=n_bal_pd", "d IONP d"),
             ("fol.", "R=n_bot_rcas C=n_bot_cr_c Z=n_bot_z1_c A=n_bot_qa_c B=n_bot_qb_c", "ACZRABRZCA"),
             ("fol.", "C=n_crn Z=n_zcn Y=n_z2n", "d ZCY d"),
             ("fol.", "C=n_crn_c Z=n_zcn_c Y=n_z2n_c N=n_nbc K=n_cb_sink", "ZCYNK"),
@@ -474,12 +516,67 @@ column_x = {0: 0.0, 1: x + 4.0}
 column_span = {0: (0.0, width0),
                1: (column_x[1], column_x[1] + max(row.width for row, column in zip(ROW_CELLS, ROW_COLUMN) if column == 1))}
 
-origins, column_top = [], {}
-for number, row in enumerate(ROW_CELLS):
-    column = ROW_COLUMN[number]
-    y = column_top.get(column, 0.0) + channels[number, "down"][1] + 0.6
-    origins.append((column_x[column], y))
-    column_top[column] = y + row.height + 0.6 + channels[number, "up"][1] + 1.0
+# Tracks of the first column run right to their gap spines and those of the
+# second run left, so a net whose track in the first column shares its height
+# with another net's track in the second must have its spine further left.
+# The gap's slots are handed out in that order, else by name. Where no order
+# serves, or a supply or capacitor net would cross, the second column is
+# lifted by half a micron until one does.
+def plan(lift):
+    origins, column_top = [], {1: lift}
+    for number, row in enumerate(ROW_CELLS):
+        column = ROW_COLUMN[number]
+        y = column_top.get(column, 0.0) + channels[number, "down"][1] + 0.6
+        origins.append((column_x[column], y))
+        column_top[column] = y + row.height + 0.6 + channels[number, "up"][1] + 1.0
+    tracks = {}
+    for number, row in enumerate(ROW_CELLS):
+        left, origin = origins[number]
+        edge = {"down": origin - 0.6, "up": origin + row.height + 0.6}
+        sign = {"down": -1.0, "up": 1.0}
+        spans = {}
+        for side, x, y, net in row.terminals:
+            x0, x1 = spans.get((side, net), (x + left, x + left))
+            spans[side, net] = (min(x0, x + left), max(x1, x + left))
+        for (side, net), (x0, x1) in spans.items():
+            track_y = edge[side] + sign[side] * channels[number, side][0][net]
+            tracks.setdefault(net, []).append((track_y, x0, x1))
+    return origins, tracks
+
+
+def clash(tracks, first, second):
+    return any(abs(y0 - y1) < (track_width(first) + track_width(second)) / 2 + TRACK_SPACE
+               for y0, x0, _ in tracks[first] if x0 < column_x[1]
+               for y1, x1, _ in tracks[second] if x1 >= column_x[1])
+
+
+def gap_order(tracks):
+    movable = [net for net in gap_nets if net not in FIELD]
+    order = []
+    while len(order) < len(movable):
+        ready = [net for net in movable if net not in order
+                 and not any(clash(tracks, other, net) for other in movable if other not in order and other != net)]
+        if not ready:
+            return None
+        order.append(ready[0])
+    slots = dict(spine_x)
+    slots.update(zip(order, sorted(spine_x[net] for net in movable)))
+    for first in gap_nets:
+        for second in gap_nets:
+            if first != second and clash(tracks, first, second) and slots[first] > slots[second]:
+                return None
+    return slots
+
+
+for step in range(41):
+    origins, planned = plan(0.5 * step)
+    slots = gap_order(planned)
+    if slots is not None:
+        break
+else:
+    fail("no lift of the second column up to 20 um keeps the gap's tracks apart")
+spine_x.update(slots)
+
 for row, (x, y) in zip(ROW_CELLS, origins):
     place(top, row.cell, x, y)
 
@@ -503,30 +600,25 @@ for number, row in enumerate(ROW_CELLS):
         track_y = edge[side] + sign[side] * channels[number, side][0][net]
         tracks.setdefault(net, []).append((track_y, x0, x1))
 
-# The tracks of the first column run right to their gap spines and those of
-# the second run left, so a net whose track in the first column shares its
-# height with another net's track in the second must have its spine further
-# left. The gap's slots are handed out in that order, else by name.
-def clash(first, second):
-    return any(abs(y0 - y1) < (track_width(first) + track_width(second)) / 2 + TRACK_SPACE
-               for y0, x0, _ in tracks[first] if x0 < column_x[1]
-               for y1, x1, _ in tracks[second] if x1 >= column_x[1])
-
-
-movable = [net for net in gap_nets if net not in FIELD]
-free = sorted(spine_x[net] for net in movable)
-order = []
-while len(order) < len(movable):
-    ready = [net for net in movable if net not in order
-             and not any(clash(other, net) for other in movable if other not in order and other != net)]
-    if not ready:
-        fail("no order of the gap spines keeps their tracks apart")
-    order.append(ready[0])
-spine_x.update(zip(order, free))
-for first in gap_nets:
-    for second in gap_nets:
-        if first != second and clash(first, second) and spine_x[first] > spine_x[second]:
-            fail(f"the tracks of {first} and {second} cross in the gap")
+# Capacitors other than the array's units sit below the array, smallest
+# first, each 6 um lower than the last and to its right. Each top plate's
+# strap then runs right at a height of its own, clear of the other plates'
+# vias, to its net's spine, which reaches down to it.
+CAP_UNIT_NAMES = "(" + "|".join(("c1", "c2", "c3")) + ")[a-z]"
+extra_caps = sorted(((device["w"], name, device["pins"][0]) for name, device in DEVICES.items()
+                     if device["model"] == "cap_cmim" and not re.fullmatch(CAP_UNIT_NAMES, name)))
+for name in (name for _, name, _ in extra_caps):
+    if DEVICES[name]["pins"][1] != "vss" or DEVICES[name]["w"] != DEVICES[name]["l"]:
+        fail(f"{name} must be square with its bottom plate on vss to sit below the array")
+extra_places = []        # (name, net, side, x0, y0)
+x = -6.0 - len(CAP_ARRAY[0]) * CAP_PITCH + 9.0
+for number, (side, name, net) in enumerate(extra_caps):
+    top_y = -6.0 - 6.0 * number
+    extra_places.append((name, net, side, x, top_y - side))
+    x += side + 4.0
+strap_ys = {}
+for name, net, side, x0, y0 in extra_places:
+    strap_ys.setdefault(net, []).append(y0 + side / 2)
 
 # local spines on a grid, each in the free slot nearest its terminals' median
 SPINE_PITCH = 0.64
@@ -534,7 +626,7 @@ slots = {}               # slot -> [(y0, y1)]
 local = [net for net in sorted(tracks) if net not in spine_x and (len(tracks[net]) > 1 or net in PORTS)]
 local.sort(key=lambda net: -(max(y for y, _, _ in tracks[net]) - min(y for y, _, _ in tracks[net])))
 for net in local:
-    ys = [y for y, _, _ in tracks[net]]
+    ys = [y for y, _, _ in tracks[net]] + strap_ys.get(net, [])
     low, high = min(ys) - 1.5, max(ys) + 1.5
     xs = sorted(terminal_x[net])
     ideal = round(xs[len(xs) // 2] / SPINE_PITCH)
@@ -598,14 +690,9 @@ for row_number in range(len(CAP_ARRAY)):
         for rise in (-0.9, -0.3, 0.3, 0.9):
             via(top, "Via4", spine_x["vss"] + step, y0 + 10.5 + rise, CUT)
 
-# any other capacitors under the array, their plates bridged to the first unit
-trims = [(name, device["pins"][0]) for name, device in DEVICES.items()
-         if device["model"] == "cap_cmim" and not re.fullmatch("(" + "|".join(CAP_UNITS.values()) + ")[a-z]", name)]
-for number, (name, net) in enumerate(trims):
-    side = DEVICES[name]["w"]
-    x0 = array_x + number * CAP_PITCH + 9.0
-    y0 = array_y - 12.0 - 6.0 * number
-    place(top, kit_cell("cmim", w=um(side), l=um(DEVICES[name]["l"])), x0, y0)
+# the other capacitors below the array, their plates bridged up to it
+for name, net, side, x0, y0 in extra_places:
+    place(top, kit_cell("cmim", w=um(side), l=um(side)), x0, y0)
     box(top, "Metal5", x0 + 1.0, y0 + side, x0 + 3.0, array_y)
     via(top, "TopVia2", x0 + side / 2, y0 + side / 2, 0.9)
     straps.append((net, y0 + side / 2, x0))
