@@ -2,11 +2,13 @@
 *
 * Included after the circuit and before the bench's own control section, which
 * runs after this one. It leaves the scale pins at the chosen code, the circuit
-* reset and the code in the shell variable code. The circuit must carry the
-* ammeter vmip on i_p.
+* reset and the code in the shell variable code. The circuit must be the
+* instance xdut of shaqo. fo is read on n1 against vcm, because the pins
+* carry the servos' DC while those settle after the hold, which can keep a
+* small start from crossing zero.
 
 .control
-save i(vmip)
+save v(xdut.n1) v(xdut.vcm)
 
 * ----------------------------------------------------------------------------
 * Code 6, then the code that the square-root law puts nearest 10 MHz
@@ -17,10 +19,11 @@ save i(vmip)
 * with the amplitude and the step by well under 1 %, against the 8 % between
 * neighbouring codes.
 tran 2n 5.4u 0 2n
+let vn1 = v(xdut.n1) - v(xdut.vcm)
 let ta = 0
 let tb = 0
-meas tran ta when i(vmip)=0 rise=1 td=3.8u
-meas tran tb when i(vmip)=0 rise=11 td=3.8u
+meas tran ta when vn1=0 rise=1 td=3.8u
+meas tran tb when vn1=0 rise=11 td=3.8u
 set best = 6
 set best_fo = 1e12
 set code = 6
@@ -50,6 +53,8 @@ end
 
 * The square-root law fails at low codes, where the pairs leave strong
 * inversion, so the prediction is measured and its neighbour tried as well.
+* A predicted code that gives no oscillation within the trial, as codes 13
+* and 15 at ss_cold and 125 C, gives way to its neighbour towards code 6.
 * Each pass sets the pins to the code and resets; a pass at a code already
 * measured ends the search. The state is kept in shell variables, because
 * each reset starts a new plot that does not see the vectors of the last one.
@@ -72,10 +77,11 @@ while 1
     break
   end
   tran 2n 5.4u 0 2n
+  let vn1 = v(xdut.n1) - v(xdut.vcm)
   let ta = 0
   let tb = 0
-  meas tran ta when i(vmip)=0 rise=1 td=3.8u
-  meas tran tb when i(vmip)=0 rise=11 td=3.8u
+  meas tran ta when vn1=0 rise=1 td=3.8u
+  meas tran tb when vn1=0 rise=11 td=3.8u
   set done = 1
   if tb gt ta
     let fo_trial = 10/(tb - ta)
@@ -90,6 +96,17 @@ while 1
     let count = $tries + 1
     set tries = $&count
     if (next ge 1) & (next le 15) & (next ne 6) & (count lt 2)
+      set code = $&next
+      set done = 0
+    end
+  else
+    let next = $trial - 1
+    if $trial lt 6
+      let next = $trial + 1
+    end
+    let count = $tries + 1
+    set tries = $&count
+    if (next ne 6) & (count lt 2)
       set code = $&next
       set done = 0
     end

@@ -46,7 +46,7 @@ Ron     load_n  vload   1k
 Con     load_n  vload   2p
 
 .control
-save i(vop) i(von) v(xdut.sv_out)
+save i(vop) i(von) v(xdut.trim_d) v(xdut.trim)
 
 * ----------------------------------------------------------------------------
 * Start and a step of the feed imbalance under the signal
@@ -56,7 +56,8 @@ save i(vop) i(von) v(xdut.sv_out)
 tran 2n 12u 0 2n
 let i_p = i(vop)
 let i_n = i(von)
-let sv_out = v(xdut.sv_out)
+let trim_d = v(xdut.trim_d)
+let trim = v(xdut.trim)
 meas tran release_p avg i_p from=3.05u to=3.25u
 meas tran start_p avg i_p from=4u to=5u
 meas tran start_n avg i_n from=4u to=5u
@@ -66,8 +67,9 @@ meas tran late_p avg i_p from=7u to=8u
 meas tran final_p avg i_p from=10u to=12u
 meas tran final_n avg i_n from=10u to=12u
 meas tran swing_p pp i_p from=10u to=12u
-meas tran sv_out_v avg sv_out from=10u to=12u
-meas tran sv_ripple_v pp sv_out from=11.5u to=12u
+meas tran trim_d_v avg trim_d from=10u to=12u
+meas tran trim_d_ripple_v pp trim_d from=11.5u to=12u
+meas tran trim_v avg trim from=10u to=12u
 let release_p_ua = release_p * 1e6
 let start_p_ua = start_p * 1e6
 let start_n_ua = start_n * 1e6
@@ -77,11 +79,11 @@ let late_p_ua = late_p * 1e6
 let final_p_ua = final_p * 1e6
 let final_n_ua = final_n * 1e6
 let amp_p_ua = swing_p * 0.5e6
-let sv_ripple_mv = sv_ripple_v * 1e3
+let trim_d_ripple_mv = trim_d_ripple_v * 1e3
 print release_p_ua start_p_ua start_n_ua step_p_ua half_p_ua late_p_ua final_p_ua final_n_ua
-print amp_p_ua sv_out_v sv_ripple_mv
+print amp_p_ua trim_d_v trim_v trim_d_ripple_mv
 set wr_singlescale
 set wr_vecnames
-wrdata servo.dat i_p i_n sv_out
+wrdata servo.dat i_p i_n trim_d trim
 .endc
 .end

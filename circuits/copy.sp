@@ -138,6 +138,13 @@ XRn_feeda    feed_s     feed_m     vss        rppd w=0.5u l=46u
 XRn_feedb    feed_m     vss        vss        rppd w=0.5u l=46u
 Xn_feed_rst  trim_d     mute       feed_r     vss        sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* the same source and sink on neg_n at the replica's level, so that both
+* inputs carry the same load and the halves of each output stay alike
+Xp_feed_n    neg_n      vbpc       vdd        vdd        sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn_feed_n    neg_n      feed_r     feed_ns    vss        sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRn_feedna   feed_ns    feed_nm    vss        rppd w=0.5u l=46u
+XRn_feednb   feed_nm    vss        vss        rppd w=0.5u l=46u
+
 * replica of the fixed source into the sink
 Xp_feed_r    feed_r     vbpc       vdd        vdd        sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xn_feed_r    feed_r     feed_r     feed_rs    vss        sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -10,11 +10,12 @@
 * its units are larger instead: PMOS 5u/0.5u and NMOS 5u/0.75u, at the Vgs
 * that still leaves M3 and M4 their headroom at ss_cold. zc and z2 take a
 * cross stage after it, degenerated with 8 kohm per unit. The Q copy stage
-* takes 1.258 I4 - 0.258 I3 and 1.258 I3 - 0.258 I4, and a steered tap of
-* 0.5 I3 - 0.5 I4 into qneg, half of it at the middle of the balance span,
-* so that its inputs sit at Iq and carry 1.77 If between them, and its pins
-* 7.06 If, as the C2 = 4 C1 core needs (I2 = I1 / 2 inside, each pin 40 uA
-* peak).
+* takes 1.3435 I4 - 0.3435 I3 into qpos and 1.2185 I3 - 0.2185 I4 with a
+* steered tap of 0.5 I3 - 0.5 I4 into qneg, half of it at the middle of the
+* balance span, where both inputs then carry the same signal. Its inputs
+* sit at Iq and carry 1.69 If between them there, and its pins 6.75 If. The
+* C2 = 4 C1 core needs about 7.06 If (I2 = I1 / 2 inside, each pin 40 uA
+* peak), and the drawn core's loads make up the rest.
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -64,25 +65,25 @@ Xp_top_rcas  top        vbpc   top_x      top_x      sg13_hv_pmos w=8u l=0.4u ng
 Xn_bot_ref   bot_x      bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_rcas  bot        vbnc   bot_x      vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* top copies: cross, z1, and 1.258 and 0.258 units for the Q copy stage
+* top copies: cross, z1, 1.2185 units into qneg and 0.3435 into qpos
 Xp_top_cr    top_cr_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_cr_c  cross_n    vbpc   top_cr_x   top_cr_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_top_z1    top_z1_x   top    vdd        vdd        sg13_hv_pmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xp_top_z1_c  z1         vbpc   top_z1_x   top_z1_x   sg13_hv_pmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=6.29u l=0.5u ng=3 ad=1.5096p as=1.5096p pd=9.7u ps=9.7u
-Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=10.46u l=0.4u ng=3 ad=2.5104p as=2.5104p pd=15.26u ps=15.26u
-Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=1.29u l=0.5u ng=1 ad=0.4386p as=0.4386p pd=3.26u ps=3.26u
-Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=2.36u l=0.4u ng=1 ad=0.8024p as=0.8024p pd=5.4u ps=5.4u
+Xp_top_qa    top_qa_x   top    vdd        vdd        sg13_hv_pmos w=6.0925u l=0.5u ng=3 ad=1.462p as=1.462p pd=9.43u ps=9.43u
+Xp_top_qa_c  qneg       vbpc   top_qa_x   top_qa_x   sg13_hv_pmos w=10.13u l=0.4u ng=3 ad=2.431p as=2.431p pd=14.8u ps=14.8u
+Xp_top_qb    top_qb_x   top    vdd        vdd        sg13_hv_pmos w=1.7175u l=0.5u ng=1 ad=0.584p as=0.584p pd=4.12u ps=4.12u
+Xp_top_qb_c  qpos       vbpc   top_qb_x   top_qb_x   sg13_hv_pmos w=3.14u l=0.4u ng=1 ad=1.068p as=1.068p pd=6.96u ps=6.96u
 
-* bot copies: cross, z1, and 1.258 and 0.258 units for the Q copy stage
+* bot copies: cross, z1, 1.3435 units into qpos and 0.2185 into qneg
 Xn_bot_cr    bot_cr_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_cr_c  cross_p    vbnc   bot_cr_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xn_bot_z1    bot_z1_x   bot    vss        vss        sg13_hv_nmos w=5u l=0.75u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 Xn_bot_z1_c  z1         vbnc   bot_z1_x   vss        sg13_hv_nmos w=8u l=0.9u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=6.29u l=0.75u ng=3 ad=1.5096p as=1.5096p pd=9.7u ps=9.7u
-Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=10.46u l=0.9u ng=3 ad=2.5104p as=2.5104p pd=15.26u ps=15.26u
-Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=1.29u l=0.75u ng=1 ad=0.4386p as=0.4386p pd=3.26u ps=3.26u
-Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=2.36u l=0.9u ng=1 ad=0.8024p as=0.8024p pd=5.4u ps=5.4u
+Xn_bot_qa    bot_qa_x   bot    vss        vss        sg13_hv_nmos w=6.7175u l=0.75u ng=3 ad=1.612p as=1.612p pd=10.36u ps=10.36u
+Xn_bot_qa_c  qpos       vbnc   bot_qa_x   vss        sg13_hv_nmos w=11.17u l=0.9u ng=3 ad=2.681p as=2.681p pd=16.29u ps=16.29u
+Xn_bot_qb    bot_qb_x   bot    vss        vss        sg13_hv_nmos w=1.0925u l=0.75u ng=1 ad=0.371p as=0.371p pd=2.87u ps=2.87u
+Xn_bot_qb_c  qneg       vbnc   bot_qb_x   vss        sg13_hv_nmos w=2u l=0.9u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ----------------------------------------------------------------------------
 * Balance steering
@@ -157,10 +158,10 @@ XRp_pbcb     pbc_m      pbc_s      vss        rppd w=1u l=58u
 * Q and detector outputs
 * ----------------------------------------------------------------------------
 
-* qpos carries 1.258 I4 - 0.258 I3 out of the stage's PMOS diode and qneg
-* the mirror image, with the steered tap, into its NMOS diode: Iq each, and
-* 1.52 If to 2.02 If between them, so the Q pins carry 7.06 If at the middle
-* of the span. I2/I1 goes as the root of C1/C2 with
+* qpos carries 1.3435 I4 - 0.3435 I3 out of the stage's PMOS diode and qneg
+* 1.2185 I3 - 0.2185 I4 with the steered tap into its NMOS diode: Iq each,
+* and 1.56 If to 1.81 If between them, so the Q pins carry 6.75 If at the
+* middle of the span, where the drawn core runs I2/I1 near 1. I2/I1 goes as the root of C1/C2 with
 * their nodes' loads, and n1 holds about 0.2 pF of pair gates and drains and
 * 0.28 pF of wiring (extracted core) against the small C1. With 1.82 If the
 * drawn core gave I2/I1 of 1.036 at tt and 1.048 at ff_hot (osc bench).

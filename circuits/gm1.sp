@@ -76,6 +76,12 @@ XNcneg neg_n  vbnc fneg_s vss sg13_hv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd
 XPsneg sneg   ib2  vdd  vdd sg13_hv_pmos w=52u l=1.5u ng=13 ad=10.48p as=10.48p pd=61.24u ps=61.24u
 XPcneg neg_n  vbpc sneg sneg sg13_hv_pmos w=26u l=0.5u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u
 
+* Gate loads on the copy stage's inputs, three units each, so that the I path
+* lags its node as much as the Q path, whose inputs also carry the balance
+* steering and the follower's longer wiring.
+Xp_lag  vdd   pos_p vdd  vdd sg13_hv_pmos w=12u l=0.4u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+Xn_lag  vss   neg_n vss  vss sg13_hv_nmos w=6u l=0.45u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+
 * ----------------------------------------------------------------------------
 * I and detector outputs
 * ----------------------------------------------------------------------------

@@ -322,6 +322,65 @@ name their bench and corner.
      - The output fingers of the bias take their gates through 300 kohm,
        shorted during the start and every hold, so a code step ramps over
        about 0.6 us.
+   * - pin DC servo
+     - A servo that averaged both pins' divider middles at the gates of a
+       weak-inversion pair left the pins' common DC at -1.9 uA (osc bench,
+       tt, schematic). Each middle carried the pin's signal at about 35 mV
+       through the diodes' own capacitance, and the pair rectified it.
+     - Four diodes join all four degeneration nodes at one middle node,
+       where the signals of out_p and out_n cancel.
+   * - pin DC servo
+     - The pins left the hold with up to 30 uA of common DC (osc bench, tt,
+       schematic). The servo wound up while the biases came up, its
+       integrator slewed past the trim's range, and a 4u by 40u mirror load
+       took about 1 us to settle after the bias step.
+     - The trim gates are held at a replica trim's level while the outputs
+       are muted, the mirror loads are 2u by 20u, and the middle of vdd is
+       split by four diodes like the sense node, so the bias step reaches
+       both middles alike. The pins then leave the hold within 2 uA and
+       startup_peak_ratio is 1.01 (osc bench, tt, schematic).
+   * - pin DC servo
+     - The differential servo without a filter moved the phase error by
+       0.9 deg (osc bench, tt, schematic). Its integrator took the pins'
+       signal from the two divider middles and fed it back to the feed at
+       about 1.6 % of the signal, in quadrature.
+     - Each middle is filtered by a long PMOS in triode into 0.3 pF before
+       the pair. A narrow 0.5u PMOS made the loop ring with a period of
+       several microseconds, so it is 2u wide. The trim's ripple is then 0.4 mV (osc bench, tt,
+       schematic, saved nodes).
+   * - balance loop
+     - Steering taps into both Q inputs stopped the oscillator (osc bench,
+       tt, schematic). The PMOS pair that steers into qpos sits at about
+       1.8 V, below qpos at 2.2 V, and conducted backwards.
+     - The steering goes into qneg alone, and the fixed taps of qpos are
+       larger by the steered tap's middle, so both inputs carry the same
+       signal at the middle of the span.
+   * - balance loop
+     - I2/I1 was still 1.012 at the end of the osc bench's run (tt,
+       extracted core), falling from 1.05 when the hold ended. The drawn
+       core ran Q 5 % stronger than I at the middle of the span, and the
+       loop's time constant is near 4 us.
+     - The fixed Q taps give 6.75 If at the pins instead of 7.06 If, so
+       the middle of the span sits near I2/I1 of 1 on the drawn core.
+   * - code search
+     - At ss_cold and 125 C the search settled on code 6 and 6.6 MHz (osc
+       bench, extracted core). After the hold the pins carried a few uA of
+       the servos' DC while the oscillation was still small, so i_p did not
+       cross zero in the trial run at the predicted code.
+     - benches/nearest.sp reads fo on n1 against vcm. The same run then
+       showed that the predicted code 13 gave no oscillation within the
+       trial at all (code 15 stays silent for 12 us there in the tuning
+       bench), so a trial without oscillation now gives way to its
+       neighbour towards code 6.
+   * - copy stage phase
+     - With the servos drawn, the I and Q paths lagged their nodes within
+       0.25 deg of each other and the phase departure came out +2.3 deg at
+       tt (core_ac and osc benches, extracted core), against -0.69 deg
+       before. The servos' rows moved the copy stages' wiring, and the
+       active differential servo added about 0.7 deg on the schematic.
+     - gm1 loads the I copy's inputs with three units of gate each, so the
+       I path lags the Q path by 2.6 deg at tt (core_ac bench, extracted
+       core). Four units gave 3.2 deg.
 
 2 Limits not met
 ================

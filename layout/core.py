@@ -82,13 +82,13 @@ COPY_RES = [
 # groups apart.
 SERVO_NMOS = [
     ("A=n_outp_t R=n_trim_r B=n_outn_t", "d ARB d"),
-    ("F=n_feed_t G=n_feed_r", "d FG d"),
+    ("F=n_feed_t G=n_feed_r N=n_feed_n", "d FGN d"),
     ("S=n_trim_rst T=n_feed_rst", "ST"),
     ("L=servo_cm.n_load O=servo_cm.n_out", "LO"),
     ("L=servo_dm.n_load O=servo_dm.n_out", "LO"),
 ]
 SERVO_PMOS_SUPPLY = [
-    ("T=p_trim_r F=p_feed G=p_feed_r C=servo_cm.p_tail D=servo_dm.p_tail", "d TFGCD d"),
+    ("T=p_trim_r F=p_feed G=p_feed_r N=p_feed_n C=servo_cm.p_tail D=servo_dm.p_tail", "d TFGNCD d"),
     ("A=servo_cm.p_mta B=servo_cm.p_mtb P=servo_dm.p_fp N=servo_dm.p_fn", "PABN"),
     ("A=servo_cm.p_mba B=servo_cm.p_mbb", "AB"),
 ]
@@ -105,6 +105,7 @@ SERVO_PMOS_PAIRS = [
 ]
 SERVO_RES = [
     ("A=rp_trima B=rp_trimb C=rn_trima D=rn_trimb E=rn_feeda F=rn_feedb G=rn_feedra H=rn_feedrb", "ABCDEFGH"),
+    ("A=rn_feedna B=rn_feednb", "AB"),
 ]
 
 
@@ -118,12 +119,14 @@ COLUMNS = [
         ("nmos", [
             ("gm1.", "D=ndio1 O=noutp E=ndio2 Q=noutn F=nfpos G=nfneg", "d OQFDGEQOOQEGDFQO d"),
             ("gm1.", "A=ncas1 B=ncas2 P=ncasp N=ncasn C=ncpos G=ncneg", "d PNACPNBGGBNPCANP d"),
+            ("gm1.", "L=n_lag", "LLL"),
         ]),
         ("pmos", [
             ("gm1.", "A=m1 B=m2", "d ABBA d"),
             ("gm1.", "P=pcasp", "PPPP"),
             ("gm1.", "N=pcasn", "NNNN"),
             ("gm1.", "G=pcneg", "GGGG"),
+            ("gm1.", "L=p_lag", "LLL"),
         ]),
         ("pmos", [
             ("gm1.", "R=pref T=ptail P=psrcp N=psrcn A=pspos B=psneg", "d " + IB2 + " BA " + IB2[::-1] + " d"),
