@@ -53,8 +53,10 @@ end
 
 * The square-root law fails at low codes, where the pairs leave strong
 * inversion, so the prediction is measured and its neighbour tried as well.
-* A predicted code that gives no oscillation within the trial, as codes 13
-* and 15 at ss_cold and 125 C, gives way to its neighbour towards code 6.
+* A trial code whose start is slow, as code 12 and 13 at ss_cold and 125 C,
+* where the envelope falls back after the hold before the loop raises Ib3,
+* is read again from 6.8 us of a longer run. A code that gives no oscillation
+* even there gives way to its neighbour towards code 6.
 * Each pass sets the pins to the code and resets; a pass at a code already
 * measured ends the search. The state is kept in shell variables, because
 * each reset starts a new plot that does not see the vectors of the last one.
@@ -82,6 +84,14 @@ while 1
   let tb = 0
   meas tran ta when vn1=0 rise=1 td=3.8u
   meas tran tb when vn1=0 rise=11 td=3.8u
+  if tb le ta
+    tran 2n 8.4u 0 2n
+    let vn1 = v(xdut.n1) - v(xdut.vcm)
+    let ta = 0
+    let tb = 0
+    meas tran ta when vn1=0 rise=1 td=6.8u
+    meas tran tb when vn1=0 rise=11 td=6.8u
+  end
   set done = 1
   if tb gt ta
     let fo_trial = 10/(tb - ta)

@@ -52,7 +52,7 @@ Xp_det       det_px     pos_p      det_ps     vdd        sg13_hv_pmos w=8u l=0.4
 Xp_det_c     det        pb         det_px     det_px     sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XRn_deta     det_ns     vss        vss        rppd w=2u l=54.2u
 XRn_detb     det_ns     vss        vss        rppd w=2u l=54.2u
-Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=3.7u l=0.45u ng=2 ad=0.703p as=1.258p pd=4.46u ps=8.76u
+Xn_det       det_nx     neg_n      det_ns     vss        sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xn_det_c     det        nb         det_nx     vss        sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------

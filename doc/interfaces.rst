@@ -14,8 +14,12 @@ voltage is always taken from vcm (V1 = v(n1) - vcm). A signal current is
 positive when it flows out of the pin that carries it.
 
 Every signal current output is a bidirectional class-A copy: a cascoded PMOS
-source and a cascoded NMOS sink that carry the same quiescent current, so the
-pin carries no DC current. Each such output must stay in saturation for pin
+source and a cascoded NMOS sink that carry the same quiescent current. Two
+servos in each copy stage hold the difference, the pin's DC, near zero. One
+takes the common DC of a stage's two pins into trims of their N groups, the
+other the difference of their DC into a trim of the stage's feed. Both sense
+the groups' degeneration nodes through matched MOS dividers, and both are
+held while the outputs are muted. Each such output must stay in saturation for pin
 voltages from 1.25 V to 2.0 V, which covers the core nodes (vcm and 0.1 V
 either side) and the output pins.
 

@@ -57,7 +57,8 @@ Their ports, signs and levels are given in doc/interfaces.rst.
 | circuits/shaqo.sp | shaqo | Top level |
 | circuits/core.sp | shaqo_core | MCCFTA with C1, C2 and C3 (1.51, 6.02 and 1.51 pF) |
 | circuits/follower.sp | shaqo_follower | Class-AB f-terminal follower M1 to M4 with z1, z2, zc and Q copies, and the balance steering of the Q copy |
-| circuits/copy.sp | shaqo_copy, shaqo_copy_q | Output copy stage of the I pins, and the same stage for the Q pins |
+| circuits/copy.sp | shaqo_copy, shaqo_copy_q | Output copy stage of the I pins, and the same stage for the Q pins, with their pin DC trims |
+| circuits/servo.sp | shaqo_servo_cm, shaqo_servo_dm | Common-mode and differential-mode servos of a copy stage's pin DC |
 | circuits/gm1.sp | shaqo_gm1 | PMOS pair with x1+, x1-, the I pins and the detector copy |
 | circuits/gm2.sp | shaqo_gm2 | PMOS pair of the oscillation condition |
 | circuits/bias.sp | shaqo_bias | Reference input, filter, DAC, mirrors, vcm and cascode biases |
