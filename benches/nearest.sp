@@ -3,9 +3,9 @@
 * Included after the circuit and before the bench's own control section, which
 * runs after this one. It leaves the scale pins at the chosen code, the circuit
 * reset and the code in the shell variable code. The circuit must be the
-* instance xdut of shaqo. fo is read on n1 against vcm, because the pins
-* carry the servos' DC while those settle after the hold, which can keep a
-* small start from crossing zero.
+* instance xdut of shaqo. fo is read on n1 against its own mean, because the
+* pins carry the servos' DC while those settle after the hold, and n1 sits a
+* few mV from vcm, either of which can keep a small start from crossing.
 
 .control
 save v(xdut.n1) v(xdut.vcm)
@@ -20,6 +20,8 @@ save v(xdut.n1) v(xdut.vcm)
 * neighbouring codes.
 tran 2n 5.4u 0 2n
 let vn1 = v(xdut.n1) - v(xdut.vcm)
+meas tran vn1_mean avg vn1 from=3.8u to=5.4u
+let vn1 = vn1 - vn1_mean
 let ta = 0
 let tb = 0
 meas tran ta when vn1=0 rise=1 td=3.8u
@@ -80,6 +82,8 @@ while 1
   end
   tran 2n 5.4u 0 2n
   let vn1 = v(xdut.n1) - v(xdut.vcm)
+  meas tran vn1_mean avg vn1 from=3.8u to=5.4u
+  let vn1 = vn1 - vn1_mean
   let ta = 0
   let tb = 0
   meas tran ta when vn1=0 rise=1 td=3.8u
@@ -87,6 +91,8 @@ while 1
   if tb le ta
     tran 2n 8.4u 0 2n
     let vn1 = v(xdut.n1) - v(xdut.vcm)
+    meas tran vn1_mean avg vn1 from=6.8u to=8.4u
+    let vn1 = vn1 - vn1_mean
     let ta = 0
     let tb = 0
     meas tran ta when vn1=0 rise=1 td=6.8u
