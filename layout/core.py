@@ -583,25 +583,19 @@ spine_x.update(slots)
 for row, (x, y) in zip(ROW_CELLS, origins):
     place(top, row.cell, x, y)
 
-tracks = {}              # net -> [(y, x0, x1)]
+tracks = planned         # net -> [(y, x0, x1)]
 terminal_x = {}          # net -> [x]
 for number, row in enumerate(ROW_CELLS):
     left, origin = origins[number]
     edge = {"down": origin - 0.6, "up": origin + row.height + 0.6}
     sign = {"down": -1.0, "up": 1.0}
-    spans = {}
     for side, x, y, net in row.terminals:
         x += left
         track_y = edge[side] + sign[side] * channels[number, side][0][net]
         low, high = sorted((origin + y, track_y))
         box(top, "Metal2", x - 0.1, low - CUT / 2 - 0.05, x + 0.1, high + CUT / 2 + 0.05)
         via(top, "Via2", x, track_y, CUT)
-        x0, x1 = spans.get((side, net), (x, x))
-        spans[side, net] = (min(x0, x), max(x1, x))
         terminal_x.setdefault(net, []).append(x)
-    for (side, net), (x0, x1) in spans.items():
-        track_y = edge[side] + sign[side] * channels[number, side][0][net]
-        tracks.setdefault(net, []).append((track_y, x0, x1))
 
 # Capacitors other than the array's units sit below the array, smallest
 # first, each 6 um lower than the last and to its right. Each top plate's
@@ -714,8 +708,12 @@ for net, y, x0 in straps:
 # Tracks and spines
 # ----------------------------------------------------------------------------
 
+# Two tracks of one net that meet its spine within a track width of each
+# other overlap there, so only the first takes vias, since the vias of both
+# would merge into one cut wider than the kit allows (V3.a).
 spine_nets = local + gap_nets
 drawn = {}               # net -> [(x0, y0, x1, y1)] of its Metal3 tracks
+landed = {}              # net -> [y] of the tracks that took vias
 for net, runs in tracks.items():
     width = track_width(net)
     for y, x0, x1 in runs:
@@ -726,7 +724,8 @@ for net, runs in tracks.items():
             x0, x1 = (x0 + x1) / 2 - 0.25, (x0 + x1) / 2 + 0.25
         drawn.setdefault(net, []).append((x0 - end, y - width / 2, x1 + end, y + width / 2))
         box(top, "Metal3", *drawn[net][-1])
-        if net in spine_x:
+        if net in spine_x and not any(abs(y - other) < width + TRACK_SPACE for other in landed.get(net, [])):
+            landed.setdefault(net, []).append(y)
             for step in ((-0.3, 0.3) if width > 0.5 else (0.0,)):
                 for rise in ((-0.25, 0.25) if width > 0.5 else (0.0,)):
                     via(top, "Via3", spine_x[net] + step, y + rise, CUT)

@@ -317,7 +317,7 @@ def number(value, unit=""):
 class Run:
     """Everything the documents need from one sign-off run and its inputs."""
 
-    def __init__(self, root, signoff, pending, sweeps):
+    def __init__(self, root, signoff, pending, sweeps, draw):
         self.root = root
         self.configs = {name: load_config(root, path) for name, path in CONFIGS.items()}
         self.reports, self.rows = {}, {}
@@ -340,6 +340,7 @@ class Run:
         self.bias = self.bench_figures(signoff, "bias")
         self.model = self.bench_figures(signoff, "model", required=False)
         self.sweeps = read_sweeps(sweeps)
+        self.draw = read_draw(draw)
         area = self.reports["core"]["figures"].get("shaqo_core.area_um2")
         if area is None:
             raise InputError("the core's report holds no shaqo_core.area_um2")
@@ -376,6 +377,27 @@ class Run:
     def plain(self, row):
         """A row judged at the corners of its configuration, without samples or offsets."""
         return not row.samples and not row.spec.get("at") and row.config in ("shaqo", "core")
+
+
+def read_draw(path):
+    """The summary table of runs/draw.md and the sentence that names its run."""
+    with open(need(path, "record of the second draw")) as handle:
+        lines = [line.rstrip("\n") for line in handle]
+    start = next((number for number, line in enumerate(lines) if line.startswith("| Figure | Mean |")), None)
+    command = next((line.strip("`.") for line in lines if line.startswith("`signoff sim")), None)
+    commit = next((line for line in lines if line.startswith("The tree that ran was at commit")), None)
+    if start is None or command is None or commit is None:
+        raise InputError(f"{path}: no summary table, command or commit line")
+    headers = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    if not rows:
+        raise InputError(f"{path}: the summary table has no rows")
+    return {"command": command, "commit": commit.split("commit ", 1)[1].rstrip("."), "headers": headers,
+            "rows": rows}
 
 
 def read_sweeps(path):
@@ -595,9 +617,10 @@ def datasheet(run, label, sweeps_label, inputs):
     out.table(f"""The top-level pins are listed below. The iref pin sits at {iref:.2f} V
         ({tt}, bias bench, {run.sources['bias']}, {label}).""",
               ["Pin", "Direction", "Description"], pins(run), widest=50)
-    out.para("""Every current output is a cascoded class-A copy and carries no DC current.
-        It stays in saturation for pin voltages from 1.25 V to 2.0 V. The benches load
-        each output with 1 kohm and 2 pF to vdd/2.""")
+    out.para("""Every current output is a cascoded class-A copy, whose DC two servos in
+        each copy stage hold near zero (rows pin_dc and pin_dc_mismatch). It stays in
+        saturation for pin voltages from 1.25 V to 2.0 V. The benches load each output
+        with 1 kohm and 2 pF to vdd/2.""")
 
     # 3 operating conditions and corners
     out.title("3 Operating conditions and corners", "=")
@@ -676,6 +699,11 @@ def datasheet(run, label, sweeps_label, inputs):
               ["Row", "Corners", "Reason"],
               [[row.name, ", ".join(row.spec["corners"]), row.spec.get("reason", "")] for row in fewer],
               widest=60)
+    out.title("4.6 A second draw of samples", "-")
+    out.table(f"""A second draw of 20 samples at {tt}, other than those of the mismatch rows,
+        gave the figures below (``{run.draw['command']}``, commit {run.draw['commit']}, extracted
+        core). They gate nothing, and runs/draw.md gives every sample.""",
+              run.draw["headers"], run.draw["rows"], widest=24)
 
     # 5 tuning
     out.title("5 Tuning", "=")
@@ -835,15 +863,16 @@ def main(argv):
     parser.add_argument("--signoff", default=os.path.join(ROOT, "build", "signoff"))
     parser.add_argument("--sweeps", default=os.path.join(ROOT, "runs", "sweeps.csv"))
     parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    parser.add_argument("--draw", default=os.path.join(ROOT, "runs", "draw.md"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.rst"))
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     args = parser.parse_args(argv)
 
     inputs = (f"{os.path.relpath(args.signoff, ROOT)}/{{shaqo,core,crossings}} (report.json, spec/values.csv, "
               f"bench logs), signoff/*.toml, {os.path.relpath(args.pending, ROOT)} and "
-              f"{os.path.relpath(args.sweeps, ROOT)}")
+              f"{os.path.relpath(args.sweeps, ROOT)} and {os.path.relpath(args.draw, ROOT)}")
     try:
-        run = Run(ROOT, args.signoff, args.pending, args.sweeps)
+        run = Run(ROOT, args.signoff, args.pending, args.sweeps, args.draw)
         text = datasheet(run, args.run, args.sweeps_run, inputs)
         block = readme_block(run, args.run)
         rewrite_readme(args.readme, block)

@@ -20,6 +20,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "datasheet.py")
 # and the sweeps stand-in that serves until runs/sweeps.csv exists.
 RUN = os.path.join(CASES, "datasheet")
 SWEEPS = os.path.join(CASES, "sweeps.csv")
+DRAW = os.path.join(CASES, "draw.md")
 
 
 @pytest.fixture
@@ -30,7 +31,7 @@ def inputs(tmp_path):
 
 
 def generate(folder, **change):
-    paths = {"signoff": folder / "signoff", "sweeps": SWEEPS, "pending": folder / "signoff" / "pending",
+    paths = {"signoff": folder / "signoff", "sweeps": SWEEPS, "draw": DRAW, "pending": folder / "signoff" / "pending",
              "out": folder / "datasheet.rst", "readme": folder / "README.md"}
     paths.update(change)
     command = [sys.executable, SCRIPT, "--run", "stand-in run", "--sweeps-run", "stand-in sweeps"]
@@ -86,3 +87,18 @@ def test_failed_sweep_run_is_listed_with_its_reason(inputs):
     assert done.returncode == 0, done.stderr
     text = (inputs / "datasheet.rst").read_text()
     assert "fit15: Error: Transient op failed" in text
+
+
+def test_second_draw_is_printed_with_its_run(inputs):
+    done = generate(inputs)
+    assert done.returncode == 0, done.stderr
+    text = (inputs / "datasheet.rst").read_text()
+    assert "4.6 A second draw of samples" in text
+    assert "--seed 7" in text and "commit 0000000" in text
+    assert re.search(r"^\| Pin DC \(uA\) +\| 1\.10 ", text, re.MULTILINE)
+
+
+def test_missing_draw_fails(inputs):
+    done = generate(inputs, draw=inputs / "no_draw.md")
+    assert done.returncode != 0
+    assert "record of the second draw" in done.stderr
