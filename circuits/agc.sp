@@ -298,8 +298,8 @@ XBqo      bqo     bq      vss     vss     sg13_hv_nmos w=5u l=2u ng=1
 XBqoc     vbint   vbnc    bqo     vss     sg13_hv_nmos w=5u l=0.5u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* 11 pF puts the balance loop's time constant near 4 us at tt, five times
-* the amplitude loop's. The capacitor returns to vbref, so the state is
+* 11 pF puts the balance loop's time constant near 6 us at tt, about seven
+* times the amplitude loop's. The capacitor returns to vbref, so the state is
 * vbint - vbref alone and needs no charge while vbref comes up.
 XCbal1    vbint   vbref   cap_cmim w=61u l=61u
 XCbal2    vbint   vbref   cap_cmim w=61u l=61u

@@ -400,3 +400,94 @@ headroom detector, unless the row names another run.
        but with design simulations beside it, so its figure is high by an
        unknown share. The sequence bench, the 20 us code-1 tuning run and the
        13 us osc runs took back more than the shorter searches saved.
+
+5 Review of every part
+======================
+
+The release of the last section was read part by part, over its 20 samples
+and its crossings, on the redrawn core. The faults below (E3 and E5 of the
+circuit, W6 and W7 of the plan) are mended here. "Before" figures come from
+the CI run of 7e6feea, read again from its waveforms where the bench printed
+no figure (pin DC). "After" figures come from the CI run of 366bdaf on a clean clone,
+extracted core with the schematic bias, loop, hold, mode logic and headroom
+detector, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figures before and after
+   * - E3
+     - The pins carried DC: up to 24.2 uA over the 20 samples at tt, every
+       sample above 2 uA, and 6.9 uA on q_p at ss_cold on the nominal part.
+       The feed of each copy stage is a difference of large currents, and
+       each output multiplies its imbalance by four, with opposite signs on
+       out_p and out_n.
+     - serious
+     - Two servos in each copy stage. A differential one compares the
+       middles of two matched PMOS divider pairs, one across each pin's
+       degeneration nodes, and trims the stage's feed at pos_p against a
+       fixed source. A common-mode one compares the middle of all four
+       nodes, where the pins' signals cancel, with the middle of vdd, and
+       trims both pins' N groups. Both are held at a replica's level while
+       the outputs are muted. The kit gives each rppd instance 1.5 %
+       mismatch whatever its size, so the groups' resistors leave about
+       0.5 uA of each pin's DC that no sensing through them can remove.
+     - Own rows pin_dc and pin_dc_mismatch (2 uA). pin_dc 0.76 uA at tt and 0.63 uA at ff_hot (3.68 uA and
+       4.64 uA before); at ss_cold the osc run took longer than its 30
+       minutes and gave no figure. Over the 20 samples 0.87 uA to 3.41 uA,
+       mean 1.95 uA, 7 outside (up to 24.2 uA and all 20 outside before),
+       so pin_dc_mismatch stays open. At code 0 the servos' dividers draw
+       about 12 uA a stage, so power_down_current, met before at 0.31 uA,
+       is open at 25.8 uA (sequence bench, tt).
+   * - E5
+     - Phase departure over the 20 samples had a mean of -0.77 deg, I2/I1 a
+       mean of 1.018, and I2/I1 was 1.064 at ff MOS and -40 C and 0.945 at
+       ss MOS and 125 C. The detector summed I and Q, so the spread of
+       I2/I1 moved I1.
+     - serious
+     - The detector's rectifier is split into four half-wave mirrors, and a
+       balance loop integrates |I| - |Q| into 11 pF (a time constant near
+       6 us at tt) and steers half a unit of I3 and of I4 into the Q copy's
+       qneg, with the fixed taps of qpos larger by the steered tap's middle,
+       so that both inputs carry the same signal there. It is reset to the
+       middle of its span with the hold. gm1 loads the I copy's inputs with
+       three units of gate each, so that the two paths lag their nodes
+       alike on the drawn core.
+     - Phase departure over the 20 samples: mean +0.05 deg,
+       sigma 0.74 deg, worst 1.26 deg (mean -0.77 deg and worst 1.50 deg
+       before), so phase_error_mismatch keeps 0.74 deg of margin. The I path
+       lags its node 2.6 deg more than the Q path at tt (core_ac bench,
+       extracted, 1.9 deg before), and the departure is +0.30 deg at tt and
+       +1.08 deg at ff_hot. I2/I1 is 1.003 at tt and 1.001 at ff_hot, 1.046
+       at ss_cold and 125 C (0.945 before, crossing row met); over the 20
+       samples 0.944 to 1.060, mean 0.999, sigma 0.031 (mean 1.018, sigma
+       0.019 before), so i2_to_i1_mismatch stays open: each sample starts
+       from the middle of the loop's span, the loop's 6 us leaves part of
+       its offset at the end of the run, and the rectifier's halves keep
+       their own mismatch. The second draw of 20 samples (runs/draw.md, seed 7,
+       extracted core of 64c62ed, whose drawing differs from 366bdaf only
+       in Via3 cuts where two tracks of a net overlap at its spine) gives a departure of mean 0.00
+       deg and worst 1.20 deg, within the plan's 1.5 deg, and I2/I1 0.956 to
+       1.030, 6 of 20 outside the plan's 0.97 to 1.03. Its pin DC reaches
+       3.20 uA (11 of 20 above 2 uA) and its start-up peak 2.44.
+   * - W6
+     - A plain copy leaves about 1.5 uA sigma of pin DC.
+     - moderate
+     - The servos of E3, sensing each stage's own groups.
+     - As E3. The kit's 1.5 % per rppd instance leaves about
+       0.5 uA sigma a pin in the groups' resistors that the servos sense
+       through, and the dividers and pairs add about as much.
+   * - W7
+     - The balance loop needs I and Q rectified apart.
+     - minor
+     - Four half-wave mirrors, one quarter copy of each into the amplitude
+       loop's sum, so that loop keeps its gain, and one into the balance
+       integrator. The mirrors keep the size of the shared ones before, not
+       the plan's 0.5 %.
+     - i1_amplitude_mismatch is met, 33.2 uA to 43.2 uA over
+       the 20 samples (35.7 uA to 48.3 uA before).

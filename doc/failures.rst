@@ -359,7 +359,7 @@ name their bench and corner.
      - I2/I1 was still 1.012 at the end of the osc bench's run (tt,
        extracted core), falling from 1.05 when the hold ended. The drawn
        core ran Q 5 % stronger than I at the middle of the span, and the
-       loop's time constant is near 4 us.
+       loop's time constant is near 6 us.
      - The fixed Q taps give 6.75 If at the pins instead of 7.06 If, so
        the middle of the span sits near I2/I1 of 1 on the drawn core.
    * - code search
@@ -385,7 +385,7 @@ name their bench and corner.
 2 Limits not met
 ================
 
-The limits below are missed in the CI run of 7e6feea on a clean clone
+The limits below are missed in the CI run of 366bdaf on a clean clone
 (extracted core with the schematic bias, loop, hold, mode logic and headroom
 detector). Each stays in signoff/pending with its reason until it is met. An
 attempt is a design change aimed at the limit, with the run that judged it.
@@ -425,7 +425,7 @@ bench at tt (nominal and samples 1 to 4) and the tuning bench at tt:
      - Best figure
      - Attempts
    * - startup_peak_ratio_mismatch (own row)
-     - 1.62, 4 of 20 above 1.5, over the 20 samples at tt; 1.01 on the nominal part
+     - 2.53, 8 of 20 above 1.5, over the 20 samples at tt; 1.19 on the nominal part (CI run of 366bdaf)
      - The five loops of the table above, of which this design gives the
        lowest peaks over samples 1 to 4 (1.75, against 2.9, 2.2 and 1.9).
        The peaks follow the seed: the signal nodes' DC offsets under
@@ -434,14 +434,18 @@ bench at tt (nominal and samples 1 to 4) and the tuning bench at tt:
        envelope starts near or above its target. A slower release of the
        hold switches (1 Mohm instead of 100 kohm on their gates, tuning
        bench at tt) did not lower the seed and raised the code-1 peak to 9.
+       With the pin DC servos of this design (third attempt at the row,
+       1.62 before) the trims leave the hold at their replicas' level, so
+       each sample's own pin DC of a few uA adds to the excursion until the
+       servos settle.
    * - start_low (own row)
-     - 10.2 us at ff_hot and 16.8 us at tt, and no settled start within 20 us at ss_cold (tuning bench, code 1)
+     - 15.9 us at ff_hot and 17.0 us at tt (tuning bench, code 1, CI run of 366bdaf)
      - The five loops of the table above. The amplitude target is clamped
        at code 1 to about a third, so the error at the OTA's input, and with
        it the loop's gain, is a third of that at code 6. The slow loops creep
        to the target, the fast ones ring at about 170 kHz.
    * - start_peak_low (own row)
-     - 2.44 at ss_cold, 1.61 at tt and 1.20 at ff_hot (tuning bench, code 1)
+     - 2.15 at tt and 1.36 at ff_hot (tuning bench, code 1, CI run of 366bdaf)
      - As for start_low. A binary copy of the proportional term switched by
        the code brought the code-1 peak at tt from 7.9 to 1.38, and the
        faster integrator of this design, needed for the samples, raised it
@@ -455,21 +459,54 @@ bench at tt (nominal and samples 1 to 4) and the tuning bench at tt:
        back, and at code 1 the loop takes longer than the segment to settle.
        One attempt: the detector's floating lines are pulled to the rails at
        power-down, which mended its idle current but not the dip.
-   * - i2_to_i1_mismatch and i1_amplitude_mismatch
-     - I2/I1 0.945 to 1.066 (2 of 20 outside), I1 35.7 uA to 48.3 uA (1 of 20 outside); phase_error_mismatch is met at 1.50 deg
-     - No attempt in this work. The core and the bias gained devices, so
-       the fixed-seed samples are other parts than before (one draw of this
-       work gave I2/I1 0.934 to 1.062 and a phase error of 2.05 deg). The
-       detector regulates the sum of I and Q, so the spread of I2/I1 moves
-       I1. The I and Q balance loop of the plan's next part aims at both
-       rows.
-   * - crossing_ss_hot_i2_i1 (own row)
-     - 0.944 at code 12 (osc bench, ss_cold at 125 C)
-     - No attempt in this work; it moved from 0.960 with the output mute
-       and the new loop. The I and Q balance loop of the plan's next part
-       aims at it.
+   * - i2_to_i1_mismatch
+     - 0.944 to 1.060 over the 20 samples, 2 outside (osc bench, tt)
+     - First attempt (earlier work): none, with the detector summing I and Q.
+       Second: a balance loop on a split rectifier, steering half a unit of
+       I3 and I4 into qneg, with a time constant near 6 us (osc bench,
+       schematic): I2/I1 0.971 to 0.992 at tt, and the loop settled within
+       the run at no corner. A 7.5 pF capacitor (I2/I1 0.989 at tt, osc
+       bench, schematic) was undone with the steering into both inputs, and
+       the design keeps 11 pF. Third (this design): the fixed taps of qpos larger by the
+       steered tap's middle, and all of them scaled so that the middle of
+       the span sits near I2/I1 of 1 on the drawn core. The nominal parts
+       then end the run within 0.3 % at tt and ff_hot and 1 % at ff_hot and
+       -40 C. Under mismatch each sample starts from the middle of the span,
+       the loop's 6 us leaves part of its offset at the end of the osc
+       bench's run, and the rectifier's own mismatch stays. Steering into
+       both Q inputs stopped the oscillator (section 1).
+   * - pin_dc_mismatch (own row)
+     - 3.41 uA, 7 of 20 above 2 uA, over the 20 samples at tt; 0.76 uA on the nominal part (CI run of 366bdaf)
+     - First attempt: a differential servo that compared the top groups'
+       drops on an NMOS pair and the bottom groups' on a PMOS pair, into a
+       steered trim at pos_p (block bench, 20 samples: differential part
+       sigma 0.49 uA, common part sigma 1.18 uA, worst pin 3.7 uA). It left
+       the common part and gave 3.1 uA on q_p at ff_hot. Second: a
+       common-mode servo through a four-diode divider (osc bench, 20
+       samples, schematic: common part sigma about 0.8 uA). Third (this
+       design): both servos sensed through MOS dividers, the differential
+       one filtered. The kit models each rppd instance with 1.5 % of sheet
+       resistance whatever its size, so the groups' resistors, through
+       which every servo senses, leave about 0.5 uA sigma a pin. Splitting
+       each group's resistors into series pieces would cut that by the root
+       of their number and was not tried.
+   * - power_down_current (own row)
+     - 25.8 uA at tt and 33.2 uA at ff_hot at code 0 (sequence bench), from 0.31 uA and 0.50 uA
+     - No attempt. Each copy stage's servos hold six diode dividers, two of
+       them across vdd and four across the groups' degeneration nodes, which
+       sit near the rails at code 0, and none is switched off then. A switch
+       in the middle of each divider, opened at code 0, with the pair
+       reading both sides of it, keeps the middles' match and was not built.
+   * - crossing_ss_hot_i1 (own row)
+     - 24.6 uA at code 12 (osc bench, ss_cold at 125 C)
+     - No attempt. At codes 12 and 13 there the envelope grows for about
+       0.5 us after the hold, falls back to under 1 mV on n1 by 5 us and
+       grows again near 7 us, so the final run ends before the amplitude
+       settles. Raising the fixed part of Ib3 from one finger to two was
+       begun in a deck of the same run and stopped on a time step too small
+       at 1.8 us. The cause of the slow start is not traced.
 
-Rows met in the same run that stood here before: startup_peak_ratio (1.01,
-1.12 and 1.00 at tt, ss_cold and ff_hot, from 3.53, 2.87 and 2.37), whose
-earlier attempts are in the history of this file, and crossing_ff_cold_i2_i1
-(1.049 at code 5, from 1.064).
+Rows met in the same run that stood here before: i1_amplitude_mismatch
+(33.2 uA to 43.2 uA, from 35.7 uA to 48.3 uA) and crossing_ss_hot_i2_i1
+(1.046 at code 12, from 0.944), both with the balance loop. Their earlier
+attempts are in the history of this file.

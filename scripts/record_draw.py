@@ -47,13 +47,17 @@ def main(argv):
     jobs = int(numbers[0]) if numbers else 4
     options = ["--corner", "tt", "--at", "temp=27", "--samples", str(SAMPLES), "--seed", str(SEED)]
     command, code, results = record_crossings.run("signoff/shaqo.toml", "osc", options, None, jobs, rerun)
-    drawn = {sample_number(name): found for name, found in results.items() if sample_number(name) is not None}
-    missing = [number for number in range(1, SAMPLES + 1) if not drawn.get(number)]
+    # samples of another seed are numbered from seed * 10000 + 1
+    numbered = sorted((sample_number(name), found) for name, found in results.items()
+                      if sample_number(name) is not None)
+    drawn = dict(numbered)
+    missing = [number for number, found in numbered if not found]
+    if len(numbered) != SAMPLES:
+        missing.append(f"{SAMPLES - len(numbered)} samples without a run")
 
     lines = ["| Sample | " + " | ".join(heading for _, heading, _, _ in FIGURES) + " |",
              "|---" * (len(FIGURES) + 1) + "|"]
-    for number in range(1, SAMPLES + 1):
-        found = drawn.get(number, {})
+    for number, found in numbered:
         cells = [form.format(found[name]) + (" (outside)" if outside(found[name], aim) else "")
                  if name in found else "no figure" for name, _, aim, form in FIGURES]
         lines.append(f"| {number} | " + " | ".join(cells) + " |")
