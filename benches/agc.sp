@@ -30,6 +30,10 @@ Vmt     itarget  itsrc  0
 Itarget itsrc    0      PWL(0 0 {trise} 10u 9u 10u 9.001u 11u 14u 11u 14.001u 9.9u)
 Rtarget itsrc    0      10meg
 
+.control
+set n1node = n1
+set vcmnode = vcm
+.endc
 .include benches/nearest.sp
 
 .control

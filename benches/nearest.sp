@@ -2,13 +2,14 @@
 *
 * Included after the circuit and before the bench's own control section, which
 * runs after this one. It leaves the scale pins at the chosen code, the circuit
-* reset and the code in the shell variable code. The circuit must be the
-* instance xdut of shaqo. fo is read on n1 against its own mean, because the
-* pins carry the servos' DC while those settle after the hold, and n1 sits a
-* few mV from vcm, either of which can keep a small start from crossing.
+* reset and the code in the shell variable code. The bench sets n1node and
+* vcmnode to the names of n1 and vcm. fo is read on n1 against its own mean,
+* because the pins carry the servos' DC while those settle after the hold,
+* and n1 sits a few mV from vcm, either of which can keep a small start from
+* crossing.
 
 .control
-save v(xdut.n1) v(xdut.vcm)
+save v($n1node) v($vcmnode)
 
 * ----------------------------------------------------------------------------
 * Code 6, then the code that the square-root law puts nearest 10 MHz
@@ -19,7 +20,7 @@ save v(xdut.n1) v(xdut.vcm)
 * with the amplitude and the step by well under 1 %, against the 8 % between
 * neighbouring codes.
 tran 2n 5.4u 0 2n
-let vn1 = v(xdut.n1) - v(xdut.vcm)
+let vn1 = v($n1node) - v($vcmnode)
 meas tran vn1_mean avg vn1 from=3.8u to=5.4u
 let vn1 = vn1 - vn1_mean
 let ta = 0
@@ -81,7 +82,7 @@ while 1
     break
   end
   tran 2n 5.4u 0 2n
-  let vn1 = v(xdut.n1) - v(xdut.vcm)
+  let vn1 = v($n1node) - v($vcmnode)
   meas tran vn1_mean avg vn1 from=3.8u to=5.4u
   let vn1 = vn1 - vn1_mean
   let ta = 0
@@ -90,7 +91,7 @@ while 1
   meas tran tb when vn1=0 rise=11 td=3.8u
   if tb le ta
     tran 2n 8.4u 0 2n
-    let vn1 = v(xdut.n1) - v(xdut.vcm)
+    let vn1 = v($n1node) - v($vcmnode)
     meas tran vn1_mean avg vn1 from=6.8u to=8.4u
     let vn1 = vn1 - vn1_mean
     let ta = 0

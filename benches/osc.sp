@@ -5,6 +5,10 @@
 
 Xdut vdd_ip 0 iref s3 s2 s1 s0 i_p i_n q_p q_n ready shaqo
 
+.control
+set n1node = xdut.n1
+set vcmnode = xdut.vcm
+.endc
 .include benches/nearest.sp
 
 .control

@@ -367,7 +367,10 @@ name their bench and corner.
        bench, extracted core). After the hold the pins carried a few uA of
        the servos' DC while the oscillation was still small, so i_p did not
        cross zero in the trial run at the predicted code.
-     - benches/nearest.sp reads fo on n1 against vcm. The same run then
+     - benches/nearest.sp reads fo on n1 against its own mean, on the
+       nodes that the bench names (xdut.n1 in osc and supply, n1 in agc,
+       whose blocks are joined at the top; the CI run of 366bdaf named
+       xdut.n1 for every bench, and its agc runs gave no figure). The same run then
        showed that the predicted code 13 gave no oscillation within the
        trial at all (code 15 stays silent for 12 us there in the tuning
        bench), so a trial without oscillation now gives way to its
