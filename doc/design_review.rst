@@ -491,3 +491,16 @@ detector, unless the row names another run.
        the plan's 0.5 %.
      - i1_amplitude_mismatch is met, 33.2 uA to 43.2 uA over
        the 20 samples (35.7 uA to 48.3 uA before).
+
+The drawn core holds 372 devices on 295,533 um2, against 261 devices on
+168,642 um2 before, with DRC and LVS clean and core_zc_residue at 0.0040 at
+its worst corner (CI run of 366bdaf). The servos take four rows of each
+column and their capacitors sit below the array.
+
+Three cases of this work stay open and are recorded in doc/failures.rst.
+At code 0 the servos' dividers keep drawing about 12 uA a stage, so the
+power-down current, met before, is missed. At ss_cold and 125 C the start
+at codes 12 and 13 falls back after the hold and grows again only near 7
+us, so I1 has not settled by the end of the run there. At ss_cold and -40 C
+the osc, tuning, supply and sequence runs of the CI run of 366bdaf took
+longer than signoff's 30 minutes a run, so those benches may now take 90.
