@@ -157,14 +157,14 @@ Vmt     itb     ita     0
 Vmo     iotab   iotaa   0
 
 Xcore   vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idi idq 0 vdd
-+ shaqo_core
++ vbal vbref shaqo_core
 Vmdi    idi     idia    0
 Vmdq    idq     idqa    0
 
 * The loop's hold pin is driven apart from the node switches, so that the
 * integrator sits at either end of its range while the switches stay open.
 Xagc    vdd 0 idia idqa ita iotaa iint ib3a vcm vbnc vbpc lhold scale3 scale2
-+ scale1 scale0 shaqo_agc
++ scale1 scale0 vbal vbref shaqo_agc
 Vlhold  lhold   0       0
 Xhold   vdd 0 n1 n2 n3 vcm nhold nmute nmute_n nready shaqo_hold
 Vnhold  nhold   0       0
