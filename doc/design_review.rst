@@ -502,5 +502,5 @@ At code 0 the servos' dividers keep drawing about 12 uA a stage, so the
 power-down current, met before, is missed. At ss_cold and 125 C the start
 at codes 12 and 13 falls back after the hold and grows again only near 7
 us, so I1 has not settled by the end of the run there. At ss_cold and -40 C
-the osc, tuning, supply and sequence runs of the CI run of 366bdaf took
-longer than signoff's 30 minutes a run, so those benches may now take 90.
+the osc, tuning and sequence runs of the CI run of 366bdaf took longer than
+signoff's 30 minutes a run, so the benches of the whole IP may now take 90.
