@@ -12,7 +12,7 @@ Xbias vdd 0 iref s3 s2 s1 s0 pd arm ib1 ib2 ib3 itarget_bias iota iint ihr vcm
 + vbnc vbpc hold shaqo_bias
 Xhead vdd 0 ihr vcm pd ok shaqo_headroom
 Xcore vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i idet_q
-+ mute mute_n vbal vbref shaqo_core
++ mute mute_n vbal vbref pd shaqo_core
 Xagc vdd 0 idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold s3 s2 s1 s0
 + vbal vbref shaqo_agc
 Xhold vdd 0 n1 n2 n3 vcm hold mute mute_n ready shaqo_hold

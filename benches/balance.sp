@@ -15,7 +15,7 @@ Xbias vdd_ip 0 iref s3 s2 s1 s0 pd arm ib1 ib2 ib3 itarget iota iint ihr vcm
 + vbnc vbpc hold shaqo_bias
 Xhead vdd_ip 0 ihr vcm pd ok shaqo_headroom
 Xcore vdd_ip 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
-+ idet_q mute mute_n vbal vbref shaqo_core
++ idet_q mute mute_n vbal vbref pd shaqo_core
 Xhold vdd_ip 0 n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 Xagc vdd_ip 0 idet_i idet_q itarget iota iint ib3 vcm vbnc vbpc hold s3 s2 s1
 + s0 vbal vbref shaqo_agc

@@ -31,7 +31,7 @@ Vload   vload   0       {vdd/2}
 
 Vf      f       0       dc {vcm_level} ac 1
 Xdut    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd vbal vbref
-+ shaqo_follower
++ 0 shaqo_follower
 
 * balance steering at the middle of its span
 Vbref   vbref   0       1.1
@@ -63,7 +63,7 @@ Vddc    vddc    0       {vdd}
 Ineg    vddc    cneg    dc {iq_copy} ac -0.5
 Xcw_cp  cpos    0       cparasitic c=10f
 Xcw_cn  cneg    0       cparasitic c=10f
-Xcpy    vddc 0 cpos cneg c_op c_on c_det vbnc vbpc 0 vddc shaqo_copy
+Xcpy    vddc 0 cpos cneg c_op c_on c_det vbnc vbpc 0 vddc 0 shaqo_copy
 Vcop    c_op    cload_p 0
 Rcop    cload_p vload   1k
 Ccop    cload_p vload   2p
@@ -77,7 +77,7 @@ Vddq    vddq    0       {vdd}
 Iqneg   vddq    qcneg   dc {iq_copy} ac -0.5
 Xcw_qp  qcpos   0       cparasitic c=10f
 Xcw_qn  qcneg   0       cparasitic c=10f
-Xcpq    vddq 0 qcpos qcneg q_op q_on q_det vbnc vbpc 0 vddq shaqo_copy_q
+Xcpq    vddq 0 qcpos qcneg q_op q_on q_det vbnc vbpc 0 vddq 0 shaqo_copy_q
 Vqop    q_op    qload_p 0
 Rqop    qload_p vload   1k
 Cqop    qload_p vload   2p

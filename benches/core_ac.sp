@@ -33,7 +33,7 @@ Vload   vload   0       {vdd/2}
 * ----------------------------------------------------------------------------
 
 Xdut    vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i idet_q
-+ 0 vdd vbal vbref shaqo_core
++ 0 vdd vbal vbref 0 shaqo_core
 
 * balance steering at the middle of its span
 Vbref   vbref   0       1.1

@@ -30,7 +30,7 @@ Iib2    ib2     0       13u
 * ----------------------------------------------------------------------------
 
 Vsig1   sig1    vcm     dc 0 ac 1 sin(0 10m 10meg)
-Xgm1    vdd 0 sig1 vcm xp xn i_p i_n idet_i ib2 vbnc vbpc 0 vdd shaqo_gm1
+Xgm1    vdd 0 sig1 vcm xp xn i_p i_n idet_i ib2 vbnc vbpc 0 vdd 0 shaqo_gm1
 
 Vxp     xp      hold    0
 Vxn     xn      hold    0
@@ -48,7 +48,7 @@ Cin     load_in vload   2p
 
 Vf      f       0       dc {vcm_level} ac 1 sin({vcm_level} 10m 10meg)
 Xfol    vdd 0 f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc 0 vdd vbal vbref
-+ shaqo_follower
++ 0 shaqo_follower
 
 * balance steering at the middle of its span
 Vbref   vbref   0       1.1

@@ -36,7 +36,7 @@ vsig2  sig2  vcm dc 0 ac 1 sin(0 0.1 10meg)
 * Blocks and loads
 * ----------------------------------------------------------------------------
 
-Xgm1 vdd1 0 sig1 vcm xp1 xn1 ip in idet ib2 vbnc vbpc 0 vdd1 shaqo_gm1
+Xgm1 vdd1 0 sig1 vcm xp1 xn1 ip in idet ib2 vbnc vbpc 0 vdd1 0 shaqo_gm1
 Xgm2 vdd2 0 vcm sig2 xp2 ib3 vbnc vbpc shaqo_gm2
 
 vxp1   xp1  hold 0

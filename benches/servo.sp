@@ -36,7 +36,8 @@ Bstep   pos_p   0       I = (time > 5u) * {imbalance}
 Bneg    vdd     neg_n   I = min(time/1u, 1) * ({iq_copy} - {signal/2} * sin(2*pi*10meg*time))
 Xcw_p   pos_p   0       cparasitic c=10f
 Xcw_n   neg_n   0       cparasitic c=10f
-Xdut    vdd 0 pos_p neg_n out_p out_n det vbnc vbpc mute mute_n shaqo_copy
+Xdut    vdd 0 pos_p neg_n out_p out_n det vbnc vbpc mute mute_n 0
++ shaqo_copy
 
 Vop     out_p   load_p  0
 Rop     load_p  vload   1k

@@ -5,6 +5,7 @@
 .include servo.sp
 
 .subckt shaqo_copy vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
++ pd
 
 * out_p = +4 S, out_n = -4 S and det = +2 S for a signal S split into pos_p
 * (Iq + S/2 drawn out) and neg_n (Iq - S/2 pushed in). Every mirror unit sits
@@ -150,7 +151,7 @@ Xp_feed_r    feed_r     vbpc       vdd        vdd        sg13_hv_pmos w=2u l=2u 
 Xn_feed_r    feed_r     feed_r     feed_rs    vss        sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRn_feedra   feed_rs    feed_rm    vss        rppd w=0.5u l=46u
 XRn_feedrb   feed_rm    vss        vss        rppd w=0.5u l=46u
-Xservo_dm    vdd vss outp_ps outp_ns outn_ps outn_ns trim_d vbpc shaqo_servo_dm
+Xservo_dm    vdd vss outp_ps outp_ns outn_ps outn_ns trim_d vbpc pd shaqo_servo_dm
 
 * ----------------------------------------------------------------------------
 * Common-mode servo
@@ -172,7 +173,7 @@ Xp_trim_r    trim_r     pb         trim_ps    vdd        sg13_hv_pmos w=1u l=1u 
 Xn_trim_r    trim_r     trim_r     trim_ns    vss        sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRn_trima    trim_ns    trim_nm    vss        rppd w=1u l=40.65u
 XRn_trimb    trim_nm    vss        vss        rppd w=1u l=40.65u
-Xservo_cm    vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc shaqo_servo_cm
+Xservo_cm    vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd shaqo_servo_cm
 
 * ----------------------------------------------------------------------------
 * Output mute
@@ -203,5 +204,7 @@ Xp_outn_off  outn_i     mute_n     det        vdd        sg13_hv_pmos w=4u l=0.5
 * with no trim on either side (osc bench, CI run of 7e6feea), so neither
 * takes one.
 .subckt shaqo_copy_q vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n
-Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n shaqo_copy
++ pd
+Xstage       vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n pd
++ shaqo_copy
 .ends shaqo_copy_q

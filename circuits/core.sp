@@ -8,21 +8,22 @@
 .include gm2.sp
 
 .subckt shaqo_core vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n
-+ idet_i idet_q mute mute_n vbal vbref
++ idet_i idet_q mute mute_n vbal vbref pd
 
 * ----------------------------------------------------------------------------
 * Transconductors and follower
 * ----------------------------------------------------------------------------
 
 * x1+ into n2, x1- into n1
-Xgm1 vdd vss n1 vcm n2 n1 i_p i_n idet_i ib2 vbnc vbpc mute mute_n shaqo_gm1
+Xgm1 vdd vss n1 vcm n2 n1 i_p i_n idet_i ib2 vbnc vbpc mute mute_n pd
++ shaqo_gm1
 
 * x2 = -gm2 V3 into n1
 Xgm2 vdd vss vcm n3 n1 ib3 vbnc vbpc shaqo_gm2
 
 * f and zc on n2, z2 into n3, z1 into n1
 Xfol vdd vss n2 n1 n3 n2 q_p q_n idet_q ib1 vcm vbnc vbpc mute mute_n
-+ vbal vbref shaqo_follower
++ vbal vbref pd shaqo_follower
 
 * ----------------------------------------------------------------------------
 * C1, C2, C3

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_follower vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc
-+ mute mute_n vbal vbref
++ mute mute_n vbal vbref pd
 
 * I3 (M3) and I4 (M4) are copied by a first mirror stage at top and bot. Those
 * nodes are the drains of M3 and M4 and leave no room for degeneration, so
@@ -165,7 +165,7 @@ XRp_pbcb     pbc_m      pbc_s      vss        rppd w=1u l=58u
 * their nodes' loads, and n1 holds about 0.2 pF of pair gates and drains and
 * 0.28 pF of wiring (extracted core) against the small C1. With 1.82 If the
 * drawn core gave I2/I1 of 1.036 at tt and 1.048 at ff_hot (osc bench).
-Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc mute mute_n
+Xcopy        vdd vss qpos qneg q_p q_n idet_q vbnc vbpc mute mute_n pd
 + shaqo_copy_q
 
 .ends shaqo_follower

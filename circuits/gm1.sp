@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_gm1 vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc mute
-+ mute_n
++ mute_n pd
 
 * ----------------------------------------------------------------------------
 * Tail and fixed sources
@@ -86,6 +86,6 @@ Xn_lag  vss   neg_n vss  vss sg13_hv_nmos w=6u l=0.45u ng=3 ad=1.44p as=1.44p pd
 * I and detector outputs
 * ----------------------------------------------------------------------------
 
-Xcopy vdd vss pos_p neg_n i_p i_n idet_i vbnc vbpc mute mute_n shaqo_copy
+Xcopy vdd vss pos_p neg_n i_p i_n idet_i vbnc vbpc mute mute_n pd shaqo_copy
 
 .ends shaqo_gm1

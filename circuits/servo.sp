@@ -2,7 +2,7 @@
 * servo.sp  common-mode DC servo of a copy stage's pins
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_servo_cm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc
+.subckt shaqo_servo_cm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd
 
 * The pins' common DC shows only as the top groups' drop against the bottom
 * groups', across the rails. Four matched PMOS diodes join both pins' top
@@ -21,12 +21,21 @@
 * them alike.
 Xp_mta       mid        mid        vdd        vdd        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xp_mtb       mid        mid        vdd        vdd        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_mba       vss        vss        mid        mid        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_mbb       vss        vss        mid        mid        sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_mba       vss        vss        mid_b      mid_b      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_mbb       vss        vss        mid_b      mid_b      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xp_pt        sense      sense      outp_ps    outp_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xp_nt        sense      sense      outn_ps    outn_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_pb        outp_ns    outp_ns    sense      sense      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_nb        outn_ns    outn_ns    sense      sense      sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pb        outp_ns    outp_ns    sense_b    sense_b    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_nb        outn_ns    outn_ns    sense_b    sense_b    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* Power-down: a switch in the middle of each divider opens at code 0, where
+* the dividers would otherwise take about 4 uA each across vdd. Both carry
+* the same current at the same levels, so their drops, near 5 mV, cancel in
+* the pair; the pair reads the upper side of each. Each sits in the well of
+* its upper side, because with its well on vdd the body effect would lift
+* its threshold near the 1.5 V it gets at 3.0 V and -40 C.
+Xp_msw       mid        pd         mid_b      mid        sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_ssw       sense      pd         sense_b    sense      sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ----------------------------------------------------------------------------
 * Integrator
@@ -47,13 +56,16 @@ XCint        trim       vss        cap_cmim w=10u l=10u
 * Differential-mode servo
 * ----------------------------------------------------------------------------
 
-.subckt shaqo_servo_dm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc
+.subckt shaqo_servo_dm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd
 
 * Each pin's two degeneration nodes are split by a pair of matched diodes, so
 * that the two middles differ by the difference of the pins' DC. The middles
 * follow the pins' signal, about 35 mV each in opposite phase, through the
 * diodes' own capacitance, so each is filtered by a long PMOS in triode
-* (about 1.2 Mohm) into 0.3 pF, a pole near 0.4 MHz, before the pair.
+* (about 1.2 Mohm) into 0.3 pF, a pole near 0.4 MHz, before the pair. Each
+* filter PMOS and switch sits in the well of its divider's middle: with the
+* well on vdd, the body effect at 3.0 V, ss and -40 C turned the filter off
+* and left the pair's gates floating (servo bench, ss_cold).
 
 * ----------------------------------------------------------------------------
 * Dividers and filters
@@ -61,11 +73,15 @@ XCint        trim       vss        cap_cmim w=10u l=10u
 
 * 100 um2 each for about 0.45 mV, near 2 uA
 Xp_pt        xp         xp         outp_ps    outp_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_pb        outp_ns    outp_ns    xp         xp         sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_pb        outp_ns    outp_ns    xp_b       xp_b       sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xp_nt        xn         xn         outn_ps    outn_ps    sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_nb        outn_ns    outn_ns    xn         xn         sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp_fp        xp         vss        fp         vdd        sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xp_fn        xn         vss        fn         vdd        sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xp_nb        outn_ns    outn_ns    xn_b       xn_b       sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* the same power-down switches as the common-mode servo's, one a pin
+Xp_psw       xp         pd         xp_b       xp                sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_nsw       xn         pd         xn_b       xn                sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_fp        xp         vss        fp         xp         sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xp_fn        xn         vss        fn         xn         sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCfp         fp         vss        cap_cmim w=14u l=14u
 XCfn         fn         vss        cap_cmim w=14u l=14u
 

@@ -19,7 +19,7 @@ Xbias vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3 itarget iota
 Xhead vdd vss ihr vcm pd ok shaqo_headroom
 
 Xcore vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idet_i
-+ idet_q mute mute_n vbal vbref shaqo_core
++ idet_q mute mute_n vbal vbref pd shaqo_core
 
 Xhold vdd vss n1 n2 n3 vcm hold mute mute_n ready shaqo_hold
 

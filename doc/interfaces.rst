@@ -36,29 +36,35 @@ The leaf blocks and the signals they exchange are listed below.
 | Subcircuit     | Ports                                                            |
 +================+==================================================================+
 | shaqo_follower | vdd vss f z1 z2 zc q_p q_n idet_q ib1 vcm vbnc vbpc mute mute_n  |
+|                | vbal vbref pd                                                    |
 +----------------+------------------------------------------------------------------+
-| shaqo_copy_q   | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n        |
+| shaqo_copy_q   | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n pd     |
 +----------------+------------------------------------------------------------------+
-| shaqo_copy     | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n        |
+| shaqo_copy     | vdd vss pos_p neg_n out_p out_n det vbnc vbpc mute mute_n pd     |
++----------------+------------------------------------------------------------------+
+| shaqo_servo_cm | vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd             |
++----------------+------------------------------------------------------------------+
+| shaqo_servo_dm | vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd             |
 +----------------+------------------------------------------------------------------+
 | shaqo_gm1      | vdd vss inp inn xp xn i_p i_n idet_i ib2 vbnc vbpc mute mute_n   |
+|                | pd                                                               |
 +----------------+------------------------------------------------------------------+
 | shaqo_gm2      | vdd vss inp inn xp ib3 vbnc vbpc                                 |
 +----------------+------------------------------------------------------------------+
 | shaqo_core     | vdd vss n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n       |
-|                | idet_i idet_q mute mute_n                                        |
+|                | idet_i idet_q mute mute_n vbal vbref pd                          |
 +----------------+------------------------------------------------------------------+
 | shaqo_bias     | vdd vss iref scale3 scale2 scale1 scale0 pd arm ib1 ib2 ib3      |
 |                | itarget iota iint ihr vcm vbnc vbpc hold                         |
 +----------------+------------------------------------------------------------------+
 | shaqo_agc      | vdd vss idet_i idet_q itarget iota iint ib3add vcm vbnc vbpc     |
-|                | hold                                                             |
+|                | hold scale3 scale2 scale1 scale0 vbal vbref                      |
 +----------------+------------------------------------------------------------------+
 | shaqo_hold     | vdd vss n1 n2 n3 vcm hold mute mute_n ready                      |
 +----------------+------------------------------------------------------------------+
 | shaqo_mode     | vdd vss scale3 scale2 scale1 scale0 ok pd arm                    |
 +----------------+------------------------------------------------------------------+
-| shaqo_headroom | vdd vss ihr vcm ok                                               |
+| shaqo_headroom | vdd vss ihr vcm pd ok                                            |
 +----------------+------------------------------------------------------------------+
 
 The core joins its blocks as follows.

@@ -89,8 +89,10 @@ SERVO_NMOS = [
 ]
 SERVO_PMOS_SUPPLY = [
     ("T=p_trim_r F=p_feed G=p_feed_r N=p_feed_n C=servo_cm.p_tail D=servo_dm.p_tail", "d TFGNCD d"),
-    ("A=servo_cm.p_mta B=servo_cm.p_mtb P=servo_dm.p_fp N=servo_dm.p_fn", "PABN"),
+    ("A=servo_cm.p_mta B=servo_cm.p_mtb", "AB"),
     ("A=servo_cm.p_mba B=servo_cm.p_mbb", "AB"),
+    ("S=servo_dm.p_psw F=servo_dm.p_fp", "SFS"),
+    ("S=servo_dm.p_nsw F=servo_dm.p_fn", "SFS"),
 ]
 SERVO_PMOS_SENSE = [
     ("C=servo_cm.p_pt D=servo_dm.p_pt", "CD"),
@@ -98,6 +100,8 @@ SERVO_PMOS_SENSE = [
     ("P=servo_cm.p_pb N=servo_cm.p_nb", "PN"),
     ("P=servo_dm.p_pb", "P"),
     ("N=servo_dm.p_nb", "N"),
+    ("S=servo_cm.p_msw", "SS"),
+    ("S=servo_cm.p_ssw", "SS"),
 ]
 SERVO_PMOS_PAIRS = [
     ("I=servo_cm.p_in R=servo_cm.p_ref", "d IRRIIRRIIR d"),

@@ -157,7 +157,7 @@ Vmt     itb     ita     0
 Vmo     iotab   iotaa   0
 
 Xcore   vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idi idq 0 vdd
-+ vbal vbref shaqo_core
++ vbal vbref 0 shaqo_core
 Vmdi    idi     idia    0
 Vmdq    idq     idqa    0
 
