@@ -375,6 +375,14 @@ XPu_vgp_r vgp_r   pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 XPu_pv    pv      pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* The cascode rails too: left to their diodes, vbpc sat near 2.7 V and vbnc
+* near 0.34 V at code 0, and the PMOS sources on vbpc that the copy stages'
+* servos added leaked through them (0.47 uA into vdd at tt in all).
+XPu_vbpc  vbpc    pd_n    vdd     vdd     sg13_hv_pmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPd_vbnc  vbnc    pd      vss     vss     sg13_hv_nmos w=1u l=0.5u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * ============================================================================
 * Wire loads
 * ============================================================================
