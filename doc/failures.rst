@@ -384,6 +384,38 @@ name their bench and corner.
      - gm1 loads the I copy's inputs with three units of gate each, so the
        I path lags the Q path by 2.6 deg at tt (core_ac bench, extracted
        core). Four units gave 3.2 deg.
+   * - pin DC servo
+     - At ss_cold the differential servo ran its feed trim to the end of
+       its range and the pins kept about 8 uA of DC (osc bench, CI run of
+       cddb2e7), and the model's fit deck saw 27 uA and -35 uA on the I
+       pins (model bench, ss_cold, outside CI). The filter PMOS of each
+       divider middle had its well on vdd; at 3.0 V, ss and -40 C the body
+       effect lifted its threshold to about the 1.5 V across it, so the
+       filter opened and the pair's gates floated near -0.2 V (servo bench,
+       ss_cold, schematic, saved nodes).
+     - Each filter PMOS, and each power-down switch of the dividers, sits
+       in the well of its divider's middle. The servo bench then gives
+       -0.31 uA and -0.99 uA on the pins at ss_cold, as at tt.
+   * - pin DC servo
+     - The differential servo settled a 4 uA step of the feed with a time
+       constant near 1.7 us (servo bench, tt, schematic), so the pins
+       still carried part of each part's offset when the osc bench read
+       them.
+     - Four times the tail current (4u/14u): the step settles within about
+       1.5 us at tt, ss_cold and ff_hot with an undershoot near 5 %; 2u/14u
+       gave no undershoot but about twice the time (servo bench, three
+       corners, schematic).
+   * - power-down
+     - The servos' six diode dividers a stage stayed across vdd and across
+       the groups' degeneration nodes at code 0: 25.8 uA at tt and 33.2 uA
+       at ff_hot into vdd (sequence bench, CI run of 366bdaf).
+     - A PMOS switch in the middle of each divider, gated by pd, which is
+       now a port of the core, gm1, the follower and the copy stages. The
+       pair reads the upper side of each divider, so both dividers' drops
+       cancel. That gave 1.49 uA at tt (sequence bench, outside CI): vbpc
+       sat near 2.7 V and vbnc near 0.34 V at code 0, and the PMOS sources
+       on vbpc that the servos added leaked. The bias now pulls vbpc up and
+       vbnc down at code 0: 0.44 uA at tt (sequence bench, outside CI).
 
 2 Limits not met
 ================

@@ -19,7 +19,8 @@ servos in each copy stage hold the difference, the pin's DC, near zero. One
 takes the common DC of a stage's two pins into trims of their N groups, the
 other the difference of their DC into a trim of the stage's feed. Both sense
 the groups' degeneration nodes through matched MOS dividers, and both are
-held while the outputs are muted. Each such output must stay in saturation for pin
+held while the outputs are muted. At code 0 pd opens a switch in the middle
+of each divider, which would otherwise draw a few uA across vdd. Each such output must stay in saturation for pin
 voltages from 1.25 V to 2.0 V, which covers the core nodes (vcm and 0.1 V
 either side) and the output pins.
 
@@ -107,7 +108,8 @@ converter's span. The pin ready is the inverse of hold.
 +----------------------+-----------------------------------------------------+
 | pd (shaqo_mode)      | high about 350 ns after the scale pins read 0000,   |
 |                      | so that a code change through 0000 for a few ns     |
-|                      | does nothing; powers every bias down                |
+|                      | does nothing; powers every bias down and opens the  |
+|                      | copy stages' servo dividers                         |
 +----------------------+-----------------------------------------------------+
 | mute, mute_n         | follow hold through about 70 ns; each output of a   |
 |                      | copy stage leaves its pin for the detector line     |

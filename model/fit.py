@@ -156,8 +156,13 @@ Vm3a    ib3     ib3a    0
 Vmt     itb     ita     0
 Vmo     iotab   iotaa   0
 
+* The model holds no balance loop, so the core's balance input is kept at
+* the middle of its span, vbref, where the hold leaves it. Left to the loop's
+* integrator, it ran to an end of its span with nothing on the pins, and the
+* fitted Q copy gain came out about 10 % high.
 Xcore   vdd 0 n1 n2 n3 ib1 ib2 ib3 vcm vbnc vbpc i_p i_n q_p q_n idi idq 0 vdd
-+ vbal vbref 0 shaqo_core
++ vbalc vbref 0 shaqo_core
+Ebal    vbalc   0       vbref   0       1
 Vmdi    idi     idia    0
 Vmdq    idq     idqa    0
 
