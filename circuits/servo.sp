@@ -90,10 +90,11 @@ XCfn         fn         vss        cap_cmim w=14u l=14u
 * ----------------------------------------------------------------------------
 
 * trim falls while xp sits below xn, so while out_p carries more than out_n
-* The tail sets the loop's speed: 4u/14u settles a 4 uA feed step within
-* about 1.5 us at tt, ss_cold and ff_hot with an undershoot near 5 %, where
-* 1u/14u took about 5 us (servo bench).
-Xp_tail      tail       vbpc       vdd        vdd        sg13_hv_pmos w=4u l=14u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The tail sets the loop's speed: 2u/14u with the feed's 24 kohm sink settles
+* a 4 uA feed step within about 1.5 us at tt, ss_cold and ff_hot with an
+* undershoot near 5 % (servo bench), where 1u/14u with 48 kohm took about
+* 5 us.
+Xp_tail      tail       vbpc       vdd        vdd        sg13_hv_pmos w=2u l=14u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xp_in        trim       fn         tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
 Xp_ref       load       fp         tail       tail       sg13_hv_pmos w=20u l=8u ng=5 ad=3.4p as=4.08p pd=23.4u ps=28.08u
 Xn_load      load       load       vss        vss        sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
