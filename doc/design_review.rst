@@ -489,6 +489,13 @@ detector, unless the row names another run.
        deg and worst 1.20 deg, within the plan's 1.5 deg, and I2/I1 0.956 to
        1.030, 6 of 20 outside the plan's 0.97 to 1.03. Its pin DC reaches
        3.20 uA (11 of 20 above 2 uA) and its start-up peak 2.44.
+       The two loops do not fight (extracted core of f2777f9 with the
+       schematic blocks, tt, outside CI). The agc bench's target steps of
+       plus and minus 10 % give I1 ratios of 1.108 and 0.901 with 0.53 %
+       overshoot. In the balance bench, 150 fF switched onto n1 at 12 us
+       lifts I2/I1 from 1.011 to 1.106; I1 is back at 38.9 uA by 15 us
+       and stays within 38.8 uA to 39.2 uA while the balance loop brings
+       I2/I1 to 1.062 at 15 us, 1.037 at 18 us and 1.021 at 24 us.
    * - W6
      - A plain copy leaves about 1.5 uA sigma of pin DC.
      - moderate
@@ -518,3 +525,10 @@ ss_cold and 125 C (not seen again in the run of 4315b5a, cause not traced),
 and the runs at ss_cold and -40 C, which now finish within the 90 minutes
 that the benches of the whole IP may take. The mismatch rows stay open as
 recorded in the design failures' section 2.
+
+.ci/run on a clean clone of f2777f9 took 6086 s wall on 8 cores and 24,679
+core-seconds (user and system time of the whole run), with two benches at
+nice 19 beside it for its first half hour; the sequence bench at ss_cold
+alone ran about an hour, and the planted faults' stage 32
+minutes. The aim of 30 minutes and 6,000 core-seconds is missed by far, and
+a 2-core machine would not finish within CI's 120 minutes.
