@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* servo.sp  common-mode DC servo of a copy stage's pins
+* servo.sp  common-mode and differential DC servos of a copy stage's pins
 * ----------------------------------------------------------------------------
 
 .subckt shaqo_servo_cm vdd vss outp_ps outp_ns outn_ps outn_ns trim vbpc pd
@@ -30,10 +30,10 @@ Xp_nb        outn_ns    outn_ns    sense_b    sense_b    sg13_hv_pmos w=4u l=25u
 
 * Power-down: a switch in the middle of each divider opens at code 0, where
 * the dividers would otherwise take about 4 uA each across vdd. Both carry
-* the same current at the same levels, so their drops, near 5 mV, cancel in
-* the pair; the pair reads the upper side of each. Each sits in the well of
-* its upper side, because with its well on vdd the body effect would lift
-* its threshold near the 1.5 V it gets at 3.0 V and -40 C.
+* the same current at the same levels, so their drops, a few mV as estimated
+* from the switch's size and not simulated apart, cancel in the pair; the
+* pair reads the upper side of each. Each sits in the well of its upper
+* side, as the differential servo's filters do (see there).
 Xp_msw       mid        pd         mid_b      mid        sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_ssw       sense      pd         sense_b    sense      sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
@@ -62,10 +62,12 @@ XCint        trim       vss        cap_cmim w=10u l=10u
 * that the two middles differ by the difference of the pins' DC. The middles
 * follow the pins' signal, about 35 mV each in opposite phase, through the
 * diodes' own capacitance, so each is filtered by a long PMOS in triode
-* (about 1.2 Mohm) into 0.3 pF, a pole near 0.4 MHz, before the pair. Each
-* filter PMOS and switch sits in the well of its divider's middle: with the
-* well on vdd, the body effect at 3.0 V, ss and -40 C turned the filter off
-* and left the pair's gates floating (servo bench, ss_cold).
+* into 0.3 pF before the pair. Each filter PMOS and switch sits in the well
+* of its divider's middle: with the well on vdd the pair's gates floated near
+* -0.2 V at 3.0 V, ss and -40 C (servo bench, ss_cold, saved nodes). In its
+* own well the filter is 0.31 to 0.34 Mohm at tt, ss_cold and ff_hot, a pole
+* near 1.6 MHz; with the well on vdd it was 1.05 Mohm at tt and 2.2 Mohm at
+* ss_cold (operating point of the device alone, 1 mV across it).
 
 * ----------------------------------------------------------------------------
 * Dividers and filters
@@ -78,8 +80,8 @@ Xp_nt        xn         xn         outn_ps    outn_ps    sg13_hv_pmos w=4u l=25u
 Xp_nb        outn_ns    outn_ns    xn_b       xn_b       sg13_hv_pmos w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * the same power-down switches as the common-mode servo's, one a pin
-Xp_psw       xp         pd         xp_b       xp                sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-Xp_nsw       xn         pd         xn_b       xn                sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_psw       xp         pd         xp_b       xp         sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+Xp_nsw       xn         pd         xn_b       xn         sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Xp_fp        xp         vss        fp         xp         sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xp_fn        xn         vss        fn         xn         sg13_hv_pmos w=2u l=25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCfp         fp         vss        cap_cmim w=14u l=14u

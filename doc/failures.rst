@@ -389,10 +389,12 @@ name their bench and corner.
        its range and the pins kept about 8 uA of DC (osc bench, CI run of
        cddb2e7), and the model's fit deck saw 27 uA and -35 uA on the I
        pins (model bench, ss_cold, outside CI). The filter PMOS of each
-       divider middle had its well on vdd; at 3.0 V, ss and -40 C the body
-       effect lifted its threshold to about the 1.5 V across it, so the
-       filter opened and the pair's gates floated near -0.2 V (servo bench,
-       ss_cold, schematic, saved nodes).
+       divider middle had its well on vdd, and the pair's gates floated
+       near -0.2 V at 3.0 V, ss and -40 C (servo bench, ss_cold, schematic,
+       saved nodes). The device alone, 1 mV across it at its operating
+       point, gives 2.2 Mohm there with its well on vdd against 0.34 Mohm in
+       its own well, so the body effect is the lead; why the gates sat
+       below vss rather than at a slow pole was not traced.
      - Each filter PMOS, and each power-down switch of the dividers, sits
        in the well of its divider's middle. The servo bench then gives
        -0.31 uA and -0.99 uA on the pins at ss_cold, as at tt.
