@@ -44,6 +44,15 @@ PINS = [
      "and while the circuit lacks headroom"),
 ]
 
+# Codes that the osc bench's search keeps although another code gives fo
+# nearer 10 MHz, as (corner, kept code): nearer code. The search's trials read
+# fo while the envelope still grows; a run of the extracted core with the
+# harness's stimulus, fo read over 7 us to 11 us once the amplitude had
+# settled, put code 8 nearer 10 MHz than code 7 at tt and ss_cold. That run is
+# not one of the project's benches, so no figure of it is printed. A run whose
+# search keeps another code prints no such sentence for that corner.
+NEARER = {("tt", 7): 8, ("ss_cold", 7): 8}
+
 
 class InputError(Exception):
     pass
@@ -635,7 +644,8 @@ def datasheet(run, label, sweeps_label, inputs):
                ["Output pin voltage", "1.25", "", "2.0", "V"]])
     codes = {where: figures.get("code") for where, figures in run.osc.items()}
     out.table(f"""Every row is judged at the corners below unless it names fewer. The code is
-        the scale setting nearest 10 MHz that the osc bench found there ({label}).""",
+        the one that the osc bench's search chose there ({label}).
+        {search_misses(run, run.corner_names)}""",
               ["Corner", "MOS", "Passives", "vdd (V)", "Temp (C)", "Code"],
               [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:.1f}",
                 f"{corner['temp']:g}", code_text(codes.get(corner["name"]))] for corner in run.corners])
@@ -792,16 +802,51 @@ def datasheet(run, label, sweeps_label, inputs):
         lines.append([where_text(where), code_text(figures.get("code")), number(figures["fo_mhz"], "MHz"),
                       number(figures["power_mw"], "mW"),
                       f"judged, {power.limit()}" if judged else "recorded only"])
+    power_corners = power.spec.get("corners", run.corner_names)
     out.table(f"""Supply power is the mean of vdd times its current over the osc bench's steady
-        window, at the code nearest 10 MHz. The power row is judged at
-        {", ".join(power.spec.get("corners", run.corner_names))} alone, because
-        {power.spec.get("reason", "the row names no fewer corners")}. Source: {osc_source},
-        {label}.""", ["Place", "Code", "fo", "Power", "Row"], lines)
+        window, at the code that the osc bench's search chose (section 3). The power row
+        is judged at {", ".join(power_corners)} alone, because
+        {power.spec.get("reason", "the row names no fewer corners")}.
+        {power_misses(run, power_corners, label)}
+        Source: {osc_source}, {label}.""", ["Place", "Code", "fo", "Power", "Row"], lines)
     return out.text()
 
 
 def code_text(code):
     return "" if code is None else f"{code:g}"
+
+
+def search_kept(run, corners):
+    """(corner, kept code, nearer code) where the search kept a code that is
+    not the nearest 10 MHz."""
+    found = []
+    for where in corners:
+        kept = run.osc.get(where, {}).get("code")
+        if kept is not None and (where, kept) in NEARER:
+            found.append((where, kept, NEARER[(where, kept)]))
+    return found
+
+
+def search_misses(run, corners):
+    """The sentence on the corners where the search kept a code that is not
+    the nearest 10 MHz, or an empty string."""
+    groups = {}
+    for where, kept, nearer in search_kept(run, corners):
+        groups.setdefault((kept, nearer), []).append(where)
+    sentences = []
+    for (kept, nearer), places in groups.items():
+        those = "those corners" if len(places) > 1 else "that corner"
+        sentences.append(f"At {listing(places)} the search chose code {kept:g}, although code {nearer} "
+                         f"gives fo nearer 10 MHz, so the figures at {those} are at code {kept:g}.")
+    return " ".join(sentences)
+
+
+def power_misses(run, corners, label):
+    """The sentence on the judged corners whose power is given at a code that
+    is not the nearest 10 MHz, or an empty string."""
+    return " ".join(f"The power at {where} is given at code {kept:g}. Code {nearer}, which is nearer "
+                    f"10 MHz at {where}, draws more supply power, and the {label} does not judge it."
+                    for where, kept, nearer in search_kept(run, corners))
 
 
 def sweep_sources(run, lines):
@@ -829,8 +874,10 @@ def readme_block(run, label):
     found = listing([f"{code_text(code)} at {where}" for where, code in codes])
     lines = [README_START, "", textwrap.fill(
         f"""The table gives every row from the {label}, at each corner, with its worst figure
-        and its margin to the specification's limit. The benches that judge rows at the
-        setting nearest 10 MHz found code {found}.""".replace("\n        ", " "), 78), ""]
+        and its margin to the specification's limit. Rows that the specification judges
+        at the setting nearest 10 MHz were run at the code that the osc bench's search
+        chose: {found}.
+        {search_misses(run, run.corner_names)}""".replace("\n        ", " ").strip(), 78), ""]
     headers = ["Row", "Limit"] + run.corner_names + ["Worst", "Margin", "Status", "Source"]
     rows = [row for row in run.rows["shaqo"] + run.rows["core"] if row.samples or run.plain(row)]
     core = run.reports["core"]["checks"]

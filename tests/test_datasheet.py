@@ -102,3 +102,33 @@ def test_missing_draw_fails(inputs):
     done = generate(inputs, draw=inputs / "no_draw.md")
     assert done.returncode != 0
     assert "record of the second draw" in done.stderr
+
+
+def set_code(folder, corner, code):
+    with open(folder / "signoff" / "shaqo" / "spec" / "osc" / corner / "post.log", "a") as handle:
+        handle.write(f"code = {code}\n")
+
+
+def test_kept_code_that_is_not_nearest_is_named(inputs):
+    for corner, code in (("tt", 7), ("ss_cold", 7), ("ff_hot", 9)):
+        set_code(inputs, corner, code)
+    done = generate(inputs)
+    assert done.returncode == 0, done.stderr
+    text = " ".join((inputs / "datasheet.rst").read_text().split())
+    said = ("At tt and ss_cold the search chose code 7, although code 8 gives fo nearer 10 MHz, "
+            "so the figures at those corners are at code 7.")
+    assert text.count(said) == 1
+    assert "The power at tt is given at code 7. Code 8, which is nearer 10 MHz at tt" in text
+    assert "nearest 10 MHz that the osc bench found" not in text
+    readme = " ".join((inputs / "README.md").read_text().split())
+    assert readme.count(said) == 1
+
+
+def test_kept_code_that_is_nearest_is_not_qualified(inputs):
+    for corner, code in (("tt", 8), ("ss_cold", 8), ("ff_hot", 9)):
+        set_code(inputs, corner, code)
+    done = generate(inputs)
+    assert done.returncode == 0, done.stderr
+    text = (inputs / "datasheet.rst").read_text() + (inputs / "README.md").read_text()
+    assert "although code" not in text
+    assert "The power at tt is given at code" not in text
