@@ -872,12 +872,10 @@ def agreement(tuning):
 def readme_block(run, label):
     codes = [(where, figures.get("code")) for where, figures in run.osc.items() if where in run.corner_names]
     found = listing([f"{code_text(code)} at {where}" for where, code in codes])
-    lines = [README_START, "", textwrap.fill(
+    lines = [README_START, "", textwrap.fill(" ".join(
         f"""The table gives every row from the {label}, at each corner, with its worst figure
-        and its margin to the specification's limit. Rows that the specification judges
-        at the setting nearest 10 MHz were run at the code that the osc bench's search
-        chose: {found}.
-        {search_misses(run, run.corner_names)}""".replace("\n        ", " ").strip(), 78), ""]
+        and its margin to the specification's limit. The osc bench's search chose code
+        {found}. {search_misses(run, run.corner_names)}""".split()), 78), ""]
     headers = ["Row", "Limit"] + run.corner_names + ["Worst", "Margin", "Status", "Source"]
     rows = [row for row in run.rows["shaqo"] + run.rows["core"] if row.samples or run.plain(row)]
     core = run.reports["core"]["checks"]
