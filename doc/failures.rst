@@ -106,6 +106,16 @@ name their bench and corner.
        code 6. The supply and agc benches carried their own copies of the
        old search; the three now include one, benches/nearest.sp (supply and
        agc at tt keep code 6, 45.0 dB and 0.29 %).
+   * - benches
+     - The model bench at ss_cold ran past the default 30 minutes in the CI
+       run of 9bb5b72, so model_fo and model_i2_i1 gave no value there and
+       the run failed. Its fit took about 10 minutes (file times) and its
+       10 us run of the extracted core at code 7 had not finished 20 minutes
+       later; the osc bench at ss_cold took about 46 minutes in the same run.
+       In the CI run of 5e90e96, with the same circuits and benches, the
+       model bench gave its values at ss_cold within the 30 minutes.
+     - The model bench may take 90 minutes, as the osc, tuning, supply, agc
+       and sequence benches of the whole IP already may.
 
    * - bias and loop
      - At power-up the pins burst to 5.7 times their final amplitude near
