@@ -107,15 +107,25 @@ name their bench and corner.
        old search; the three now include one, benches/nearest.sp (supply and
        agc at tt keep code 6, 45.0 dB and 0.29 %).
    * - benches
-     - The model bench at ss_cold ran past the default 30 minutes in the CI
-       run of 9bb5b72, so model_fo and model_i2_i1 gave no value there and
-       the run failed. Its fit took about 10 minutes (file times) and its
-       10 us run of the extracted core at code 7 had not finished 20 minutes
-       later; the osc bench at ss_cold took about 46 minutes in the same run.
-       In the CI run of 5e90e96, with the same circuits and benches, the
-       model bench gave its values at ss_cold within the 30 minutes.
-     - The model bench may take 90 minutes, as the osc, tuning, supply, agc
-       and sequence benches of the whole IP already may.
+     - The CI run of 9bb5b72 failed after 2 h 47 min: the model bench at
+       ss_cold ran past its 30 minutes, and the osc bench took about 46
+       minutes there (the sequence bench about an hour in the CI run of
+       5e90e96). A 5.4 us trial of the osc bench took 377 s at ss_cold, 292 s
+       of it factoring the matrix, against 65 s and 11 s at tt, with about the
+       same timepoints and iterations; at tt and -40 C it took 265 s. With
+       10 Tohm from every node to ground the ss_cold trial took 41 s, with
+       100 Tohm it was still slow, so at -40 C the off devices leave some
+       nodes with almost no conductance (one run each outside CI, ngspice's
+       rusage).
+     - rshunt of 1 Tohm in the simulator options that the benches of the
+       whole IP share; the trial then took 48 s at ss_cold. The osc,
+       sequence, tuning, supply, agc and model benches at ss_cold then took
+       304 s to 557 s each (signoff sim, up to six at once, of 577e2a6 with
+       rshunt added, outside CI), and every figure stayed within 0.3 % of the
+       CI run of 5e90e96 but two: the power-down current, 0.293 uA against
+       0.289 uA, which carries the shunts of the nodes held at vdd, and the
+       envelope overshoot, 0.454 % against 0.450 %. The benches' allowance
+       of 90 minutes is withdrawn.
 
    * - bias and loop
      - At power-up the pins burst to 5.7 times their final amplitude near
