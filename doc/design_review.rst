@@ -522,13 +522,19 @@ array.
 The cases that the CI run of 366bdaf left open are mended: the power-down
 current (switches in the dividers, pulled cascode rails), the slow start at
 ss_cold and 125 C (not seen again in the run of 4315b5a, cause not traced),
-and the runs at ss_cold and -40 C, which now finish within the 90 minutes
-that the benches of the whole IP may take. The mismatch rows stay open as
-recorded in the design failures' section 2.
+and the slow runs at ss_cold and -40 C, whose time went into factoring the
+matrix until every node was shunted to ground through 1 Tohm (design
+failures, section 1). The mismatch rows stay open as recorded in the design
+failures' section 2.
 
 .ci/run on a clean clone of f2777f9 took 6086 s wall on 8 cores and 24,679
 core-seconds (user and system time of the whole run), with two benches at
 nice 19 beside it for its first half hour; the sequence bench at ss_cold
 alone ran about an hour, and the planted faults' stage 32
-minutes. The aim of 30 minutes and 6,000 core-seconds is missed by far, and
-a 2-core machine would not finish within CI's 120 minutes.
+minutes. With the shunt, .ci/run on a clean clone of 0dc8775 took 3619 s
+wall on 8 cores and 24,864 core-seconds, with nothing else on the machine:
+2722 s for the spec check of the whole IP and 753 s for its planted faults.
+The CI run of 5e90e96, without the shunt, had taken 9191 s and 39,347
+core-seconds on the same machine. The aim of 30 minutes and 6,000
+core-seconds is still missed by far, and a 2-core machine would not finish
+within CI's 120 minutes.
